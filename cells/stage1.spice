@@ -134,10 +134,10 @@ XMW1P RSN RS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMW1N RSN RS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
 XMW2P RSG RSN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum, a slow fall lets the channel charge leave to VSS
 XMW2N RSG RSN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
-XMRS HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 220 ohm at ss_cold settles 0.6 V to 0.5 mV in 3 ns, 25 pA off at ff_hot
+XMRS HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 210 ohm at ss_cold settles 0.6 V to 0.5 mV in 3 ns, L=0.18 cuts ff_hot leakage from 73 to 23 pA
 
 * hold capacitor, HOLD on the top plate
-XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ whole hold node 2.0 pF with the parasitics
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2  $ 1.95 pF, the whole hold node 2.0 pF with the comparator and wires
 
 * wire loads
 CWH HOLD VSS 20f

@@ -66,10 +66,10 @@ XMW1P RSN RS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMW1N RSN RS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
 XMW2P RSG RSN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum, same edge as stage one's
 XMW2N RSG RSN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
-XMRS HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same switch as stage one's, same V0 and leakage
+XMRS HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same switch as stage one's, same V0 and leakage
 
 * hold capacitor, HOLD on the top plate
-XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ same as stage one's
+XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2  $ same as stage one's
 
 * wire loads, stage one's estimate on HOLD so both steps agree
 CWH HOLD VSS 20f

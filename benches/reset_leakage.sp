@@ -1,0 +1,84 @@
+* Hold node leakage bench
+.include cells/bias.spice
+.include cells/current_switch.spice
+.include cells/comparator.spice
+.include cells/stage1.spice
+.include cells/stage2.spice
+
+* supply
+VSUP vsup 0 PWL(0 0 1u {vdd})
+RSUP vsup vdd 1
+
+* bias current sink, enabled after the supply ramp
+IBIAS ibias 0 PWL(0 0 1u 0 1.5u 5u)
+RBIAS ibias 0 10meg
+CBIAS ibias 0 0.5p
+XBIAS vdd 0 ibias vbp vbpc vbn bias
+
+* SPAD low, RANGE high, one CLEAR at the start
+VSPAD spad_src 0 0
+RSPAD spad_src spad 200
+VRANGE range_src 0 PWL(0 0 1u {vdd})
+RRANGE range_src range 1k
+VCLEAR clear_src 0 PWL(0 0 1.5u 0 1.501u {vdd} 2.5u {vdd} 2.501u 0)
+RCLEAR clear_src clear 1k
+
+* thresholds
+V1L r1l 0 PWL(0 0 1u 0.2625)
+R1L r1l vref1l 5k
+C1L vref1l 0 1p
+V1H r1h 0 PWL(0 0 1u 0.5625)
+R1H r1h vref1h 5k
+C1H vref1h 0 1p
+V2L r2l 0 PWL(0 0 1u 0.2875)
+R2L r2l vref2l 5k
+C2L vref2l 0 1p
+V2H r2h 0 PWL(0 0 1u 0.5875)
+R2H r2h vref2h 5k
+C2H vref2h 0 1p
+
+* stages wired as in the channel
+XS1 vdd 0 vbp vbpc vbn spad clear range vref1l vref1h comp2 steer clri done1 hold1 stage1
+XS2 vdd 0 vbp vbpc vbn steer clri range vref2l vref2h comp2 we hold2 stage2
+CWE we 0 20f
+
+* hold nodes forced once the internal clear has released, top then one step
+VH1 hold1 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
+VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
+
+* lone reset switches, thin and thick oxide
+VSW thin 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
+XTHIN thin 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XMRS
+VTK thick 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
+XTHICK thick 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ thick-oxide alternative
+
+.save i(vh1) i(vh2) i(vsw) i(vtk)
+
+* Use Gear integration, because the trapezoidal rule rings on the current
+* of a source that drives a capacitor and hides picoamperes. Lower gmin,
+* because the default 1 pS across each junction is 1 to 3 pA here.
+.options method=gear gmin=1e-15
+
+.control
+set num_threads=1
+tran 100n 800u 0 1u
+
+* average each source current once the inner nodes have settled
+meas tran top1 avg i(vh1) from=300u to=400u
+meas tran step1 avg i(vh1) from=700u to=800u
+meas tran top2 avg i(vh2) from=300u to=400u
+meas tran step2 avg i(vh2) from=700u to=800u
+meas tran thin_top avg i(vsw) from=300u to=400u
+meas tran thick_top avg i(vtk) from=300u to=400u
+
+* print currents delivered into each node, positive when the node droops
+let hold_leak_stage1_top_pa = -top1*1e12
+let hold_leak_stage1_step_pa = -step1*1e12
+let hold_leak_stage2_top_pa = -top2*1e12
+let hold_leak_stage2_step_pa = -step2*1e12
+let reset_switch_leak_pa = -thin_top*1e12
+let thick_switch_leak_pa = -thick_top*1e12
+print hold_leak_stage1_top_pa hold_leak_stage1_step_pa hold_leak_stage2_top_pa hold_leak_stage2_step_pa
+print reset_switch_leak_pa thick_switch_leak_pa
+.endc
+.end
