@@ -76,6 +76,8 @@ def main():
                 bench.run_frame(frame)
             bench.finish()
             waves = bench.waveforms()
+            for line in session.command("rusage traniter trantime"):
+                progress(line.replace("stdout ", "ngspice: "))
         except (SpiceError, TrimError, ValueError) as failure:
             progress("count: %s" % failure)
             return 1

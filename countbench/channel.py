@@ -20,7 +20,7 @@ CLEAR_WIDTH = 10e-9
 CLEAR_EDGE = 1e-9
 SETTLED_GAP = 200e-9
 SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)")
-OPTIONS = ".options klu method=gear trtol=1"
+OPTIONS = ".options klu method=gear trtol=2"
 
 
 def pwl_text(points):
@@ -98,7 +98,7 @@ class Channel:
         self.session.command("delete all")
         self.session.command("save time %s" % " ".join(SAVED))
         self.session.command("stop when time > %.9g" % (FIRST_PULSE - 12e-9))
-        self.session.command("tran 0.1n %.9g 0 5n" % stop)
+        self.session.command("tran 0.1n %.9g 0 20n" % stop)
         return self.session.now()
 
     def run_frame(self, frame):
@@ -106,10 +106,12 @@ class Channel:
         now = self.session.now()
         if frame.start == "first":
             frame.first_rise = now + 12e-9
+            frame.window = frame.first_rise - frame.period / 2
         else:
             clear_start = now + 1e-9
             self.alter_pwl("vclr", clear_pwl(clear_start, self.vdd))
             clear_fall = clear_start + CLEAR_WIDTH + CLEAR_EDGE / 2
+            frame.window = clear_fall
             if frame.start == "after_clear":
                 frame.first_rise = clear_fall + 2e-9
             else:
@@ -144,7 +146,7 @@ class Channel:
 def measure_frame(frame, waves, vdd, next_start):
     """Fill in the frame's WE time and count from the waveforms."""
     time, we = waves["time"], waves["v(we)"]
-    frame.we_time = rising_crossing(time, we, vdd / 2, after=frame.first_rise - frame.period / 2)
+    frame.we_time = rising_crossing(time, we, vdd / 2, after=frame.window)
     if not math.isnan(frame.we_time) and next_start is not None and frame.we_time > next_start:
         frame.we_time = math.nan
     frame.count, frame.reason = count_at_we(frame.rises(), frame.we_time)
@@ -176,7 +178,7 @@ def trim(session, header, cells, report=progress):
         session.command("delete all")
         session.command("save time v(hold1) v(done1)")
         session.command("stop when time > %.9g" % (FIRST_PULSE - 12e-9))
-        session.command("tran 0.1n %.9g 0 5n" % (FIRST_PULSE + TRIM_PULSES * TRIM_PERIOD - 1e-9))
+        session.command("tran 0.1n %.9g 0 20n" % (FIRST_PULSE + TRIM_PULSES * TRIM_PERIOD - 1e-9))
         session.command("alter @vsp[pwl] = [ %s ]" % pwl_text(spad_pwl(FIRST_PULSE, TRIM_PERIOD, 1.8)))
         session.command("delete all")
         session.command("resume")

@@ -16,6 +16,7 @@ class Frame:
     supplied: int
     start: str = "settled"
     first_rise: float = math.nan
+    window: float = math.nan
     we_time: float = math.nan
     count: float = math.nan
     reason: str = ""

@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases through it at the
+worst corner. The table keeps each failing case, its severity, the change it brought and the test
+or run that now covers it. A second review of the plan added the cases C1 to C3. Results quote the
+``signoff sim`` runs of the schematic named in the last column. A row whose test is not built yet
+says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - A pfet_01v8 input pair needs about 1.2 V of VSG at ss_cold, so its input ceiling (0.34 V) lies
+       below the high-range thresholds and the decision takes microseconds.
+     - fatal
+     - pfet_01v8_lvt input pair in its own well, PMOS tail on VBP, tail of 15 uA sized for
+       0.65 V at the input.
+     - ``comparator_block`` at ss_cold with 0.6 V at the input: decision 11.0 ns at 5 mV,
+       tail 15.8 uA, tail headroom 141 mV (rows ``comparator_*``, met).
+   * - R2
+     - With pfet_01v8 mirror and cascode devices the main device sits in triode at ss_cold and
+       the step falls by 10 % or more.
+     - fatal
+     - lvt main devices of W/L 16/8, lvt cascodes, a replica switch and cascode in the reference
+       leg.
+     - ``bias_headroom`` at ss_cold: main device VSD 156 mV above saturation, IBIAS pin 0.67 V
+       (rows ``switch_main_headroom``, ``ibias_pin_floor``, met).
+   * - R3
+     - A comparator still high when a 10 ns CLEAR ends sets WE or Done again, and the next frame
+       reads wrong.
+     - fatal
+     - CLRI is held until both comparators read low. Comparator recovery under 6 ns.
+     - ``count_low`` frame B starts 2 ns after a 10 ns CLEAR placed right after WE (row
+       ``function_corners``). Recovery 3.5 ns at every corner in ``comparator_block``.
+   * - R4
+     - At ff the trim's trial bias trips stage one early, it resets itself and the secant moves
+       the wrong way.
+     - serious
+     - VREF1H parked at VDD during the trim; the search exits non-zero outside 3.5 to 6.5 uA,
+       without convergence or with Done high.
+     - ``tests/test_trim.py`` (known answer, out of range, no movement, no convergence,
+       missing value); the trim of every ``count_*`` run.
+   * - R5
+     - Random arrivals at 20 Mcps leave some gaps after a stage-one trip shorter than the
+       decision.
+     - serious
+     - Decision budgeted at the smallest overdrive; 2 ns least low time on SPAD.
+     - Seeded random-arrival train as a make target: not built yet (pending).
+   * - R6
+     - Untrimmed at ss_cold, stage two trips with 1.8 mV of overdrive and the repeat count is a
+       coin toss.
+     - serious
+     - The function rows use ``count_low``, which trims at every corner.
+     - ``function_typical`` and ``function_corners``.
+   * - R7
+     - A frame that supplies exactly the nominal count never sees WE when the count is high.
+     - serious
+     - Each frame supplies 1.15 times the nominal count and stops at WE; a missing WE prints nan
+       with its reason.
+     - ``tests/test_frames.py`` (WE present, WE missing, WE on the last supplied pulse).
+   * - R8
+     - Stage two's hold node carries a different load than stage one's, so its step differs
+       and the exact high-range count breaks.
+     - serious
+     - HOLD on the MIM top plate, one steering-gate design and load for both stages, stage one's
+       HOLD wire load on stage two.
+     - ``count_low`` and ``count_high`` print both stages' steps, overdrive and margin.
+   * - R9
+     - Parasitics of 30 to 75 fF beside the MIM move the typical trim away from 5.0 uA.
+     - serious
+     - C_H of 31.2 um by 31.2 um, so the whole hold node is 2.0 pF.
+     - ``count_low`` at tt: trim 4.95 uA, 1.0 % below 5.0 uA.
+   * - R10
+     - A model that divides by the nominal 2 pF is off by up to 0.43 step.
+     - serious
+     - The model bench measures each stage's step on its own netlist.
+     - The ``model`` bench is not built yet (pending).
+   * - R11
+     - A count point of 1,150 pulses costs 15 to 33 CPU minutes and CI would pass two hours.
+     - serious
+     - One ngspice session a count job, the trim in the same session, only measured nodes
+       saved.
+     - CPU minutes of each count job are printed as ``cpu_minutes`` and listed in the README.
+   * - R12
+     - The thick-oxide reset switch may leak 60 to 80 pA at ff_hot against a 60 pA budget.
+     - serious
+     - Leakage measured first. The thick-oxide switch leaked 127 pA and the thin switch of
+       L = 0.15 um 73 pA, so the switch is nfet_01v8 of W/L 4/0.18 (23 pA).
+     - ``reset_leakage`` at ff_hot (rows ``hold_leak_*``); ``droop``.
+   * - R13
+     - After the 27 C trim, stage one's low-range trip at ss_cold keeps 5.7 mV of overdrive and a
+       slow first stage misses the 45 ns window.
+     - serious
+     - Decision under 35 ns at 5 mV at ss_cold; first stage of at least 10 uA.
+     - ``rate_error_20mcps`` at ss_cold; ``count_low`` prints each stage's overdrive.
+   * - R14
+     - V0 moves about 1.4 mV over the supply range.
+     - minor
+     - V0 budget of 1.5 mV.
+     - ``count_low_supply`` and ``count_high_supply``.
+   * - C1
+     - RANGE changed shortly before CLEAR moves stage two's threshold from 587.5 to 287.5 mV with
+       15 steps held, and WE rises although no count was reached.
+     - serious
+     - Both RANGE muxes are fed by a latch that is open only while CLRI is high.
+     - Built into ``stage1`` and ``stage2``; no bench changes RANGE during a frame yet
+       (pending).
+   * - C2
+     - In the high range at 20 Mcps stage two keeps 1.25 mV of overdrive, and a comparator that
+       meets the 5 mV budget can decide too late.
+     - serious
+     - Decision budgeted at 1.25 mV within 40 ns at ss_cold; a high-range frame at 20 Mcps.
+     - ``comparator_decision_1mv25`` (19.7 ns at ss_cold) and ``rate_error_high_20mcps``.
+   * - C3
+     - Rows with only a maximum pass large negative errors, such as a lost count of -66.
+     - serious
+     - ``lost_count_40mcps``, both droop figures and both trip-error figures are magnitudes; the
+       droop figure is the larger of the two held levels.
+     - ``tests/test_levels.py`` (largest magnitude in either order).

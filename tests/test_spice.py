@@ -1,0 +1,34 @@
+"""Tests of the ngspice session."""
+
+import pytest
+
+from countbench.spice import Session, SpiceError, is_error
+
+
+def test_error_lines_are_recognised():
+    assert is_error("stderr Error: no such vector v(x)")
+    assert is_error("stderr doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert not is_error("stderr Warning: Eta0 = -0.00264136 is negative.")
+    assert not is_error("stdout Doing analysis at TEMP = 27.000000")
+
+
+def test_session_runs_a_known_circuit():
+    session = Session()
+    session.load(["rc divider", "V1 a 0 1", "R1 a b 1k", "R2 b 0 3k", ".end"])
+    session.command("op")
+    assert session.vector("v(b)")[0] == pytest.approx(0.75)
+
+
+def test_session_fails_on_a_garbled_circuit():
+    session = Session()
+    with pytest.raises(SpiceError):
+        session.load(["garbled", "R1 a", "Q9 x y", ".end"])
+        session.command("op")
+
+
+def test_session_fails_on_a_missing_vector():
+    session = Session()
+    session.load(["rc", "V1 a 0 1", "R1 a 0 1k", ".end"])
+    session.command("op")
+    with pytest.raises(SpiceError):
+        session.vector("v(nowhere)")
