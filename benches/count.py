@@ -19,19 +19,30 @@ NOMINAL = {"low": 144, "high": 576}
 THRESHOLDS = {"low": (0.2625, 0.2875), "high": (0.5625, 0.5875)}
 
 
-def plan(range_name, corner, vdd):
-    """Return the frames of a bench at a corner."""
-    supplied = supplied_pulses(NOMINAL[range_name])
-    if range_name == "low":
-        frames = [
-            Frame("A", 200e-9, supplied, "first"),
-            Frame("B", 200e-9, supplied, "after_clear"),
-            Frame("C", 50e-9, supplied, "settled"),
-        ]
-        if corner == "tt" and abs(vdd - 1.8) < 1e-6:
-            frames.append(Frame("D", 25e-9, supplied, "settled"))
-        return frames
-    return [Frame("A", 200e-9, supplied, "first"), Frame("C", 50e-9, supplied, "after_clear")]
+def frames_after_clear(bench, supplied, nominal):
+    """Run frame A with its pulses cut at WE and frame B 2 ns after the CLEAR that follows.
+
+    Frame A's count is first taken as the nominal one. When its WE lands elsewhere, frame A is
+    run alone to find its count, and the pair is run again.
+    """
+    count = nominal
+    for attempt in range(2):
+        first, second = Frame("A", 200e-9, supplied), Frame("B", 200e-9, supplied)
+        waves = bench.pair(first, second, count)
+        if first.count == count:
+            return first, second, waves
+        if attempt:
+            break
+        if math.isnan(first.count):
+            alone = Frame("A", 200e-9, supplied)
+            bench.alone(alone)
+            if math.isnan(alone.count):
+                return alone, second, waves
+            count = int(alone.count)
+        else:
+            count = int(first.count)
+        progress("frame A counted %s, not %d: running the pair again" % (first.count, nominal))
+    raise ValueError("frame A counted %s when cut at %d pulses" % (first.count, count))
 
 
 def print_figure(name, value, reason=""):
@@ -58,6 +69,8 @@ def main():
         progress("count: %s is not set; run this bench through signoff" % missing)
         return 2
 
+    nominal = NOMINAL[arguments.range]
+    supplied = supplied_pulses(nominal)
     with open(os.path.join(workdir, "ngspice.log"), "w") as log:
         session = Session(log=log)
         try:
@@ -65,29 +78,28 @@ def main():
             bias, history = channel.trim(session, header, cells)
             print_figure("ibias_trim_ua", bias * 1e6)
             print_figure("trim_steps", len(history))
+            bench = channel.Bench(session, header, cells, vdd, temperature, bias, 1 if arguments.range == "high" else 0)
 
-            frames = plan(arguments.range, corner, vdd)
-            session.load(channel.netlist(header, cells, vdd, bias, 1 if arguments.range == "high" else 0, 0.5625, "count bench frames"))
-            session.command("option temp=%g" % temperature)
-            bench = channel.Channel(session, vdd)
-            span = channel.FIRST_PULSE + sum(frame.supplied * frame.period + 1e-6 for frame in frames)
-            bench.start(span)
-            for frame in frames:
-                bench.run_frame(frame)
-            bench.finish()
-            waves = bench.waveforms()
-            for line in session.command("rusage traniter trantime"):
-                progress(line.replace("stdout ", "ngspice: "))
+            if arguments.range == "low":
+                first, second, waves = frames_after_clear(bench, supplied, nominal)
+                rated = [Frame("C", 50e-9, supplied)]
+                if corner == "tt" and abs(vdd - 1.8) < 1e-6:
+                    rated.append(Frame("D", 25e-9, supplied))
+            else:
+                first = Frame("A", 200e-9, supplied)
+                waves = bench.alone(first)
+                second = None
+                rated = [Frame("C", 50e-9, supplied)]
+            for frame in rated:
+                bench.alone(frame)
+            usage = session.command("rusage traniter")
         except (SpiceError, TrimError, ValueError) as failure:
             progress("count: %s" % failure)
             return 1
+    for line in usage:
+        progress(line.replace("stdout ", "ngspice: "))
 
-    starts = [frame.first_rise for frame in frames[1:]] + [None]
-    for frame, next_start in zip(frames, starts):
-        channel.measure_frame(frame, waves, vdd, next_start)
-        progress("frame %s: count %s %s" % (frame.name, frame.count, frame.reason))
-    named = {frame.name: frame for frame in frames}
-    first = named["A"]
+    named = {frame.name: frame for frame in [first, second] + rated if frame is not None}
     print_figure("total_count_%s" % arguments.range, first.count, first.reason)
     if arguments.range == "low":
         print_figure("repeat_error", difference(named["B"].count, first.count), named["B"].reason or first.reason)

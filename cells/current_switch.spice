@@ -9,8 +9,8 @@ XMSH SH CHARGE_B D VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 XMSD SD CHARGE D VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XMSH
 
 * cascodes
-XMCH HOLD VBPC SH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ wide for low VSDsat with HOLD at 0.65 V
-XMCD VSS VBPC SD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMCH
+XMCH HOLD VBPC SH VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ small gate, so little charge on SH trails into HOLD after a pulse
+XMCD VSS VBPC SD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches XMCH
 
 * wire loads
 CWD D VSS 5f

@@ -148,4 +148,50 @@ CWT STEER VSS 8f
 CWC CLRI VSS 15f
 CWD DONE VSS 3f
 CWM CMP VSS 5f
+* logic wire loads, 1 fF a net
+CWSPN SPN VSS 1f
+CWSD1 SD1 VSS 1f
+CWSPD SPD VSS 1f
+CWOX OX VSS 1f
+CWLO LO VSS 1f
+CWCLN CLN VSS 1f
+CWCLI CLI VSS 1f
+CWRA RA VSS 1f
+CWRB RB VSS 1f
+CWRST RST VSS 1f
+CWQA QA VSS 1f
+CWCQ CQ VSS 1f
+CWQC QC VSS 1f
+CWQB QB VSS 1f
+CWCLRIB CLRIB VSS 1f
+CWRGN RGN VSS 1f
+CWRL1 RL1 VSS 1f
+CWRSEL RSEL VSS 1f
+CWRSELB RSELB VSS 1f
+CWCMPN CMPN VSS 1f
+CWSETN SETN VSS 1f
+CWAA AA VSS 1f
+CWAB AB VSS 1f
+CWRSTN RSTN VSS 1f
+CWBA BA VSS 1f
+CWDQ DQ VSS 1f
+CWLA LA VSS 1f
+CWDQB DQB VSS 1f
+CWLB LB VSS 1f
+CWLC LC VSS 1f
+CWDONEB DONEB VSS 1f
+CWP1N P1N VSS 1f
+CWSA SA VSS 1f
+CWSTN STN VSS 1f
+CWTA TA VSS 1f
+CWDN DN VSS 1f
+CWHA HA VSS 1f
+CWCHARGE CHARGE VSS 1f
+CWCHARGEB CHARGEB VSS 1f
+CWUN UN VSS 1f
+CWUA UA VSS 1f
+CWRS RS VSS 1f
+CWVA VA VSS 1f
+CWRSN RSN VSS 1f
+CWRSG RSG VSS 1f
 .ends stage1

@@ -76,4 +76,25 @@ CWH HOLD VSS 20f
 CWR VREF VSS 10f
 CWM COMP VSS 15f
 CWW WE VSS 5f
+* logic wire loads, 1 fF a net
+CWCLRIB CLRIB VSS 1f
+CWRGN RGN VSS 1f
+CWRL1 RL1 VSS 1f
+CWRSEL RSEL VSS 1f
+CWRSELB RSELB VSS 1f
+CWSETN SETN VSS 1f
+CWAA AA VSS 1f
+CWWQ WQ VSS 1f
+CWLA LA VSS 1f
+CWWQB WQB VSS 1f
+CWLB LB VSS 1f
+CWWEN WEN VSS 1f
+CWDN DN VSS 1f
+CWHA HA VSS 1f
+CWCHARGE CHARGE VSS 1f
+CWCHARGEB CHARGEB VSS 1f
+CWRS RS VSS 1f
+CWVA VA VSS 1f
+CWRSN RSN VSS 1f
+CWRSG RSG VSS 1f
 .ends stage2
