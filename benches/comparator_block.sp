@@ -66,8 +66,10 @@ meas tran rise1 trig v(inp) val=$&middle rise=1 td=6.9u targ v(out) val=$&half r
 let decision_1mv25_ns = rise1*1e9
 print decision_1mv25_ns
 
-* run from 0.3 V above to 0.3 V below the threshold
-alterparam pre=0.3
+* run from one step above to 0.3 V below the threshold
+* One step is the most that a stage holds above its threshold, because Done
+* resets stage one and WE stops stage two's steps.
+alterparam pre=25m
 alterparam post=-0.3
 reset
 tran 0.1n 7.5u 0 0.2n
@@ -79,5 +81,18 @@ let middle = (start + final)/2
 meas tran fall trig v(inp) val=$&middle fall=1 td=6.9u targ v(out) val=$&half fall=1 td=7u
 let recovery_ns = fall*1e9
 print recovery_ns
+
+* run from 0.3 V above, for the datasheet
+alterparam pre=0.3
+reset
+tran 0.1n 7.5u 0 0.2n
+meas tran supply find v(vdd) at=3.9u
+meas tran start find v(inp) at=6.99u
+meas tran final find v(inp) at=7.5u
+let half = supply/2
+let middle = (start + final)/2
+meas tran deep trig v(inp) val=$&middle fall=1 td=6.9u targ v(out) val=$&half fall=1 td=7u
+let recovery_deep_ns = deep*1e9
+print recovery_deep_ns
 .endc
 .end

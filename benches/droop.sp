@@ -4,6 +4,7 @@
 .include cells/comparator.spice
 .include cells/stage1.spice
 .include cells/stage2.spice
+.include benches/steer_gate.spice
 
 * supply
 VSUP vsup 0 PWL(0 0 1u {vdd})
@@ -31,24 +32,12 @@ RSPADS spad_step_src spad_step 200
 * 23 pulses into the top stage two, through a copy of stage one's STEER gate
 VPULSET pulse_top_src 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 23)
 RPULSET pulse_top_src pulse_top 200
-XMT1PT stn_top pulse_top vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ copy of stage one's STEER NAND
-XMT2PT stn_top vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ Done input tied high
-XMT1NT stn_top pulse_top ta_top 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, doubled
-XMT2NT ta_top vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ Done input tied high
-XMT3PT steer_top stn_top vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ copy of stage one's STEER driver
-XMT3NT steer_top stn_top 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ copy of stage one's STEER driver
-CWTT steer_top 0 8f  $ stage one's STEER wire load
+XGATET pulse_top steer_top vdd 0 steer_gate
 
 * one pulse into the other stage two, through the same gate
 VPULSES pulse_step_src 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 1)
 RPULSES pulse_step_src pulse_step 200
-XMT1PS stn_step pulse_step vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ copy of stage one's STEER NAND
-XMT2PS stn_step vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ Done input tied high
-XMT1NS stn_step pulse_step ta_step 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, doubled
-XMT2NS ta_step vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ Done input tied high
-XMT3PS steer_step stn_step vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ copy of stage one's STEER driver
-XMT3NS steer_step stn_step 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ copy of stage one's STEER driver
-CWTS steer_step 0 8f  $ stage one's STEER wire load
+XGATES pulse_step steer_step vdd 0 steer_gate
 
 * thresholds
 * Hold VREF1H and VREF2H at 0.7 V, above both tops, because the untrimmed

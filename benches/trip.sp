@@ -4,6 +4,7 @@
 .include cells/comparator.spice
 .include cells/stage1.spice
 .include cells/stage2.spice
+.include benches/steer_gate.spice
 
 * supply
 VSUP vsup 0 PWL(0 0 1u {vdd})
@@ -28,13 +29,7 @@ RSPAD spad_src spad 200
 * 23 pulses into stage two at the same time, through a copy of stage one's STEER gate
 VPULSE pulse_src 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 23)
 RPULSE pulse_src pulse 200
-XMT1P stn pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ copy of stage one's STEER NAND
-XMT2P stn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ Done input tied high
-XMT1N stn pulse ta 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, doubled
-XMT2N ta vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ Done input tied high
-XMT3P steer2 stn vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ copy of stage one's STEER driver
-XMT3N steer2 stn 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ copy of stage one's STEER driver
-CWT steer2 0 8f  $ stage one's STEER wire load
+XGATE pulse steer2 vdd 0 steer_gate
 
 * thresholds, the high ones ramped down at 2.5 mV/us one after the other
 * Hold VREF1H and VREF2H at 0.7 V while charging, above every held level,

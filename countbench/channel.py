@@ -24,7 +24,7 @@ CLEAR_AFTER_RISE = 60e-9
 SETTLED_GAP = 200e-9
 MAX_STEP = 20e-9
 SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)")
-OPTIONS = ".options klu method=gear trtol=2"
+OPTIONS = ".options klu method=gear trtol=1"
 
 
 class Train:
