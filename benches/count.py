@@ -17,6 +17,9 @@ from countbench.trim import TrimError  # noqa: E402
 
 NOMINAL = {"low": 144, "high": 576}
 THRESHOLDS = {"low": (0.2625, 0.2875), "high": (0.5625, 0.5875)}
+# the high-range 20 Mcps frame runs where the comparators are slowest and at typical
+RATED_HIGH = ("tt", "ss_cold")
+NOMINAL_VDD = {"tt": 1.8, "ss_cold": 1.62}
 
 
 def frames_after_clear(bench, supplied, nominal):
@@ -89,7 +92,7 @@ def main():
                 first = Frame("A", 200e-9, supplied)
                 waves = bench.alone(first)
                 second = None
-                rated = [Frame("C", 50e-9, supplied)]
+                rated = [Frame("C", 50e-9, supplied)] if corner in RATED_HIGH and abs(vdd - NOMINAL_VDD[corner]) < 1e-6 else []
             for frame in rated:
                 bench.alone(frame)
             usage = session.command("rusage traniter")
@@ -106,7 +109,7 @@ def main():
         print_figure("rate_error_20mcps", difference(named["C"].count, first.count), named["C"].reason or first.reason)
         if "D" in named:
             print_figure("lost_count_40mcps", largest_magnitude([difference(named["D"].count, first.count)]), named["D"].reason)
-    else:
+    elif "C" in named:
         print_figure("rate_error_high_20mcps", difference(named["C"].count, first.count), named["C"].reason or first.reason)
 
     if not math.isnan(first.count):

@@ -23,7 +23,7 @@ CLEAR_EDGE = 1e-9
 CLEAR_AFTER_RISE = 60e-9
 SETTLED_GAP = 200e-9
 MAX_STEP = 20e-9
-SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)")
+SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)", "v(sp)")
 OPTIONS = ".options klu method=gear trtol=1"
 
 
@@ -34,18 +34,23 @@ class Train:
         self.first_rise, self.period, self.count = first_rise, period, count
 
     def source(self, name, positive, negative, vdd):
+        """Return two endless trains in series, the second one inverted and starting where the
+        count ends, because ngspice's pulse count carries over from one circuit to the next."""
         delay = self.first_rise - EDGE / 2
-        return "%s %s %s pulse(0 %g %.12g %g %g %g %.12g %d)" % (
-            name, positive, negative, vdd, delay, EDGE, EDGE, PULSE_WIDTH - EDGE, self.period, self.count)
+        shape = "%g %g %g %.12g" % (EDGE, EDGE, PULSE_WIDTH - EDGE, self.period)
+        middle = "%s_end" % positive
+        return ["%s %s %s pulse(0 %g %.12g %s)" % (name, positive, middle, vdd, delay, shape),
+                "%s_end %s %s pulse(0 %g %.12g %s)" % (name, middle, negative, -vdd, delay + self.count * self.period, shape)]
 
     def end(self):
         return self.first_rise + (self.count - 1) * self.period + PULSE_WIDTH + EDGE
 
 
 def clear_source(starts, vdd):
-    """Return the CLEAR PWL: the start-up CLEAR, then a 10 ns CLEAR (50 % points) at each start."""
-    points = [(0.0, 0.0), (STARTUP_CLEAR, 0.0), (STARTUP_CLEAR + CLEAR_EDGE, vdd),
-              (STARTUP_CLEAR + STARTUP_CLEAR_WIDTH, vdd), (STARTUP_CLEAR + STARTUP_CLEAR_WIDTH + CLEAR_EDGE, 0.0)]
+    """Return the CLEAR PWL: CLEAR high from power-up until the bias has settled, then a 10 ns CLEAR
+    (50 % points) at each start, so WE is low from the supply ramp on."""
+    points = [(0.0, 0.0), (SUPPLY_RAMP, vdd), (STARTUP_CLEAR + STARTUP_CLEAR_WIDTH, vdd),
+              (STARTUP_CLEAR + STARTUP_CLEAR_WIDTH + CLEAR_EDGE, 0.0)]
     for start in starts:
         points += [(start, 0.0), (start + CLEAR_EDGE, vdd), (start + CLEAR_WIDTH, vdd), (start + CLEAR_WIDTH + CLEAR_EDGE, 0.0)]
     return "Vclr clr_src 0 pwl(%s)" % " ".join("%.12g %g" % point for point in points)
@@ -73,7 +78,7 @@ def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title):
     # frames in series, each silent outside its own pulses
     node = "0"
     for index, train in enumerate(trains):
-        lines.append(train.source("Vsp%d" % index, "sp%d" % index, node, vdd))
+        lines += train.source("Vsp%d" % index, "sp%d" % index, node, vdd)
         node = "sp%d" % index
     lines.append("Rsp %s sp 200" % node if trains else "Rsp 0 sp 200")
 
@@ -93,25 +98,24 @@ def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title):
 
 
 class Run:
-    """One transient of the channel with static sources, paused at WE where asked."""
+    """One transient of the channel with static sources, paused at WE where asked.
 
-    def __init__(self, session, vdd, temperature, lines, stop):
+    A paused transient is never resumed: ngspice 45 loses source breakpoints after a resume, and
+    then steps over whole SPAD pulses.
+    """
+
+    def __init__(self, session, vdd, temperature, lines, stop, we=False):
         self.session, self.vdd = session, vdd
         session.command("destroy all")
+        if session.loaded:
+            session.command("remcirc")
         session.load(lines)
         session.command("option temp=%g" % temperature)
         session.command("save time %s" % " ".join(SAVED))
-        session.command("stop when time > %.12g" % (FIRST_PULSE - 20e-9))
-        session.command("tran 0.1n %.12g 0 %g" % (stop, MAX_STEP))
-
-    def until(self, time, we=False):
-        """Resume until a time, or until WE rises, whichever comes first; return the pause time."""
-        self.session.command("delete all")
+        session.command("delete all")
         if we:
-            self.session.command("stop when v(we) > %g" % (self.vdd / 2))
-        self.session.command("stop when time > %.12g" % time)
-        self.session.command("resume")
-        return self.session.now()
+            session.command("stop when v(we) > %g" % (vdd / 2))
+        session.command("tran 0.1n %.12g 0 %g" % (stop, MAX_STEP))
 
     def waveforms(self):
         return {name: self.session.vector(name) for name in ("time",) + SAVED}
@@ -128,7 +132,19 @@ def measure_frame(frame, waves, vdd, window_end=None):
         if math.isnan(comparator) or comparator > frame.we_time + 0.1e-9:
             raise SpiceError("frame %s: WE rose before stage two's comparator, so the run is not trusted" % frame.name)
     frame.count, frame.reason = count_at_we(frame.rises(), frame.we_time)
+    check_pulses(frame, waves, vdd)
     return frame
+
+
+def check_pulses(frame, waves, vdd):
+    """Fail when a supplied pulse up to WE did not reach the SPAD pin, as when the solver steps over it."""
+    last = frame.we_time if not math.isnan(frame.we_time) else math.inf
+    middles = [rise + PULSE_WIDTH / 2 for rise in frame.rises() if rise <= last]
+    middles = [middle for middle in middles if middle <= waves["time"][-1]]
+    levels = sample(waves["time"], waves["v(sp)"], middles) if middles else []
+    missing = [index for index, level in enumerate(levels) if level < 0.8 * vdd]
+    if missing:
+        raise SpiceError("frame %s: pulse %d of %d never reached the SPAD pin" % (frame.name, missing[0] + 1, len(middles)))
 
 
 def stage_margins(frame, waves, thresholds):
@@ -152,9 +168,7 @@ def trim(session, header, cells, report=progress):
 
     def measure(bias):
         lines = netlist(header, cells, 1.8, bias, 1, 1.8, [train], [], "count bench trim")
-        run = Run(session, 1.8, 27, lines, after[-1] + 1e-9)
-        run.until(after[-1] + 1e-9)
-        waves = run.waveforms()
+        waves = Run(session, 1.8, 27, lines, after[-1] + 1e-9).waveforms()
         if waves["v(done1)"][-1] > 0.9:
             raise SpiceError("Done rose during the trim, so stage one reset itself")
         return float(sample(waves["time"], waves["v(hold1)"], after).mean())
@@ -177,9 +191,8 @@ class Bench:
         frame.first_rise = FIRST_PULSE
         frame.window = FIRST_PULSE - frame.period / 2
         train = Train(frame.first_rise, frame.period, frame.supplied)
-        run = Run(self.session, self.vdd, self.temperature, self.lines([train], [], "frame %s" % frame.name), train.end() + 100e-9)
-        run.until(train.end() + 50e-9, we=True)
-        waves = run.waveforms()
+        lines = self.lines([train], [], "frame %s" % frame.name)
+        waves = Run(self.session, self.vdd, self.temperature, lines, train.end() + 50e-9, we=True).waveforms()
         measure_frame(frame, waves, self.vdd)
         progress("frame %s: %d pulses at %.0f Mcps, count %s %s" % (frame.name, frame.supplied, 1e-6 / frame.period, frame.count, frame.reason))
         return waves
@@ -196,10 +209,7 @@ class Bench:
         second.window = clear_fall
         trailing = Train(second.first_rise, second.period, second.supplied)
         lines = self.lines([leading, trailing], [clear], "frames %s and %s" % (first.name, second.name))
-        run = Run(self.session, self.vdd, self.temperature, lines, trailing.end() + 100e-9)
-        run.until(clear_fall + 1e-9)
-        run.until(trailing.end() + 50e-9, we=True)
-        waves = run.waveforms()
+        waves = Run(self.session, self.vdd, self.temperature, lines, trailing.end() + 50e-9).waveforms()
         measure_frame(first, waves, self.vdd, window_end=clear)
         measure_frame(second, waves, self.vdd)
         for frame in (first, second):

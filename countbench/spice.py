@@ -72,6 +72,7 @@ class Session:
         self.log = log
         self.lines = []
         self.exited = None
+        self.loaded = False
         self._callbacks = (_SEND_CHAR(self._on_line), _SEND_STAT(self._on_status), _EXIT(self._on_exit))
         self.library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
         for setting in SETTINGS:
@@ -112,6 +113,7 @@ class Session:
         bad = [line for line in self.lines[start:] if is_error(line)]
         if code != 0 or bad:
             raise SpiceError("ngspice could not read the circuit: %s" % ("; ".join(bad) or "status %s" % code))
+        self.loaded = True
 
     def vector(self, name):
         """Return a real vector of the current plot as an array."""
