@@ -2,9 +2,9 @@
 .subckt bias VDD VSS IBIAS VBP VBPC VBN
 
 * reference leg
-XMREF DREF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ copy of the stage main device, L=8 for 0.7 % mirror sigma
+XMREF DREF VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=12 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ copy of the stage main device, 288 um2 for 0.5 % mirror sigma
 XMSWR SREF VSS DREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the on steering switch
-XMCR IBIAS VBPC SREF VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica cascode, same VSD on XMREF as in the stages
+XMCR IBIAS VBPC SREF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica cascode, same VSD on XMREF as in the stages
 XRBP IBIAS VBP sky130_fd_pr__res_generic_po w=0.5 l=2  $ strap from the pin to the gate line, 200 ohm
 
 * NMOS bias

@@ -33,11 +33,12 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
 6. With the pair's well tied to its source, the pair fell into triode whenever HOLD was low, and
    its gate capacitance then loaded the hold node: 190 fF at ff_hot against 160 fF at ff and
    27 C, where the trim is made. The low-range steps at ff_hot came out 4 % smaller than the
-   trimmed step, stage two held 287 mV after 12 steps against its 287.5 mV threshold, and the
-   channel would have counted 156. The pair's well now sits at VDD. Body effect raises the pair's
-   VSG most at low HOLD and keeps it saturated, and the input load is 45 to 64 fF from 0 to
-   0.25 V at every corner. A folded-cascode first stage gave the same flat load but took 84 ns
-   to decide at 1.25 mV, so it was not kept.
+   trimmed step. Stage one held 260.5 mV after 11 pulses against its 262.5 mV threshold and
+   counted 159 at 20 Mcps, and stage two held 287 mV after 12 steps against 287.5 mV. The pair's
+   well now sits at VDD. Body effect raises the pair's VSG most at low HOLD and keeps it
+   saturated, and the input load is 45 to 64 fF from 0 to 0.25 V at every corner. A
+   folded-cascode first stage gave the same flat load but took 84 ns to decide at 1.25 mV, so it
+   was not kept.
 
 7. The thick-oxide reset switch (nfet_g5v0d10v5, W/L 6/0.5) leaked 127 pA at ff_hot with HOLD at
    0.575 V, and the thin nfet_01v8 of W/L 4/0.15 leaked 73 pA, against an 80 pA budget for the
@@ -47,11 +48,13 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
 8. The trim first landed at 4.886 uA at tt, 2.3 % below 5.0 uA, with a 31 um MIM. The MIM is now
    31.2 um square.
 
-9. The HOLD-leg cascode of W/L 4/1 carried 25 fF of gate and junction on its source. After each
-   pulse that charge drained into HOLD over hundreds of nanoseconds, so a step measured 40 ns
-   after its pulse was up to 1 mV short of one measured 190 ns after. At ff_hot the low range
-   counted 159 at 20 Mcps and 144 at 5 Mcps. The cascodes are now W/L 1/0.35, which still leave
-   over 400 mV of headroom at ss_cold, and the count no longer depends on the rate.
+9. ``trip`` measured 0.31 step of trip sigma on stage one, with 0.88 % of step sigma against the
+   0.8 % budget. Stage one's and stage two's steps did not correlate, so the spread came from
+   each current switch. Its cascodes of W/L 1/0.35 have 18 mV of Vt sigma, and the offset between
+   the HOLD-leg and the dump-leg cascode moves node D between the two states, which adds or takes
+   charge at every pulse. A bench of one switch over 24 mismatch samples gave 0.84 % with these
+   cascodes and 0.57 % with cascodes of 4/0.5, which are now used; the main mirror devices also
+   grew from 16/8 to 24/12. Trip sigma is now 0.26 and 0.21 step.
 
 10. A comparator driven far past its threshold needed 10.7 ns to recover, against a 6 ns budget,
     and stage two could be driven there when pulses kept arriving after WE. WE now blocks stage
@@ -72,8 +75,11 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
 13. The count bench first moved its SPAD and CLEAR waveforms with ``alter`` while the transient
     was paused. ngspice schedules a PWL source's next breakpoint from the old waveform, so the
     first pulses after the change could fall between time steps, and one pulse of a high-range
-    frame was lost. Every transient now has sources fixed at load time, and frame A is cut at its
-    count by the source itself.
+    frame was lost. With fixed sources the bench still paused and resumed each transient, and
+    after a resume ngspice stopped setting the SPAD source's breakpoints: in one session a frame
+    received 31 of its 663 pulses and never reached WE. Every transient now runs from start to
+    end with sources fixed at load time, pausing only at the WE that ends it, and each frame
+    checks that every pulse up to WE reached the SPAD pin.
 
 14. The count script first searched for frame B's WE from half a period before its first pulse.
     Frame A's WE rose 13 ns before that pulse, so frame B read as a failure. Each frame's search

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by working concrete cases through it at the
 worst corner. The table keeps each failing case, its severity, the change it brought and the test
-or run that now covers it. A second review of the plan added the cases C1 to C3. Results quote the
-``signoff sim`` runs of the schematic named in the last column. A row whose test is not built yet
-says so.
+or run that now covers it. A second review of the plan added the cases C1 to C3. Results quote
+the schematic runs of ``signoff run signoff/counter.toml`` and of the block decks named in the
+last column. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -20,17 +20,16 @@ says so.
      - A pfet_01v8 input pair needs about 1.2 V of VSG at ss_cold, so its input ceiling (0.34 V) lies
        below the high-range thresholds and the decision takes microseconds.
      - fatal
-     - pfet_01v8_lvt input pair in its own well, PMOS tail on VBP, tail of 15 uA sized for
-       0.65 V at the input.
-     - ``comparator_block`` at ss_cold with 0.6 V at the input: decision 11.0 ns at 5 mV,
-       tail 15.8 uA, tail headroom 141 mV (rows ``comparator_*``, met).
+     - pfet_01v8_lvt input pair, PMOS tail on VBP, tail of 12 uA sized for 0.65 V at the input.
+     - ``comparator_block`` at ss_cold with 0.6 V at the input: decision 18.3 ns at 5 mV,
+       tail 12.4 uA, tail headroom 13 mV (rows ``comparator_*``, met).
    * - R2
      - With pfet_01v8 mirror and cascode devices the main device sits in triode at ss_cold and
        the step falls by 10 % or more.
      - fatal
-     - lvt main devices of W/L 16/8, lvt cascodes, a replica switch and cascode in the reference
+     - lvt main devices of W/L 24/12, lvt cascodes, a replica switch and cascode in the reference
        leg.
-     - ``bias_headroom`` at ss_cold: main device VSD 156 mV above saturation, IBIAS pin 0.67 V
+     - ``bias_headroom`` at ss_cold: main device VSD 233 mV above saturation, IBIAS pin 0.67 V
        (rows ``switch_main_headroom``, ``ibias_pin_floor``, met).
    * - R3
      - A comparator still high when a 10 ns CLEAR ends sets WE or Done again, and the next frame
@@ -71,12 +70,13 @@ says so.
      - serious
      - HOLD on the MIM top plate, one steering-gate design and load for both stages, stage one's
        HOLD wire load on stage two.
-     - ``count_low`` and ``count_high`` print both stages' steps, overdrive and margin.
+     - ``count_low`` and ``count_high`` print both stages' steps, overdrive and margin;
+       ``count_high_typical`` and ``count_high_supply`` (met).
    * - R9
      - Parasitics of 30 to 75 fF beside the MIM move the typical trim away from 5.0 uA.
      - serious
      - C_H of 31.2 um by 31.2 um, so the whole hold node is 2.0 pF.
-     - ``count_low`` at tt: trim 4.95 uA, 1.0 % below 5.0 uA.
+     - ``count_low`` prints ``ibias_trim_ua`` at every corner; the figure at tt is in the README.
    * - R10
      - A model that divides by the nominal 2 pF is off by up to 0.43 step.
      - serious
@@ -93,34 +93,38 @@ says so.
      - serious
      - Leakage measured first. The thick-oxide switch leaked 127 pA and the thin switch of
        L = 0.15 um 73 pA, so the switch is nfet_01v8 of W/L 4/0.18 (23 pA).
-     - ``reset_leakage`` at ff_hot (rows ``hold_leak_*``); ``droop``.
+     - ``reset_leakage`` at ff_hot: 17.9 pA net at 0.575 V (rows ``hold_leak_*``, met);
+       ``droop``: 0.07 step (met).
    * - R13
      - After the 27 C trim, stage one's low-range trip at ss_cold keeps 5.7 mV of overdrive and a
        slow first stage misses the 45 ns window.
      - serious
      - Decision under 35 ns at 5 mV at ss_cold; first stage of at least 10 uA.
-     - ``rate_error_20mcps`` at ss_cold; ``count_low`` prints each stage's overdrive.
+     - ``rate_error_20mcps`` at ss_cold (met); ``count_low`` prints each stage's overdrive.
    * - R14
      - V0 moves about 1.4 mV over the supply range.
      - minor
      - V0 budget of 1.5 mV.
-     - ``count_low_supply`` and ``count_high_supply``.
+     - ``count_low_supply`` and ``count_high_supply`` (met).
    * - C1
      - RANGE changed shortly before CLEAR moves stage two's threshold from 587.5 to 287.5 mV with
        15 steps held, and WE rises although no count was reached.
      - serious
      - Both RANGE muxes are fed by a latch that is open only while CLRI is high.
-     - Built into ``stage1`` and ``stage2``; no bench changes RANGE during a frame yet
-       (pending).
+     - ``range_change``: stage two holds 15 steps in the high range, RANGE goes low, and WE
+       stays under 0.2 mV until CLEAR; after the CLEAR stage two counts 12 steps (rows
+       ``range_change_*``, met).
    * - C2
      - In the high range at 20 Mcps stage two keeps 1.25 mV of overdrive, and a comparator that
        meets the 5 mV budget can decide too late.
      - serious
      - Decision budgeted at 1.25 mV within 40 ns at ss_cold; a high-range frame at 20 Mcps.
-     - ``comparator_decision_1mv25`` (19.7 ns at ss_cold) and ``rate_error_high_20mcps``.
+     - ``comparator_decision_1mv25`` (29.7 ns at ss_cold, met) and ``rate_error_high_20mcps``
+       at tt and ss_cold (met).
    * - C3
      - Rows with only a maximum pass large negative errors, such as a lost count of -66.
      - serious
-     - ``lost_count_40mcps``, both droop figures and both trip-error figures are magnitudes; the
-       droop figure is the larger of the two held levels.
-     - ``tests/test_levels.py`` (largest magnitude in either order).
+     - ``lost_count_40mcps`` and both droop figures are magnitudes, and each droop figure is the
+       larger of its stage's two held levels. The trip-error figures wait for the model bench,
+       which must print them as magnitudes too.
+     - ``tests/test_levels.py`` (largest magnitude in either order); the ``droop`` deck.

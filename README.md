@@ -1,0 +1,134 @@
+# Two-stage analog photon counter for SKY130
+
+This is a hard IP channel for a SPAD line sensor on SKY130. It counts SPAD pulses of 10 ns and
+asserts write enable (WE) once 144 pulses (RANGE low, 12 x 12) or 576 pulses (RANGE high,
+24 x 24) have arrived since the last CLEAR. Each of its two stages steers a 5 uA mirror current
+into a 2 pF MIM hold capacitor for the length of a pulse, so its held voltage climbs by 25 mV a
+pulse. Stage one trips half a step below its 11th (23rd) step. Its Done latch then steers the next
+pulse into stage two and resets stage one during that pulse, so every stage-two step has the
+pulse's own width. Stage two trips on its 12th (24th) step and sets WE, which holds until CLEAR.
+
+```
+              IBIAS (5 uA sink, trimmed per process corner)
+                 |
+            +----v----+ VBP VBPC VBN
+            |  bias   |--------------+-----------------------+
+            +---------+              |                       |
+                            +--------v---------+     +-------v----------+
+  SPAD ------------------->|      stage1      |     |      stage2      |
+  CLEAR --+--------------->| current_switch   |STEER| current_switch   |---> WE
+  RANGE --|--+------------>| C_H, reset, mux  |---->| C_H, reset, mux  |
+  VREF1L/H|--|------------>| comparator       |COMP2| comparator       |<--- VREF2L/H
+          |  |             | Done latch,      |<----| WE latch         |
+          |  |             | internal clear   |CLRI |                  |
+          |  |             +------------------+---->+--^-----^---------+
+          +--|-----------------------------------------+     |
+             +-----------------------------------------------+
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), simulated by
+`signoff run signoff/counter.toml` at the commit that holds this README, on three corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res
+and cap low). Counts are taken after the IBIAS trim at 27 C and 1.8 V of each process corner.
+"Worst" is the worst value over the corners, or the statistic over 30 mismatch samples.
+
+| Figure | Limit | Worst | Where |
+|---|---|---|---|
+| Total count, low range | 129.6 to 158.4 | 144 | every corner |
+| Total count, high range | 518.4 to 633.6 | 576 | every corner |
+| Count at 20 Mcps less count at 5 Mcps, low range | 0 | 0 | every corner |
+| Count at 20 Mcps less count at 5 Mcps, high range | 0 | 0 | tt, ss_cold |
+| Count at 40 Mcps less count at 5 Mcps, low range (goal) | 0 | 0 | tt |
+| Frame right after a 10 ns CLEAR less the first frame | 0 | 0 | every corner |
+| Count at 1.62 V and 1.98 V, low and high range | 144, 576 | 144, 576 | tt |
+| Trip point sigma, stage one and stage two, untrimmed | 0.35 step | see note | tt, 30 samples |
+| Held voltage droop over 200 us, stage one and two | 0.5 step | 0.067, 0.069 step | ff_hot |
+| Supply current at 1 Mcps, IBIAS included | 100 uA | 82.1 uA | tt |
+| Model trip point against transistors | 0.2 step | not built yet | |
+
+The trip sigma of the run above was 0.316 and 0.274 step. The main mirror devices have since
+grown from W/L 16/8 to 24/12, and the table will be refreshed from the next whole run.
+
+The block benches hold these project rows at every corner: comparator decision 18.3 ns at
+5 mV and 29.7 ns at 1.25 mV of overdrive (ss_cold, limits 35 and 40 ns), recovery from one
+step above the threshold 5.1 ns (limit 6 ns), first stage 12.4 uA, hold-node leakage 17.9 pA at
+ff_hot (limit 80 pA), and main mirror VSD 233 mV above saturation at ss_cold (limit 50 mV).
+
+`signoff/pending` lists what is not met or not built yet, with its reason. Only `SIGNOFF PASS`
+on the last line of `signoff run` is signed off, and the channel is not signed off until the
+list is empty.
+
+## Getting started
+
+You need the tools of this machine: `signoff` (the sign-off command that judges every figure
+against the locked limits), ngspice 45 with its shared library `libngspice.so.0`, the sky130A
+PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest.
+
+| Command | What it runs |
+|---|---|
+| `make` | The low-range count at the typical corner (`signoff sim ... count_low --corner tt`) |
+| `make test` | The unit tests of the measurement scripts, then the whole `signoff run` |
+| `make slow`, `make fast` | Both count benches at ss_cold or ff_hot |
+| `make pending` | The open items |
+
+`.ci/run` installs the Python packages and calls `make test`.
+
+## Blocks
+
+| File | Block | Ports |
+|---|---|---|
+| `cells/bias.spice` | Reference leg with replica switch and cascode, VBPC and VBN, decoupling | VDD VSS IBIAS VBP VBPC VBN |
+| `cells/current_switch.spice` | Main mirror device, steering pair, two matched cascodes | VDD VSS VBP VBPC CHARGE CHARGE_B HOLD |
+| `cells/comparator.spice` | PMOS pair with diode loads, current-mirror gain stage, output stage, inverter | VDD VSS VBP VBN INP INM OUT |
+| `cells/stage1.spice` | SPAD and CLEAR buffers, Done latch, internal clear, RANGE latch and mux, steering gates, C_H, reset | VDD VSS VBP VBPC VBN SPAD CLEAR RANGE VREFL VREFH COMP2 STEER CLRI DONE HOLD |
+| `cells/stage2.spice` | Steering gate, C_H, reset, RANGE latch and mux, comparator, WE latch and driver | VDD VSS VBP VBPC VBN STEER CLRI RANGE VREFL VREFH COMP WE HOLD |
+| `cells/counter.spice` | Wiring of the three blocks | VDD VSS IBIAS SPAD CLEAR RANGE VREF1L VREF1H VREF2L VREF2H WE DONE1 HOLD1 HOLD2 |
+
+Both RANGE muxes take RANGE through a latch that is open only during the internal clear, so a
+change of RANGE takes effect at the next CLEAR. The internal clear holds until both comparators
+read low. Once WE is set, stage two takes no further steps.
+
+## Benches
+
+| Bench | Kind | Figures |
+|---|---|---|
+| `count_low` | `benches/count.py low` | trim, then frame A at 5 Mcps, frame B 2 ns after a 10 ns CLEAR that follows A's WE, frame C at 20 Mcps and, at tt and 1.8 V, frame D at 40 Mcps |
+| `count_high` | `benches/count.py high` | trim, then frame A at 5 Mcps and, at tt and ss_cold, frame C at 20 Mcps |
+| `trip` | deck, 30 mismatch samples | trip point of each stage in its own steps |
+| `droop` | deck | droop of each stage over 200 us at the high-range top and at one step |
+| `supply` | deck | supply current at 1 Mcps |
+| `comparator_block` | deck | decision, recovery, tail current and headroom |
+| `bias_headroom` | deck | mirror and cascode headroom, IBIAS pin voltage |
+| `reset_leakage` | deck | net leakage of each hold node at ff_hot |
+| `range_change` | deck | WE while RANGE changes before CLEAR, and the count after it |
+
+Every bench feeds the channel through the source impedances of the system: SPAD through 200 ohm
+with 0.5 ns edges, CLEAR and RANGE through 1 kohm, each VREF through 5 kohm with 1 pF, IBIAS
+into a sink with 10 Mohm and 0.5 pF, VDD through 1 ohm, and WE into 20 fF.
+
+A count frame supplies 1.15 times the nominal count and stops at WE. A frame without WE prints
+its figure as nan with the reason. The count scripts under `countbench/` drive ngspice through
+its shared library, one session a bench run, and their tests are under `tests/`.
+
+## CPU time
+
+Each count job prints `cpu_minutes`. In the whole run above, on eight cores at once, the jobs
+took:
+
+| Job | tt | tt 1.62 V | tt 1.98 V | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| `count_low` | 8.6 | 6.7 | 6.8 | 6.9 | 7.2 |
+| `count_high` | 13.5 | 6.7 | 6.8 | 13.4 | 8.0 |
+
+The whole run took 105 CPU-minutes. `count_high` at tt and ss_cold and `count_low` at tt exceed
+the budget of 8 CPU-minutes a job, because the high range's 20 Mcps frame doubles the pulses
+and every pulse edge needs about 100 time steps at the accuracy the step needs. This is an open
+item in `signoff/pending`.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with each failing case, its fix and the test
+  that covers it.
+- `doc/design_failures.rst`: each design failure met so far, its cause and its fix.
