@@ -21,15 +21,15 @@ last column. A row whose test is not built yet says so.
        below the high-range thresholds and the decision takes microseconds.
      - fatal
      - pfet_01v8_lvt input pair, PMOS tail on VBP, tail of 12 uA sized for 0.65 V at the input.
-     - ``comparator_block`` at ss_cold with 0.6 V at the input: decision 18.3 ns at 5 mV,
-       tail 12.4 uA, tail headroom 13 mV (rows ``comparator_*``, met).
+     - ``comparator_block`` at ss_cold with 0.6 V at the input: decision 18.4 ns at 5 mV,
+       tail 12.4 uA, tail headroom 14 mV (rows ``comparator_*``, met).
    * - R2
      - With pfet_01v8 mirror and cascode devices the main device sits in triode at ss_cold and
        the step falls by 10 % or more.
      - fatal
      - lvt main devices of W/L 24/12, lvt cascodes, a replica switch and cascode in the reference
        leg.
-     - ``bias_headroom`` at ss_cold: main device VSD 233 mV above saturation, IBIAS pin 0.67 V
+     - ``bias_headroom`` at ss_cold: main device VSD 237 mV above saturation, IBIAS pin 0.67 V
        (rows ``switch_main_headroom``, ``ibias_pin_floor``, met).
    * - R3
      - A comparator still high when a 10 ns CLEAR ends sets WE or Done again, and the next frame
@@ -76,7 +76,8 @@ last column. A row whose test is not built yet says so.
      - Parasitics of 30 to 75 fF beside the MIM move the typical trim away from 5.0 uA.
      - serious
      - C_H of 31.2 um by 31.2 um, so the whole hold node is 2.0 pF.
-     - ``count_low`` prints ``ibias_trim_ua`` at every corner; the figure at tt is in the README.
+     - ``count_low`` prints ``ibias_trim_ua`` at every corner: 4.98 uA at tt, 0.3 % below
+       5.0 uA.
    * - R10
      - A model that divides by the nominal 2 pF is off by up to 0.43 step.
      - serious
@@ -87,14 +88,16 @@ last column. A row whose test is not built yet says so.
      - serious
      - One ngspice session a count job, the trim in the same session, only measured nodes
        saved.
-     - CPU minutes of each count job are printed as ``cpu_minutes`` and listed in the README.
+     - Each count job prints ``cpu_minutes``: ``count_low`` takes 5.6 to 6.6 and ``count_high``
+       6.7 to 12.3, over the budget at tt and ss_cold, where it runs its 20 Mcps frame (open).
+       The whole run takes 95 CPU-minutes.
    * - R12
      - The thick-oxide reset switch may leak 60 to 80 pA at ff_hot against a 60 pA budget.
      - serious
      - Leakage measured first. The thick-oxide switch leaked 127 pA and the thin switch of
        L = 0.15 um 73 pA, so the switch is nfet_01v8 of W/L 4/0.18 (23 pA).
-     - ``reset_leakage`` at ff_hot: 17.9 pA net at 0.575 V (rows ``hold_leak_*``, met);
-       ``droop``: 0.07 step (met).
+     - ``reset_leakage`` at ff_hot: 17.5 pA net at 0.575 V (rows ``hold_leak_*``, met);
+       ``droop``: 0.06 step (met).
    * - R13
      - After the 27 C trim, stage one's low-range trip at ss_cold keeps 5.7 mV of overdrive and a
        slow first stage misses the 45 ns window.

@@ -28,11 +28,12 @@ pulse's own width. Stage two trips on its 12th (24th) step and sets WE, which ho
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated by
-`signoff run signoff/counter.toml` at the commit that holds this README, on three corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res
-and cap low). Counts are taken after the IBIAS trim at 27 C and 1.8 V of each process corner.
-"Worst" is the worst value over the corners, or the statistic over 30 mismatch samples.
+Every figure below comes from the schematic, since no block is drawn yet. They were made by
+`signoff run signoff/counter.toml` as `.ci/run` ran it on a clean clone on 2026-12-20, at three
+corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V,
+85 C, res and cap low). Counts are taken after the IBIAS trim at 27 C and 1.8 V of each process
+corner, which lands at 4.98 uA at tt, 5.58 uA at ss and 4.42 uA at ff. "Worst" is the worst
+value over the corners, or the statistic over 30 mismatch samples.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
@@ -43,18 +44,20 @@ and cap low). Counts are taken after the IBIAS trim at 27 C and 1.8 V of each pr
 | Count at 40 Mcps less count at 5 Mcps, low range (goal) | 0 | 0 | tt |
 | Frame right after a 10 ns CLEAR less the first frame | 0 | 0 | every corner |
 | Count at 1.62 V and 1.98 V, low and high range | 144, 576 | 144, 576 | tt |
-| Trip point sigma, stage one and stage two, untrimmed | 0.35 step | see note | tt, 30 samples |
-| Held voltage droop over 200 us, stage one and two | 0.5 step | 0.067, 0.069 step | ff_hot |
+| Trip point sigma, stage one, untrimmed | 0.35 step | 0.259 step | tt, 30 samples |
+| Trip point sigma, stage two, untrimmed | 0.35 step | 0.212 step | tt, 30 samples |
+| Held voltage droop over 200 us, stage one and two | 0.5 step | 0.058, 0.060 step | ff_hot |
 | Supply current at 1 Mcps, IBIAS included | 100 uA | 82.1 uA | tt |
 | Model trip point against transistors | 0.2 step | not built yet | |
 
-The trip sigma of the run above was 0.316 and 0.274 step. The main mirror devices have since
-grown from W/L 16/8 to 24/12, and the table will be refreshed from the next whole run.
+At tt, stage one holds 0.41 step above its threshold after its tripping pulse and 0.58 step
+below it one pulse earlier in the low range (0.44 and 0.55 in the high range), and stage two
+keeps about the same margins.
 
-The block benches hold these project rows at every corner: comparator decision 18.3 ns at
-5 mV and 29.7 ns at 1.25 mV of overdrive (ss_cold, limits 35 and 40 ns), recovery from one
-step above the threshold 5.1 ns (limit 6 ns), first stage 12.4 uA, hold-node leakage 17.9 pA at
-ff_hot (limit 80 pA), and main mirror VSD 233 mV above saturation at ss_cold (limit 50 mV).
+The block benches hold these project rows at every corner: comparator decision 18.4 ns at 5 mV
+and 29.7 ns at 1.25 mV of overdrive (worst at ss_cold, limits 35 and 40 ns), recovery from one
+step above the threshold 5.1 ns (limit 6 ns), first stage 12.4 uA, main mirror VSD 237 mV above
+saturation at ss_cold (limit 50 mV) and hold-node leakage 17.5 pA at ff_hot (limit 80 pA).
 
 `signoff/pending` lists what is not met or not built yet, with its reason. Only `SIGNOFF PASS`
 on the last line of `signoff run` is signed off, and the channel is not signed off until the
@@ -114,18 +117,18 @@ its shared library, one session a bench run, and their tests are under `tests/`.
 
 ## CPU time
 
-Each count job prints `cpu_minutes`. In the whole run above, on eight cores at once, the jobs
-took:
+Each count job prints `cpu_minutes`. In the run above, with eight jobs at once on eight cores,
+the jobs took:
 
 | Job | tt | tt 1.62 V | tt 1.98 V | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `count_low` | 8.6 | 6.7 | 6.8 | 6.9 | 7.2 |
-| `count_high` | 13.5 | 6.7 | 6.8 | 13.4 | 8.0 |
+| `count_low` | 6.6 | 5.9 | 5.6 | 5.6 | 5.7 |
+| `count_high` | 12.3 | 7.0 | 7.0 | 12.0 | 6.7 |
 
-The whole run took 105 CPU-minutes. `count_high` at tt and ss_cold and `count_low` at tt exceed
-the budget of 8 CPU-minutes a job, because the high range's 20 Mcps frame doubles the pulses
-and every pulse edge needs about 100 time steps at the accuracy the step needs. This is an open
-item in `signoff/pending`.
+The whole run took 95 CPU-minutes, within the 120 CPU-minutes of the budget. `count_high` at tt
+and ss_cold exceeds the budget of 8 CPU-minutes a job, because the high range's 20 Mcps frame
+doubles the pulses and each pulse edge needs about 100 time steps at the accuracy that the step
+needs. This is an open item in `signoff/pending`.
 
 ## Documents
 
