@@ -169,6 +169,7 @@ def trim(session, header, cells, report=progress):
     def measure(bias):
         lines = netlist(header, cells, 1.8, bias, 1, 1.8, [train], [], "count bench trim")
         waves = Run(session, 1.8, 27, lines, after[-1] + 1e-9).waveforms()
+        check_pulses(Frame("trim", TRIM_PERIOD, TRIM_PULSES, first_rise=FIRST_PULSE), waves, 1.8)
         if waves["v(done1)"][-1] > 0.9:
             raise SpiceError("Done rose during the trim, so stage one reset itself")
         return float(sample(waves["time"], waves["v(hold1)"], after).mean())

@@ -1,0 +1,97 @@
+"""Tests of the frame checks on simulated waveforms."""
+
+import math
+
+import numpy
+import pytest
+
+from countbench.channel import check_pulses, measure_frame, stage_margins
+from countbench.frames import Frame
+from countbench.spice import SpiceError
+
+VDD = 1.8
+PERIOD = 200e-9
+
+
+def train(rises, times, skip=()):
+    """Return a SPAD waveform with 10 ns pulses at the given 50 % rise times, leaving out some."""
+    values = numpy.zeros_like(times)
+    for index, rise in enumerate(rises):
+        if index not in skip:
+            values[(times >= rise) & (times < rise + 10e-9)] = VDD
+    return values
+
+
+def step(times, at, low=0.0, high=VDD):
+    return numpy.where(times >= at, high, low)
+
+
+def waves_for(frame, we_at, comparator_at, skip=()):
+    times = numpy.arange(0.0, frame.first_rise + (frame.supplied + 1) * frame.period, 0.5e-9)
+    return {
+        "time": times,
+        "v(sp)": train(frame.rises(), times, skip),
+        "v(we)": step(times, we_at),
+        "v(xc.comp2)": step(times, comparator_at),
+    }
+
+
+def frame_of(supplied=166):
+    return Frame("A", PERIOD, supplied, first_rise=4.5e-6, window=4.4e-6)
+
+
+def test_count_is_taken_at_we():
+    frame = frame_of()
+    we = frame.rises()[143] + 12e-9
+    measure_frame(frame, waves_for(frame, we, we - 0.3e-9), VDD)
+    assert frame.count == 144
+
+
+def test_we_before_the_comparator_is_refused():
+    frame = frame_of()
+    we = frame.rises()[143] + 12e-9
+    with pytest.raises(SpiceError, match="before stage two's comparator"):
+        measure_frame(frame, waves_for(frame, we, we + 2e-9), VDD)
+
+
+def test_missing_we_gives_nan_with_a_reason():
+    frame = frame_of()
+    measure_frame(frame, waves_for(frame, 1.0, 1.0), VDD)
+    assert math.isnan(frame.count) and "no WE" in frame.reason
+
+
+def test_a_pulse_that_never_reached_spad_is_refused():
+    frame = frame_of()
+    we = frame.rises()[143] + 12e-9
+    with pytest.raises(SpiceError, match="pulse 31 of 144"):
+        measure_frame(frame, waves_for(frame, we, we - 0.3e-9, skip=(30,)), VDD)
+
+
+def test_a_pulse_after_we_is_not_checked():
+    frame = frame_of()
+    we = frame.rises()[143] + 12e-9
+    frame.we_time = we
+    check_pulses(frame, waves_for(frame, we, we, skip=(150,)), VDD)
+
+
+def test_margins_of_a_simulated_staircase():
+    frame = frame_of(166)
+    frame.we_time = frame.rises()[143] + 12e-9
+    times = numpy.arange(0.0, frame.first_rise + 170 * PERIOD, 1e-9)
+    hold1 = numpy.full_like(times, -0.002)
+    hold2 = numpy.full_like(times, -0.002)
+    level1, level2 = -0.002, -0.002
+    for index, rise in enumerate(frame.rises()):
+        after = times >= rise + 10e-9
+        if index % 12 == 11:
+            level1 = -0.002
+            level2 += 0.025
+        else:
+            level1 += 0.025
+        hold1[after] = level1
+        hold2[after] = level2
+    margins = stage_margins(frame, {"time": times, "v(hold1)": hold1, "v(hold2)": hold2}, (0.2625, 0.2875))
+    trips, step_size, overdrive, margin = margins["stage1"]
+    assert trips == 11 and step_size == pytest.approx(0.025)
+    assert overdrive == pytest.approx((0.273 - 0.2625) / 0.025) and margin == pytest.approx((0.2625 - 0.248) / 0.025)
+    assert margins["stage2"][0] == 12
