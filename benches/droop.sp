@@ -76,6 +76,8 @@ tran 0.1n 205.85u 0 2u
 * levels before charging, then at both ends of the hold
 meas tran v0_1 find v(hold1_top) at=4.49u
 meas tran v0_2 find v(hold2_top) at=4.49u
+meas tran v0_1s find v(hold1_step) at=4.49u
+meas tran v0_2s find v(hold2_step) at=4.49u
 meas tran top1_start find v(hold1_top) at=5.85u
 meas tran top2_start find v(hold2_top) at=5.85u
 meas tran bottom1_start find v(hold1_step) at=5.85u
@@ -94,10 +96,14 @@ let droop_stage2_top_mv = (top2_end - top2_start)*1e3
 let droop_stage2_step_mv = (bottom2_end - bottom2_start)*1e3
 let droop_stage1_steps = max(abs(droop_stage1_top_mv), abs(droop_stage1_step_mv))/(step1*1e3)
 let droop_stage2_steps = max(abs(droop_stage2_top_mv), abs(droop_stage2_step_mv))/(step2*1e3)
+* height of the one-step levels, so a stage that never charged cannot pass
+let one_step_stage1_steps = (bottom1_start - v0_1s)/step1
+let one_step_stage2_steps = (bottom2_start - v0_2s)/step2
 let step_stage1_mv = step1*1e3
 let step_stage2_mv = step2*1e3
 print droop_stage1_steps droop_stage2_steps
 print droop_stage1_top_mv droop_stage1_step_mv droop_stage2_top_mv droop_stage2_step_mv
 print step_stage1_mv step_stage2_mv
+print one_step_stage1_steps one_step_stage2_steps
 .endc
 .end

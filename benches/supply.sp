@@ -37,7 +37,7 @@ C2H vref2h 0 1p
 XC vdd 0 ibias spad clear range vref1l vref1h vref2l vref2h we done1 hold1 hold2 counter
 CWE we 0 20f
 
-.save i(vsup)
+.save i(vsup) v(hold2)
 
 .options klu method=gear trtol=1
 
@@ -49,6 +49,11 @@ tran 0.1n 28.5u 0 100n
 * IBIAS flows from VDD through the bias leg into the sink, so it is included.
 meas tran supply_avg avg i(vsup) from=4.49u to=28.49u
 let idd_ua = -supply_avg*1e6
-print idd_ua
+
+* stage two's steps, so a channel that did not count cannot pass
+meas tran hold2_start find v(hold2) at=4.49u
+meas tran hold2_end find v(hold2) at=28.49u
+let counted_steps = (hold2_end - hold2_start)/0.025
+print idd_ua counted_steps
 .endc
 .end

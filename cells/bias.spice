@@ -15,7 +15,7 @@ XRDN DN VBN sky130_fd_pr__res_generic_po w=0.5 l=2  $ same strap as the referenc
 * cascode bias
 XMNC DC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 2.5 uA, half of XMND
 XMPC DC DC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ weak diode sets VBPC a cascode VSG plus the main device's VSD below VDD
-XRPC DC VBPC sky130_fd_pr__res_generic_po w=0.5 l=2
+XRPC DC VBPC sky130_fd_pr__res_generic_po w=0.5 l=2  $ same strap as the reference, keeps the layouts alike
 
 * decoupling
 XCBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 1.7 pF, holds VBP against switch feedthrough
