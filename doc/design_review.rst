@@ -88,9 +88,9 @@ last column. A row whose test is not built yet says so.
      - serious
      - One ngspice session a count job, the trim in the same session, only measured nodes
        saved.
-     - Each count job prints ``cpu_minutes``: ``count_low`` takes 5.6 to 7.7 and ``count_high``
-       6.7 to 13.6 in the clean-clone runs, over the budget at tt and ss_cold, where it runs its
-       20 Mcps frame (open). One whole run took 95 CPU-minutes.
+     - Each count job prints ``cpu_minutes``: ``count_low`` takes 5.6 to 8.6 and ``count_high``
+       6.7 to 15.3 in three clean-clone runs, over the budget at tt and ss_cold, where it runs
+       its 20 Mcps frame (open). One whole run took 95 CPU-minutes.
    * - R12
      - The thick-oxide reset switch may leak 60 to 80 pA at ff_hot against a 60 pA budget.
      - serious

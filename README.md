@@ -123,14 +123,15 @@ at once on eight cores, the jobs took:
 
 | Job | tt | tt 1.62 V | tt 1.98 V | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `count_low` | 7.7 | 6.3 | 6.4 | 6.8 | 6.7 |
-| `count_high` | 13.5 | 7.3 | 7.5 | 13.6 | 8.0 |
+| `count_low` | 8.6 | 7.0 | 7.0 | 7.2 | 7.3 |
+| `count_high` | 15.0 | 8.1 | 8.5 | 15.3 | 8.4 |
 
-An earlier clean-clone run of the same circuits took 95 CPU-minutes in all, within the
-120 CPU-minutes of the budget. `count_high` exceeds the budget of 8 CPU-minutes a job at tt and
-ss_cold, and reaches it at ff_hot, because the high range's 20 Mcps frame doubles the pulses and
-each pulse edge needs about 100 time steps at the accuracy that the step needs. This is an open
-item in `signoff/pending`.
+Across three clean-clone runs the same jobs took 5.6 to 8.6 (`count_low`) and 6.7 to 15.3
+(`count_high`) CPU-minutes, depending on the load of the machine. One whole run took
+95 CPU-minutes, within the 120 CPU-minutes of the budget. `count_high` exceeds the budget of
+8 CPU-minutes a job at tt and ss_cold in every run, because the high range's 20 Mcps frame
+doubles the pulses and each pulse edge needs about 100 time steps at the accuracy that the step
+needs, and the other count jobs come close to it. This is an open item in `signoff/pending`.
 
 ## Documents
 
