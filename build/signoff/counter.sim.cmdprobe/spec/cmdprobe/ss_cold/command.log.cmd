@@ -1,1 +1,0 @@
-cd /work/main && bash -e -o pipefail -c 'bash -c '"'"'echo HDR=$SIGNOFF_HEADER; cat $SIGNOFF_HEADER | grep -v spare; echo NET=$SIGNOFF_NETLIST; head -3 $SIGNOFF_NETLIST; env | grep SIGNOFF; echo x = 1'"'"''
