@@ -1,6 +1,6 @@
 * Bias and current switch headroom bench
 .include cells/bias.spice
-.include cells/current_switch.spice
+.include cells/loaded/current_switch_loaded.spice
 
 * supply
 VSUP vsup 0 PWL(0 0 1u {vdd})
@@ -13,9 +13,9 @@ CBIAS ibias 0 0.5p
 XBIAS vdd 0 ibias vbp vbpc vbn bias
 
 * both switches charging, one into the high-range top and one into 0 V
-XSW vdd 0 vbp vbpc vdd 0 hold current_switch
+XSW vdd 0 vbp vbpc vdd 0 hold current_switch_loaded
 VHOLD hold 0 PWL(0 0 1u 0.65)
-XSW0 vdd 0 vbp vbpc vdd 0 hold0 current_switch
+XSW0 vdd 0 vbp vbpc vdd 0 hold0 current_switch_loaded
 VHOLD0 hold0 0 0
 
 .save v(vdd) v(ibias) v(hold) v(xsw.d) v(xsw.sh) i(vhold) i(vhold0)

@@ -1,6 +1,6 @@
 * Comparator block bench
 .include cells/bias.spice
-.include cells/comparator.spice
+.include cells/loaded/comparator_loaded.spice
 
 .param vin=0.6 pre=-12.5m post=5m
 
@@ -24,7 +24,7 @@ VIN src 0 PWL(0 0 1u {vin} 4u {vin} 4.01u {vin+pre} 7u {vin+pre} 7.0001u {vin+po
 RIN src inp 100
 CIN inp 0 2p
 
-XCMP vdd 0 vbp vbn inp inm out comparator
+XCMP vdd 0 vbp vbn inp inm out comparator_loaded
 
 * load as in the stages
 COUT out 0 5f

@@ -2,6 +2,14 @@
 .include cells/bias.spice
 .include cells/current_switch.spice
 .include cells/comparator.spice
+.include cells/range_select.spice
+.include cells/steer_driver.spice
+.include cells/reset_driver.spice
+.include cells/loaded/current_switch_loaded.spice
+.include cells/loaded/comparator_loaded.spice
+.include cells/loaded/range_select_loaded.spice
+.include cells/loaded/steer_driver_loaded.spice
+.include cells/loaded/reset_driver_loaded.spice
 .include cells/stage1.spice
 .include cells/stage2.spice
 .include benches/steer_gate.spice

@@ -26,12 +26,4 @@ XM11 ZB Z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 
 XM12 ZB Z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
 XM13 OUT ZB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic
 XM14 OUT ZB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
-
-* wire loads
-CWS S VSS 3f
-CWA A VSS 2f
-CWX X VSS 2f
-CWB B VSS 2f
-CWY Y VSS 2f
-CWZ Z VSS 2f
 .ends comparator

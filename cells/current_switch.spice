@@ -11,9 +11,4 @@ XMSD SD CHARGE D VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 * cascodes
 XMCH HOLD VBPC SH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ area 2 um2, so its Vt offset from XMCD moves D little between the states
 XMCD VSS VBPC SD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMCH
-
-* wire loads
-CWD D VSS 5f
-CWSH SH VSS 2f
-CWSD SD VSS 2f
 .ends current_switch

@@ -45,23 +45,8 @@ XMK1N CLRIB CQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XMK2P CLRI CLRIB VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.30 ps=7.30  $ four times, drives both stages
 XMK2N CLRI CLRIB VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ four times
 
-* RANGE latch, open only during the internal clear
-XMG1P RGN RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic
-XMG1N RGN RANGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
-XMG2N RGN CLRI RL1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum pass gate
-XMG2P RGN CLRIB RL1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum pass gate
-XMG3P RSEL RL1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic
-XMG3N RSEL RL1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
-XMG4P RSELB RSEL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic
-XMG4N RSELB RSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
-XMG5N RSELB CLRIB RL1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper pass gate
-XMG5P RSELB CLRI RL1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak keeper pass gate
-
-* threshold mux
-XMXHN VREFH RSEL VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes 0.6 V, static load only
-XMXHP VREFH RSELB VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ passes VDD during the trim
-XMXLN VREFL RSELB VREF VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches the high side
-XMXLP VREFL RSEL VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matches the high side
+* RANGE latch and threshold mux
+XRANGE VDD VSS RANGE CLRI CLRIB VREFL VREFH VREF range_select
 
 * comparator
 XCMP VDD VSS VBP VBN HOLD VREF CMP comparator
@@ -110,17 +95,8 @@ XMT2N TA DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XMT3P STEER STN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94  $ double, drives the wire to stage two
 XMT3N STEER STN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ double
 
-* steering driver, the same design and load as stage two's, third input tied high
-XMH1P DN PULSE1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum NAND
-XMH2P DN CLRIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum NAND
-XMH5P DN VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum NAND
-XMH1N DN PULSE1 HA VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ three in series, tripled, pulse input next to the output
-XMH2N HA CLRIB HB VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ three in series, tripled
-XMH5N HB VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.10 ps=3.10  $ three in series, tripled
-XMH3P CHARGE DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic, one switch gate
-XMH3N CHARGE DN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
-XMH4P CHARGEB CHARGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic, one switch gate
-XMH4N CHARGEB CHARGE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
+* steering driver, the same cell and load as stage two's, third input tied high
+XSTEER VDD VSS PULSE1 CLRIB VDD CHARGE CHARGEB steer_driver
 XSW VDD VSS VBP VBPC CHARGE CHARGEB HOLD current_switch
 
 * reset, during CLRI and the steered pulse
@@ -128,73 +104,9 @@ XMU1P UN SPI VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMU2P UN DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum NAND
 XMU1N UN SPI UA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, doubled
 XMU2N UA DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, doubled
-XMV1P RS UN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ NAND with CLRIB gives the OR of both resets
-XMV2P RS CLRIB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum NAND
-XMV1N RS UN VA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, doubled
-XMV2N VA CLRIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, doubled
-XMW1P RSN RS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum logic
-XMW1N RSN RS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
-XMW2P RSG RSN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ minimum, a slow fall lets the channel charge leave to VSS
-XMW2N RSG RSN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum logic
+XRESET VDD VSS UN CLRIB RSG reset_driver
 XMRS HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 210 ohm at ss_cold settles 0.6 V to 0.5 mV in 3 ns, L=0.18 cuts ff_hot leakage from 73 to 23 pA
 
 * hold capacitor, HOLD on the top plate
 XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2  $ 1.95 pF, the whole hold node 2.0 pF with the comparator and wires
-
-* wire loads
-CWH HOLD VSS 20f
-CWR VREF VSS 10f
-CWS SPI VSS 5f
-CWP PULSE1 VSS 8f
-CWT STEER VSS 8f
-CWC CLRI VSS 15f
-CWD DONE VSS 3f
-CWM CMP VSS 5f
-* logic wire loads, 1 fF a net
-CWSPN SPN VSS 1f
-CWSD1 SD1 VSS 1f
-CWSPD SPD VSS 1f
-CWOX OX VSS 1f
-CWLO LO VSS 1f
-CWCLN CLN VSS 1f
-CWCLI CLI VSS 1f
-CWRA RA VSS 1f
-CWRB RB VSS 1f
-CWRST RST VSS 1f
-CWQA QA VSS 1f
-CWCQ CQ VSS 1f
-CWQC QC VSS 1f
-CWQB QB VSS 1f
-CWCLRIB CLRIB VSS 1f
-CWRGN RGN VSS 1f
-CWRL1 RL1 VSS 1f
-CWRSEL RSEL VSS 1f
-CWRSELB RSELB VSS 1f
-CWCMPN CMPN VSS 1f
-CWSETN SETN VSS 1f
-CWAA AA VSS 1f
-CWAB AB VSS 1f
-CWRSTN RSTN VSS 1f
-CWBA BA VSS 1f
-CWDQ DQ VSS 1f
-CWLA LA VSS 1f
-CWDQB DQB VSS 1f
-CWLB LB VSS 1f
-CWLC LC VSS 1f
-CWDONEB DONEB VSS 1f
-CWP1N P1N VSS 1f
-CWSA SA VSS 1f
-CWSTN STN VSS 1f
-CWTA TA VSS 1f
-CWDN DN VSS 1f
-CWHA HA VSS 1f
-CWHB HB VSS 1f
-CWCHARGE CHARGE VSS 1f
-CWCHARGEB CHARGEB VSS 1f
-CWUN UN VSS 1f
-CWUA UA VSS 1f
-CWRS RS VSS 1f
-CWVA VA VSS 1f
-CWRSN RSN VSS 1f
-CWRSG RSG VSS 1f
 .ends stage1

@@ -22,7 +22,7 @@ CLEAR_WIDTH = 10e-9
 CLEAR_EDGE = 1e-9
 CLEAR_AFTER_RISE = 60e-9
 SETTLED_GAP = 200e-9
-MAX_STEP = 20e-9
+MAX_STEP = 50e-9
 SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)", "v(sp)")
 OPTIONS = ".options klu method=gear trtol=1"
 
@@ -56,12 +56,13 @@ def clear_source(starts, vdd):
     return "Vclr clr_src 0 pwl(%s)" % " ".join("%.12g %g" % point for point in points)
 
 
-def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title):
-    """Return the bench's lines: static sources through their source impedances around the counter."""
-    lines = [
-        title,
-        ".include %s" % header,
-        ".include %s" % cells,
+def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title, extra=()):
+    """Return the bench's lines: static sources through their source impedances around the counter.
+
+    extra names more cell files, for blocks that the sign-off netlist does not hold."""
+    lines = [title, ".include %s" % header, ".include %s" % cells]
+    lines += [".include %s" % path for path in extra]
+    lines += [
         ".include %s" % TOP,
         OPTIONS,
         "Vdd vdd_src 0 pwl(0 0 %g %g)" % (SUPPLY_RAMP, vdd),
@@ -161,13 +162,13 @@ def stage_margins(frame, waves, thresholds):
     return {"stage1": stage1, "stage2": stage2}
 
 
-def trim(session, header, cells, report=progress):
+def trim(session, header, cells, report=progress, extra=()):
     """Return the IBIAS that centres stage one's 22nd and 23rd held levels on 562.5 mV, at 1.8 V and 27 C."""
     train = Train(FIRST_PULSE, TRIM_PERIOD, TRIM_PULSES)
     after = [FIRST_PULSE + index * TRIM_PERIOD - 2e-9 for index in (22, 23)]
 
     def measure(bias):
-        lines = netlist(header, cells, 1.8, bias, 1, 1.8, [train], [], "count bench trim")
+        lines = netlist(header, cells, 1.8, bias, 1, 1.8, [train], [], "count bench trim", extra)
         waves = Run(session, 1.8, 27, lines, after[-1] + 1e-9).waveforms()
         check_pulses(Frame("trim", TRIM_PERIOD, TRIM_PULSES, first_rise=FIRST_PULSE), waves, 1.8)
         if waves["v(done1)"][-1] > 0.9:
@@ -180,12 +181,12 @@ def trim(session, header, cells, report=progress):
 class Bench:
     """Frames on a trimmed channel at the corner's supply and temperature."""
 
-    def __init__(self, session, header, cells, vdd, temperature, bias, rng):
-        self.session, self.header, self.cells = session, header, cells
+    def __init__(self, session, header, cells, vdd, temperature, bias, rng, extra=()):
+        self.session, self.header, self.cells, self.extra = session, header, cells, extra
         self.vdd, self.temperature, self.bias, self.rng = vdd, temperature, bias, rng
 
     def lines(self, trains, clears, title):
-        return netlist(self.header, self.cells, self.vdd, self.bias, self.rng, 0.5625, trains, clears, title)
+        return netlist(self.header, self.cells, self.vdd, self.bias, self.rng, 0.5625, trains, clears, title, self.extra)
 
     def alone(self, frame):
         """Run one frame from a settled start and stop at its WE."""

@@ -91,3 +91,26 @@ def difference(first, second):
     if math.isnan(first) or math.isnan(second):
         return math.nan
     return first - second
+
+
+def rising_crossings(times, values, level, after=0.0):
+    """Return every time after 'after' at which values rise through level."""
+    if len(times) != len(values) or len(times) < 2:
+        raise ValueError("waveform needs matching time and value arrays of two or more points")
+    crossings = []
+    for index in range(1, len(times)):
+        low, high = values[index - 1], values[index]
+        if times[index] > after and low < level <= high:
+            fraction = (level - low) / (high - low)
+            crossings.append(max(times[index - 1] + fraction * (times[index] - times[index - 1]), after))
+    return crossings
+
+
+def pulses_to_rise(rises, times, values, level, after, which):
+    """Return the pulses that rose no later than the which-th rise of a signal after 'after', with a reason when it has none."""
+    if which < 1:
+        raise ValueError("the rise to find is counted from 1")
+    crossings = rising_crossings(times, values, level, after)
+    if len(crossings) < which:
+        return math.nan, "the signal rose %d times, not %d" % (len(crossings), which)
+    return count_at_we(rises, crossings[which - 1])

@@ -93,7 +93,7 @@ def contact_column(layout, x, bottom, top, cell=None):
         middle = (low + high) / 2
         low, high = middle - 0.18, middle + 0.18
     layout.box("li", x - 0.085, low, x + 0.085, high, cell)
-    for y in contacts_along(low, high, 0.17, 0.19):
+    for y in contacts_along(low + 0.03, high - 0.03, 0.17, 0.19):
         layout.square("mcon", x, y, 0.17, cell)
     metal_low, metal_high = min(low, (low + high) / 2 - 0.2), max(high, (low + high) / 2 + 0.2)
     layout.box("met1", x - 0.145, metal_low, x + 0.145, metal_high, cell)
@@ -199,7 +199,7 @@ def tap(layout, x, y, length, kind, vertical=False, cell=None):
     layout.box(implant, left - 0.125, bottom - 0.125, right + 0.125, top + 0.125, cell)
     if vertical:
         centre = (left + right) / 2
-        for y_contact in contacts_along(bottom + 0.06, top - 0.06, CONTACT, 0.17):
+        for y_contact in contacts_along(bottom + 0.12, top - 0.12, CONTACT, 0.17):
             layout.square("licon", centre, y_contact, CONTACT, cell)
         layout.box("li", centre - 0.085, bottom, centre + 0.085, top, cell)
         for y_contact in contacts_along(bottom, top, 0.17, 0.19):
@@ -207,7 +207,7 @@ def tap(layout, x, y, length, kind, vertical=False, cell=None):
         layout.box("met1", centre - 0.145, bottom - 0.03, centre + 0.145, top + 0.03, cell)
     else:
         centre = (bottom + top) / 2
-        for x_contact in contacts_along(left + 0.06, right - 0.06, CONTACT, 0.17):
+        for x_contact in contacts_along(left + 0.12, right - 0.12, CONTACT, 0.17):
             layout.square("licon", x_contact, centre, CONTACT, cell)
         layout.box("li", left, centre - 0.085, right, centre + 0.085, cell)
         for x_contact in contacts_along(left, right, 0.17, 0.19):

@@ -10,6 +10,8 @@ from countbench.frames import (
     Frame,
     count_at_we,
     difference,
+    pulses_to_rise,
+    rising_crossings,
     pulse_value,
     rising_crossing,
     spad_pwl,
@@ -110,3 +112,49 @@ def test_difference_keeps_sign_and_missing_counts():
     assert difference(144, 146) == -2
     assert math.isnan(difference(math.nan, 144))
     assert math.isnan(difference(144, math.nan))
+
+
+def done_wave(rises_at, width=30e-9, end=2e-6):
+    """Return a Done waveform with sharp rises at the given times, each high for width."""
+    times, values = [0.0], [0.0]
+    for rise in rises_at:
+        times += [rise - 0.1e-9, rise + 0.1e-9, rise + width, rise + width + 0.2e-9]
+        values += [0.0, 1.8, 1.8, 0.0]
+    times.append(end)
+    values.append(0.0)
+    return times, values
+
+
+def test_rising_crossings_finds_each_rise_once():
+    times, values = done_wave([0.3e-6, 0.9e-6])
+    crossings = rising_crossings(times, values, 0.9)
+    assert len(crossings) == 2
+    assert abs(crossings[0] - 0.3e-6) < 1e-12 and abs(crossings[1] - 0.9e-6) < 1e-12
+
+
+def test_pulses_to_second_rise_known_answer():
+    # pulses every 50 ns from 100 ns; Done after pulse 11 and after pulse 23
+    rises = [100e-9 + index * 50e-9 for index in range(30)]
+    times, values = done_wave([rises[10] + 17e-9, rises[22] + 17e-9])
+    assert pulses_to_rise(rises, times, values, 0.9, 80e-9, 2) == (23, "")
+    assert pulses_to_rise(rises, times, values, 0.9, 80e-9, 1) == (11, "")
+
+
+def test_pulses_to_rise_ignores_a_rise_before_the_window():
+    rises = [100e-9 + index * 50e-9 for index in range(30)]
+    times, values = done_wave([50e-9, rises[10] + 17e-9, rises[22] + 17e-9])
+    assert pulses_to_rise(rises, times, values, 0.9, 80e-9, 2) == (23, "")
+
+
+def test_pulses_to_rise_without_enough_rises_is_nan():
+    rises = [100e-9 + index * 50e-9 for index in range(30)]
+    times, values = done_wave([rises[10] + 17e-9])
+    count, reason = pulses_to_rise(rises, times, values, 0.9, 80e-9, 2)
+    assert math.isnan(count) and "rose 1 times" in reason
+
+
+def test_pulses_to_rise_rejects_garbled_waveforms():
+    with pytest.raises(ValueError):
+        pulses_to_rise([1e-7], [0.0, 1e-6], [0.0], 0.9, 0.0, 1)
+    with pytest.raises(ValueError):
+        pulses_to_rise([1e-7], [0.0, 1e-6], [0.0, 1.8], 0.9, 0.0, 0)
