@@ -1,31 +1,49 @@
 # Photon counter channel
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIG := signoff/counter.toml
+STAGE1 := signoff/stage1.toml
+GDS := build/gds/stage1.gds
+EXTRACTED := build/extracted/stage1.spice
 
-.PHONY: all typical test unit signoff slow fast pending clean
+.PHONY: all typical test unit layout extract loads picture signoff slow fast pending crossings random settings clean
 
 # typical low-range count, the main function
 all: typical
 
-typical:
+typical: layout
 	signoff sim $(CONFIG) count_low --corner tt
 
-# unit tests of the measurement scripts, then the whole sign-off
-test: unit signoff
+# unit tests, the drawn stage one and its loads, then the whole sign-off
+test: unit loads signoff
 
 unit:
 	$(PYTHON) -m pytest -q
 
-signoff:
+layout:
+	$(PYTHON_EXE) layout/stage1.py
+
+extract: layout
+	signoff extract $(STAGE1) stage1
+
+# stage two's copy of the extracted hold-node load
+loads: extract
+	$(PYTHON) layout/extracted_loads.py $(EXTRACTED) --check cells/stage2.spice
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/stage1_layout.png
+
+signoff: layout
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
+	signoff run $(STAGE1)
 	signoff run $(CONFIG)
 
-slow:
+slow: layout
 	signoff sim $(CONFIG) count_low --corner ss_cold
 	signoff sim $(CONFIG) count_high --corner ss_cold
 
-fast:
+fast: layout
 	signoff sim $(CONFIG) count_low --corner ff_hot
 	signoff sim $(CONFIG) count_high --corner ff_hot
 
@@ -34,3 +52,16 @@ pending:
 
 clean:
 	rm -rf build .pytest_cache
+
+# Records outside CI: crossings, random arrivals, time-step settings
+crossings: layout
+	-signoff run corners/crossings.toml --only spec -v | tee build/crossings.log
+	@echo "table: build/signoff/crossings/spec/table.md"
+
+random: layout
+	-signoff run corners/random.toml --only spec -v | tee build/random.log
+	@echo "table: build/signoff/random/spec/table.md"
+
+settings: layout
+	-signoff run corners/settings.toml --only spec -v | tee build/settings.log
+	@echo "table: build/signoff/settings/spec/table.md"

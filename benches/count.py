@@ -60,6 +60,7 @@ def print_figure(name, value, reason=""):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("range", choices=sorted(NOMINAL))
+    parser.add_argument("--rate", action="store_true", help="high range: only the 20 Mcps frame, where it is rated")
     arguments = parser.parse_args()
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -74,6 +75,11 @@ def main():
 
     nominal = NOMINAL[arguments.range]
     supplied = supplied_pulses(nominal)
+    rate_corner = corner in RATED_HIGH and abs(vdd - NOMINAL_VDD.get(corner, 0.0)) < 1e-6
+    if arguments.rate and not rate_corner:
+        progress("count: no 20 Mcps high-range frame at %s, %.2f V; no row asks for one here" % (corner, vdd))
+        print("rate_frames = 0")
+        return 0
     with open(os.path.join(workdir, "ngspice.log"), "w") as log:
         session = Session(log=log)
         try:
@@ -88,11 +94,14 @@ def main():
                 rated = [Frame("C", 50e-9, supplied)]
                 if corner == "tt" and abs(vdd - 1.8) < 1e-6:
                     rated.append(Frame("D", 25e-9, supplied))
+            elif arguments.rate:
+                first = Frame("C", 50e-9, supplied)
+                waves = bench.alone(first)
+                second, rated = None, []
             else:
                 first = Frame("A", 200e-9, supplied)
                 waves = bench.alone(first)
-                second = None
-                rated = [Frame("C", 50e-9, supplied)] if corner in RATED_HIGH and abs(vdd - NOMINAL_VDD[corner]) < 1e-6 else []
+                second, rated = None, []
             for frame in rated:
                 bench.alone(frame)
             usage = session.command("rusage traniter")
@@ -103,14 +112,16 @@ def main():
         progress(line.replace("stdout ", "ngspice: "))
 
     named = {frame.name: frame for frame in [first, second] + rated if frame is not None}
-    print_figure("total_count_%s" % arguments.range, first.count, first.reason)
+    if arguments.rate:
+        print_figure("rate_frames", 1)
+        print_figure("total_count_high_20mcps", first.count, first.reason)
+    else:
+        print_figure("total_count_%s" % arguments.range, first.count, first.reason)
     if arguments.range == "low":
         print_figure("repeat_error", difference(named["B"].count, first.count), named["B"].reason or first.reason)
         print_figure("rate_error_20mcps", difference(named["C"].count, first.count), named["C"].reason or first.reason)
         if "D" in named:
             print_figure("lost_count_40mcps", largest_magnitude([difference(named["D"].count, first.count)]), named["D"].reason)
-    elif "C" in named:
-        print_figure("rate_error_high_20mcps", difference(named["C"].count, first.count), named["C"].reason or first.reason)
 
     if not math.isnan(first.count):
         try:

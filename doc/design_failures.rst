@@ -84,3 +84,24 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
 14. The count script first searched for frame B's WE from half a period before its first pulse.
     Frame A's WE rose 13 ns before that pulse, so frame B read as a failure. Each frame's search
     now starts at the fall of its own CLEAR.
+
+15. The first layout device functions drew taps whose end contacts sat 0.06 um from the strip's
+    end at some lengths, against the 0.12 um of tap that licon.7 needs beyond a contact, and
+    contact columns on 1.26 um diffusion left 0.025 um of metal 1 beyond the end mcon, against
+    0.03 um (met1.4). DRC of the hold-node and logic parts found both. Tap contacts now start
+    0.12 um inside the strip, and mcons 0.03 um inside the end of their li strip.
+
+16. The estimated wire loads on the comparator's inner nets (2 to 3 fF) were low. Stage one's
+    extraction gives 14.1 fF on the tail node, 11.9 and 9.5 fF on the first-stage outputs and
+    5.7 to 6.6 fF on the mirror nodes, and 11.0 fF on HOLD beyond its devices, against the
+    20 fF that stage two carried. Stage two and the block benches would then have judged a
+    lighter comparator and a heavier hold node than the drawn stage one. The loaded views now
+    take every inner load from the extraction, stage two copies HOLD, VREF, CHARGE, CHARGEB
+    and RSG, and ``make loads`` fails when stage two's HOLD differs from the extraction by more
+    than 8 fF. The trim at tt moved from 4.98 uA on the schematic to 4.963 uA on the extracted
+    stage one (``signoff sim signoff/counter.toml count_low --corner tt``).
+
+17. The first ``stage1_cycle`` read 11 pulses to stage one's second Done on a circuit that
+    counted 23. The search for the second rise of Done started at the first rise and found it
+    again. The script now lists every distinct rising crossing, with tests of one rise, two
+    rises, a rise before the frame and a missing rise.

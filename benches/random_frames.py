@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Random-arrival frames: trim, then seeded Poisson frames at 20 Mcps that stop at WE."""
+
+import argparse
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from countbench import channel  # noqa: E402
+from countbench.arrivals import RandomTrain, arrivals, decision_windows  # noqa: E402
+from countbench.frames import count_at_we, rising_crossing  # noqa: E402
+from countbench.spice import Session, SpiceError, progress  # noqa: E402
+from countbench.trim import TrimError  # noqa: E402
+
+RATE = 20e6
+SUPPLIED = 170
+FIRST_SEED = 2001
+STAGE1_THRESHOLD = 0.2625
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--frames", type=int, default=10)
+    arguments = parser.parse_args()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ.get("SIGNOFF_DIR", ".")
+        corner = os.environ["SIGNOFF_CORNER"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as missing:
+        progress("random_frames: %s is not set; run this bench through signoff" % missing)
+        return 2
+
+    windows, counts = [], []
+    with open(os.path.join(workdir, "ngspice.log"), "w") as log:
+        session = Session(log=log)
+        try:
+            progress("random_frames at %s, %.2f V, %g C: trim at 1.8 V and 27 C" % (corner, vdd, temperature))
+            bias, _ = channel.trim(session, header, cells)
+            print("ibias_trim_ua = %.6g" % (bias * 1e6))
+            for index in range(arguments.frames):
+                seed = FIRST_SEED + index
+                rises = arrivals(seed, RATE, SUPPLIED, channel.FIRST_PULSE)
+                train = RandomTrain(rises)
+                lines = channel.netlist(header, cells, vdd, bias, 0, 0.5625, [train], [], "random frame %d" % seed)
+                waves = channel.Run(session, vdd, temperature, lines, train.end() + 50e-9, we=True).waveforms()
+                we = rising_crossing(waves["time"], waves["v(we)"], vdd / 2, after=channel.FIRST_PULSE - 10e-9)
+                count, reason = count_at_we(rises, we)
+                frame_windows, gaps = decision_windows(rises, waves["time"], waves["v(hold1)"], waves["v(done1)"], STAGE1_THRESHOLD, vdd)
+                windows += frame_windows
+                counts.append(count)
+                deciding = min(gaps) if gaps else math.nan
+                progress("frame seed %d: count %s %s, %d trips, shortest gap after a trip %.2f ns" % (seed, count, reason, len(frame_windows), deciding * 1e9))
+                print("seed_%d_count = %s" % (seed, "nan" if math.isnan(count) else "%d" % count))
+                print("seed_%d_shortest_gap_ns = %.4g" % (seed, deciding * 1e9))
+        except (SpiceError, TrimError, ValueError) as failure:
+            progress("random_frames: %s" % failure)
+            return 1
+
+    if not windows:
+        progress("random_frames: no stage-one trip was seen")
+        return 1
+    print("frames = %d" % len(counts))
+    print("decision_window_min_ns = %.4g" % (min(windows) * 1e9))
+    print("decision_window_mean_ns = %.4g" % (sum(windows) / len(windows) * 1e9))
+    print("decision_window_max_ns = %.4g" % (max(windows) * 1e9))
+    finite = [count for count in counts if not math.isnan(count)]
+    print("mean_count = %.4g" % (sum(finite) / len(finite) if finite else math.nan))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
