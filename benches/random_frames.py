@@ -35,7 +35,7 @@ def main():
         progress("random_frames: %s is not set; run this bench through signoff" % missing)
         return 2
 
-    windows, counts = [], []
+    windows, counts, inside_count = [], [], 0
     with open(os.path.join(workdir, "ngspice.log"), "w") as log:
         session = Session(log=log)
         try:
@@ -50,11 +50,14 @@ def main():
                 waves = channel.Run(session, vdd, temperature, lines, train.end() + 50e-9, we=True).waveforms()
                 we = rising_crossing(waves["time"], waves["v(we)"], vdd / 2, after=channel.FIRST_PULSE - 10e-9)
                 count, reason = count_at_we(rises, we)
-                frame_windows, gaps = decision_windows(rises, waves["time"], waves["v(hold1)"], waves["v(done1)"], STAGE1_THRESHOLD, vdd)
-                windows += frame_windows
+                frame_windows, gaps, inside = decision_windows(rises, waves["time"], waves["v(hold1)"], waves["v(done1)"], STAGE1_THRESHOLD, vdd)
+                # a pulse that rose before Done holds the latch closed, so only the other trips time the decision
+                windows += [window for window, early in zip(frame_windows, inside) if not early]
+                inside_count += sum(inside)
                 counts.append(count)
                 deciding = min(gaps) if gaps else math.nan
-                progress("frame seed %d: count %s %s, %d trips, shortest gap after a trip %.2f ns" % (seed, count, reason, len(frame_windows), deciding * 1e9))
+                progress("frame seed %d: count %s %s, %d trips, %d with a pulse before Done, shortest gap after a trip %.2f ns" % (seed, count, reason, len(frame_windows), sum(inside), deciding * 1e9))
+                print("seed_%d_pulses_before_done = %d" % (seed, sum(inside)))
                 print("seed_%d_count = %s" % (seed, "nan" if math.isnan(count) else "%d" % count))
                 print("seed_%d_shortest_gap_ns = %.4g" % (seed, deciding * 1e9))
         except (SpiceError, TrimError, ValueError) as failure:
@@ -62,9 +65,10 @@ def main():
             return 1
 
     if not windows:
-        progress("random_frames: no stage-one trip was seen")
+        progress("random_frames: no stage-one trip without a pulse before Done was seen")
         return 1
     print("frames = %d" % len(counts))
+    print("trips_with_pulse_before_done = %d" % inside_count)
     print("decision_window_min_ns = %.4g" % (min(windows) * 1e9))
     print("decision_window_mean_ns = %.4g" % (sum(windows) / len(windows) * 1e9))
     print("decision_window_max_ns = %.4g" % (max(windows) * 1e9))

@@ -50,7 +50,8 @@ class RandomTrain:
 
 
 def decision_windows(rises, times, hold, done, threshold, vdd):
-    """Return (windows, gaps) of each stage-one trip: tripping pulse's fall to Done's rise, and to the next pulse's rise.
+    """Return (windows, gaps, inside) of each stage-one trip: the tripping pulse's fall to Done's
+    rise, the fall to the next pulse's rise, and whether that pulse rose before Done.
 
     The tripping pulse is the first one whose held level after its fall lies above the threshold.
     The stage is armed again once its held level falls below half the threshold.
@@ -60,16 +61,18 @@ def decision_windows(rises, times, hold, done, threshold, vdd):
     falls = [rise + PULSE_WIDTH for rise in rises if rise + PULSE_WIDTH + 1.5e-9 <= times[-1]]
     levels = sample(times, hold, [fall + 1.5e-9 for fall in falls]) if falls else []
     dones = rising_crossings(times, done, vdd / 2)
-    windows, gaps = [], []
+    windows, gaps, inside = [], [], []
     armed = True
     for index, (fall, level) in enumerate(zip(falls, levels)):
         if armed and level > threshold:
             later = [time for time in dones if time > fall - EDGE]
             if not later:
                 break
+            following = rises[index + 1] if index + 1 < len(rises) else math.inf
             windows.append(later[0] - fall)
-            gaps.append(rises[index + 1] - fall if index + 1 < len(rises) else math.inf)
+            gaps.append(following - fall)
+            inside.append(following < later[0])
             armed = False
         elif not armed and level < threshold / 2:
             armed = True
-    return windows, gaps
+    return windows, gaps, inside

@@ -66,10 +66,20 @@ def stage_waves(rises, trip_index, done_delay, reset_index):
 def test_decision_window_known_answer():
     rises = [100e-9 + index * 50e-9 for index in range(14)]
     times, hold, done = stage_waves(rises, 10, 7e-9, 11)
-    windows, gaps = decision_windows(rises, times, hold, done, 0.2625, 1.8)
+    windows, gaps, inside = decision_windows(rises, times, hold, done, 0.2625, 1.8)
     assert len(windows) == 1
     assert windows[0] == pytest.approx(7e-9, abs=0.1e-9)
     assert gaps[0] == pytest.approx(40e-9, abs=1e-12)
+    assert inside == [False]
+
+
+def test_decision_window_marks_a_pulse_that_rose_before_done():
+    rises = [100e-9 + index * 50e-9 for index in range(11)] + [100e-9 + 10 * 50e-9 + 15e-9]
+    rises += [rises[-1] + 50e-9 * index for index in range(1, 4)]
+    times, hold, done = stage_waves(rises, 10, 20e-9, 12)
+    windows, gaps, inside = decision_windows(rises, times, hold, done, 0.2625, 1.8)
+    assert inside == [True]
+    assert gaps[0] == pytest.approx(5e-9, abs=1e-12)
 
 
 def test_decision_window_tells_a_short_window_from_a_long_one():
@@ -82,8 +92,8 @@ def test_decision_window_tells_a_short_window_from_a_long_one():
 def test_decision_window_without_done_is_empty():
     rises = [100e-9 + index * 50e-9 for index in range(14)]
     times, hold, done = stage_waves(rises, 10, 7e-9, 11)
-    windows, gaps = decision_windows(rises, times, hold, numpy.zeros_like(done), 0.2625, 1.8)
-    assert windows == [] and gaps == []
+    windows, gaps, inside = decision_windows(rises, times, hold, numpy.zeros_like(done), 0.2625, 1.8)
+    assert windows == [] and gaps == [] and inside == []
 
 
 def test_decision_window_rejects_garbled_waveforms():
