@@ -17,7 +17,7 @@ BIAS = 4.96e-6
 STEP = 0.025
 REFERENCE = ("reference", channel.OPTIONS, channel.MAX_STEP)
 TRIALS = [
-    ("max_step_20ns", channel.OPTIONS, 20e-9),
+    ("max_step_50ns", channel.OPTIONS, 50e-9),
     ("reltol_3e-4", channel.OPTIONS + " reltol=3e-4", channel.MAX_STEP),
     ("reltol_2e-3", channel.OPTIONS + " reltol=2e-3", channel.MAX_STEP),
     ("reltol_5e-3", channel.OPTIONS + " reltol=5e-3", channel.MAX_STEP),

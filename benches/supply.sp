@@ -43,7 +43,7 @@ CWE we 0 20f
 
 .control
 set num_threads=1
-tran 0.1n 28.5u 0 100n
+tran 0.1n 28.5u 0 20n
 
 * average over 24 whole periods from just before the first pulse
 * IBIAS flows from VDD through the bias leg into the sink, so it is included.

@@ -39,21 +39,21 @@ VPULSE pulse_src 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 23)
 RPULSE pulse_src pulse 200
 XGATE pulse steer2 vdd 0 steer_gate
 
-* thresholds, the high ones ramped down at 2.5 mV/us one after the other
+* thresholds, the high ones ramped down at 10 mV/us one after the other
 * Hold VREF1H and VREF2H at 0.7 V while charging, above every held level,
 * because the untrimmed ff step of about 28 mV trips stage one at its 20th
-* pulse. Ramp slowly, so that the comparator's 20 ns delay moves the
-* switching point by only 0.05 mV.
+* pulse. The comparator's delay of about 20 ns moves every sample's
+* switching point alike by 0.2 mV (0.008 step), which leaves the sigma.
 V1L r1l 0 PWL(0 0 1u 0.2625)
 R1L r1l vref1l 5k
 C1L vref1l 0 1p
-V1H r1h 0 PWL(0 0 1u 0.7 6u 0.7 106u 0.45)
+V1H r1h 0 PWL(0 0 1u 0.7 6u 0.7 31u 0.45)
 R1H r1h vref1h 5k
 C1H vref1h 0 1p
 V2L r2l 0 PWL(0 0 1u 0.2875)
 R2L r2l vref2l 5k
 C2L vref2l 0 1p
-V2H r2h 0 PWL(0 0 1u 0.7 107u 0.7 207u 0.45)
+V2H r2h 0 PWL(0 0 1u 0.7 32u 0.7 57u 0.45)
 R2H r2h vref2h 5k
 C2H vref2h 0 1p
 
@@ -63,13 +63,15 @@ XS2 vdd 0 vbp vbpc vbn steer2 clri range vref2l vref2h comp2 we hold2 stage2
 XLOAD vdd 0 vbp vbpc vbn steer1 clri range vref2l vref2l load_comp load_we load_hold stage2
 CWE we 0 20f
 
-.save v(vdd) v(hold1) v(hold2) v(xs1.cmp) v(comp2) v(xs1.vref) v(xs2.vref)
+.save v(vdd) v(hold1) v(hold2) v(xs1.cmp) v(comp2) v(xs1.vref) v(xs2.vref) v(vref1h) v(vref2h)
 
 .options klu method=gear trtol=1
 
 .control
 set num_threads=1
-tran 0.1n 207u 0 250n
+* Cap the time step at 20 ns. With 250 ns, stage one's RANGE latch flipped in the one step in
+* which its comparator switched, a numerical flip like the WE latch's, and VREF jumped to VREFL.
+tran 0.1n 57u 0 20n
 
 * staircase of each stage
 meas tran supply find v(vdd) at=4.4u
@@ -86,6 +88,8 @@ meas tran ref1 find v(xs1.vref) when v(xs1.cmp)=$&half rise=1 td=6u
 meas tran hold1_switch find v(hold1) when v(xs1.cmp)=$&half rise=1 td=6u
 meas tran ref2 find v(xs2.vref) when v(comp2)=$&half rise=1 td=6u
 meas tran hold2_switch find v(hold2) when v(comp2)=$&half rise=1 td=6u
+meas tran ramp1 find v(vref1h) when v(xs1.cmp)=$&half rise=1 td=6u
+meas tran ramp2 find v(vref2h) when v(comp2)=$&half rise=1 td=6u
 
 * trip points at the nominal thresholds
 let step1 = (held1 - v0_1)/22
@@ -98,7 +102,10 @@ let offset_stage1_mv = offset1*1e3
 let offset_stage2_mv = offset2*1e3
 let step_stage1_mv = step1*1e3
 let step_stage2_mv = step2*1e3
-print trip_stage1_steps trip_stage2_steps
+* each comparator must have seen its high threshold, as the RANGE latch holds it
+let vref_error_stage1_mv = abs(ref1 - ramp1)*1e3
+let vref_error_stage2_mv = abs(ref2 - ramp2)*1e3
+print trip_stage1_steps trip_stage2_steps vref_error_stage1_mv vref_error_stage2_mv
 print offset_stage1_mv offset_stage2_mv step_stage1_mv step_stage2_mv
 .endc
 .end

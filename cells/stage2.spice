@@ -55,13 +55,14 @@ CWCHARGEB CHARGEB VSS 2.6f
 CWRSG RSG VSS 2.0f
 CWT STEER VSS 8f
 CWW WE VSS 5f
-* logic wire loads, 1 fF a net
-CWCLRIB CLRIB VSS 1f
-CWSETN SETN VSS 1f
-CWAA AA VSS 1f
-CWWQ WQ VSS 1f
-CWLA LA VSS 1f
-CWWQB WQB VSS 1f
-CWLB LB VSS 1f
-CWWEN WEN VSS 1f
+* logic wire loads, from the twin nets of stage one's extraction (Done latch for the WE latch,
+* Done buffer for WEN, stage one's CLRIB for CLRIB)
+CWCLRIB CLRIB VSS 30f
+CWSETN SETN VSS 5.5f
+CWAA AA VSS 0.1f
+CWWQ WQ VSS 6.3f
+CWLA LA VSS 0.1f
+CWWQB WQB VSS 4.4f
+CWLB LB VSS 0.1f
+CWWEN WEN VSS 4.8f
 .ends stage2

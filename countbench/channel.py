@@ -22,7 +22,7 @@ CLEAR_WIDTH = 10e-9
 CLEAR_EDGE = 1e-9
 CLEAR_AFTER_RISE = 60e-9
 SETTLED_GAP = 200e-9
-MAX_STEP = 50e-9
+MAX_STEP = 20e-9
 SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)", "v(sp)")
 OPTIONS = ".options klu method=gear trtol=1"
 
@@ -131,7 +131,9 @@ def measure_frame(frame, waves, vdd, window_end=None):
     if not math.isnan(frame.we_time):
         comparator = rising_crossing(time, waves["v(xc.comp2)"], vdd / 2, after=frame.window)
         if math.isnan(comparator) or comparator > frame.we_time + 0.1e-9:
-            raise SpiceError("frame %s: WE rose before stage two's comparator, so the run is not trusted" % frame.name)
+            level = sample(time, waves["v(xc.comp2)"], [frame.we_time])[0]
+            raise SpiceError("frame %s: WE rose at %.4f us, before stage two's comparator (%.4f us, %.3f V at WE), so the run is not trusted"
+                             % (frame.name, frame.we_time * 1e6, comparator * 1e6, level))
     frame.count, frame.reason = count_at_we(frame.rises(), frame.we_time)
     check_pulses(frame, waves, vdd)
     return frame

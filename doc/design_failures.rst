@@ -105,3 +105,26 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
     counted 23. The search for the second rise of Done started at the first rise and found it
     again. The script now lists every distinct rising crossing, with tests of one rise, two
     rises, a rise before the frame and a missing rise.
+
+18. On the extracted stage one, ``trip`` measured 1.07 step of trip sigma on stage one over 30
+    samples, against 0.26 on the schematic. Two samples carried it, with 145 and 34 mV of
+    apparent offset. In sample 17, stage one's RANGE latch flipped to the low range in the one
+    time step of 1.2 ns in which the comparator switched, after a quiet ramp taken in steps of
+    up to 250 ns, so VREF jumped to 262.5 mV. The same sample with steps of at most 20 ns, or
+    with ``chgtol`` of 1e-16, kept the latch and switched at 2.6 mV of offset, so the flip was
+    numerical. The deck now caps its step at 20 ns and ramps the thresholds at 10 mV/us instead
+    of 2.5 mV/us, which shifts every sample's trip alike by 0.01 step and costs 58 CPU-seconds
+    a sample. It also prints the difference between the threshold that each comparator saw and
+    the VREF pin, and rows hold it under 5 mV in every sample, so a flipped latch fails the run.
+
+19. In the first clean-clone run on the extracted stage one, ``count_low`` at ff_hot stopped on
+    its own check: in frame A, and after the largest time step went back from 50 to 20 ns in
+    frame B, stage two's WE rose 1 ns before its comparator, which still read 0 V. Stage two is
+    a schematic there, so no coupling can set its WE latch. The latch flipped numerically, as in
+    failure 12, because its nodes carried the 1 fF estimates, and their charge of about 2 fC
+    lies below ngspice's ``chgtol`` of 10 fC, so the step control never watched them. The same
+    nets of stage one's extraction, the Done latch, its buffer and CLRIB, carry 4.4 to 6.3 fF
+    and 30 fF. Stage two now carries those twin loads, and ``count_low`` at ff_hot then counted
+    exactly at 1.62 and 1.98 V with every frame's check met (``signoff sim signoff/counter.toml
+    count_low --corner ff_hot``). A ``chgtol`` of 1e-16 also lets the step control see the
+    latch, but it costs 40 % or more of the time points, so it was not kept.

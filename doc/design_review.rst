@@ -131,3 +131,101 @@ last column. A row whose test is not built yet says so.
        larger of its stage's two held levels. The trip-error figures wait for the model bench,
        which must print them as magnitudes too.
      - ``tests/test_levels.py`` (largest magnitude in either order); the ``droop`` deck.
+
+Review after the first circuit
+------------------------------
+
+The channel as built, and the plan for drawing stage one and for the model, were reviewed once
+more by reading the cells, benches and results and working the new parts by hand. The rows
+below keep what that review found. Results quote the clean-clone run of ``.ci/run`` on
+2026-12-21 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R15
+     - With random arrivals, a pulse that follows a stage-one trip sooner than Done charges stage
+       one a twelfth time and the count gains one. Three Poisson frames counted 144 to 146.
+     - serious
+     - Characterised, not hidden: the window is measured at each corner and recorded, and the
+       model's rate record will give the bias from 1 kcps to 40 Mcps.
+     - ``make random`` on the extracted stage one, 10 seeded frames a corner: see
+       ``doc/random_arrivals.rst``. The model's record is not built yet.
+   * - R16
+     - The high-range count job took 12 to 15 CPU-minutes against 8, and CI 108 of its 120
+       CPU-minutes before extraction, the stage-one configuration and the faults.
+     - serious
+     - Time-step settings compared with the present ones to 0.01 step (none looser passed on
+       both netlists); the 50 ns largest step kept; the high range's 20 Mcps frame split into
+       ``count_high_rate``.
+     - ``doc/simulation_settings.rst``; each count job prints ``cpu_minutes``, quoted with the
+       run's total in the README.
+   * - R17
+     - Taking the wire loads out of the drawn cells for LVS would take them out of stage two and
+       the block benches too, so the comparator rows would judge a lighter comparator.
+     - serious
+     - Stage two and the block benches simulate wire-loaded views that ``cells/loads.py``
+       writes from the drawn cells' own device lines, with every inner load taken from stage
+       one's extraction.
+     - ``tests/test_extracted_loads.py`` fails when a view is out of date; the comparator rows
+       on the loaded view.
+   * - R18
+     - A model fed V0, step and offset from the run that defines the transistor trip returns the
+       same trip, so its rows pass whatever the model gets wrong.
+     - serious
+     - Model parameters from block benches, the transistor trip by stepping VREF on the whole
+       stage.
+     - The model and its bench are not built yet (pending).
+   * - R19
+     - A model without the Done latch's window, the reset's release and CLRI's release
+       misjudges 13 to 16 % of random frames seed by seed.
+     - serious
+     - The three timings join the model; frames must agree where every deciding gap lies 1 ns
+       from the measured boundary.
+     - Not built yet. ``make random`` prints each frame's seed, count and shortest gap after a
+       trip for that comparison.
+   * - R20
+     - Magic allows no via2 under the capm and no other met3 near it, so a current switch under
+       the MIM must bring HOLD out among the logic wires.
+     - minor
+     - Only the logic (li to metal 2) lies under the MIM; the current switch, reset switch and
+       comparator stand along its right edge, joined to the top plate by a met4 run.
+     - DRC of stage one (zero violations in KLayout's deck and Magic's rules).
+   * - R21
+     - Stage one's pulse width is set by the extracted loads on DN, CHARGE and CHARGE_B, and the
+       STEER wire's load leaves with stage one's wire loads.
+     - minor
+     - Stage two copies DN (in the steering driver's loaded view), CHARGE, CHARGEB and RSG from
+       the extraction, and carries the STEER wire estimate of 8 fF, which equals stage one's
+       extracted PULSE1.
+     - ``count_low`` and ``count_high`` print both stages' steps and margins.
+   * - R22
+     - The copied HOLD load goes stale when the layout changes, and no row fails until about
+       20 fF.
+     - minor
+     - ``make loads`` reads stage one's extraction and fails when stage two's HOLD differs by
+       more than 8 fF.
+     - ``make loads`` in ``make test``; its tests cover both signs, a missing extraction and a
+       garbled value. The first such check found the old 20 fF estimate 9 fF off (design
+       failure 16).
+   * - R23
+     - Kit standard cells carry no junction areas and break the match of the steering gates.
+     - minor
+     - The project's own gates in both stages; one steering-driver cell serves both.
+     - LVS of stage one: 130 devices and 15 ports match.
+   * - R24
+     - A pulse that straddles CLEAR's fall leaves a partial step in stage one.
+     - minor
+     - Stated in the datasheet.
+     - The datasheet is not written yet.
+   * - R25
+     - Simulation output under ``build/`` was committed.
+     - minor
+     - Removed; ``build/`` stays ignored.
+     - ``git ls-files build`` lists nothing.

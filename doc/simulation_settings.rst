@@ -2,7 +2,7 @@ Simulation settings
 ===================
 
 The count benches integrate with Gear's method at ``trtol=1`` and ngspice's default tolerances,
-with KLU, and take a time step of at most 50 ns. A SPAD edge costs about 35 time points in its
+with KLU, and take a time step of at most 20 ns. A SPAD edge costs about 35 time points in its
 first nanosecond, so a pulse costs about 100 points and 0.6 to 0.7 CPU-seconds, and the
 high-range frames of 576 pulses set the CPU time of the count jobs.
 
@@ -28,18 +28,18 @@ simulations shared the machine, so only their ratios mean much.
      - Worst change, extracted (step)
      - Worst change, schematic (step)
      - Kept
-   * - present (reference)
-     - 4538
-     - 46 s
+   * - present (reference), largest step 20 ns
+     - 4635
+     - 40 s
      -
      -
      - yes
-   * - largest step 20 ns (the earlier value)
-     - 4635
-     - 40 s
+   * - largest step 50 ns
+     - 4538
+     - 46 s
      - 0.0003
      - 0.0001
-     - 50 ns kept
+     - no, see below
    * - ``reltol=3e-4``
      - 6796
      - 52 s
@@ -90,6 +90,10 @@ jumps added up to 0.10 step over eleven pulses of the schematic while the extrac
 to escape them in these 40 pulses. Trapezoidal integration and ``trtol=2`` also let the WE latch
 flip in one time step in earlier runs (design failure 12). None of them is used.
 
-The 50 ns largest step saves points between pulses at 5 Mcps and costs nothing in accuracy.
-The other saving is in the jobs: the high range's 20 Mcps frame runs as a job of its own,
-``count_high_rate``, so the 5 Mcps and the 20 Mcps frames of 576 pulses each take one job.
+The ``make settings`` run compared the settings against a 50 ns largest step, which was used
+for a while. It moves no held level, but in the first clean-clone run on the extracted stage
+one it let stage two's WE latch flip numerically at ff_hot (design failure 19), so the count
+benches went back to 20 ns, and the numbers above are read against either step alike. The
+saving that was kept is in the jobs: the high range's 20 Mcps frame runs as a job of its own,
+``count_high_rate``, so the 5 Mcps and the 20 Mcps frames of 576 pulses each take one job, and
+the trip deck ramps its thresholds four times faster (design failure 18).

@@ -68,16 +68,25 @@ list is empty.
 
 You need the tools of this machine: `signoff` (the sign-off command that judges every figure
 against the locked limits), ngspice 45 with its shared library `libngspice.so.0`, the sky130A
-PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest.
+PDK under `$PDK_ROOT`, Magic and netgen (which `signoff` drives), GNU make, and Python 3 with
+NumPy, pytest and the `klayout` module (`$PYTHON_EXE` names the Python that has it).
 
 | Command | What it runs |
 |---|---|
 | `make` | The low-range count at the typical corner (`signoff sim ... count_low --corner tt`) |
-| `make test` | The unit tests of the measurement scripts, then the whole `signoff run` |
+| `make layout` | `layout/stage1.py`, which writes `build/gds/stage1.gds` |
+| `make extract` | `signoff extract signoff/stage1.toml stage1`, stage one's extraction |
+| `make loads` | Checks that stage two carries stage one's extracted HOLD load within 8 fF |
+| `make picture` | `doc/stage1_layout.png` from the GDS (`layout/picture.py`) |
+| `make test` | The unit tests, `make loads`, then `signoff run` on both configurations |
 | `make slow`, `make fast` | Both count benches at ss_cold or ff_hot |
+| `make crossings` | Each block's shortest bench at the crossings of the specification's ranges |
+| `make random` | Seeded random-arrival frames at 20 Mcps, tt and ss_cold |
+| `make settings` | The count benches' time-step settings against looser ones |
 | `make pending` | The open items |
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs the Python packages and calls `make test`. The last three targets run
+outside CI, and their results are kept in `doc/`.
 
 ## Blocks
 
@@ -86,27 +95,42 @@ PDK under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest.
 | `cells/bias.spice` | Reference leg with replica switch and cascode, VBPC and VBN, decoupling | VDD VSS IBIAS VBP VBPC VBN |
 | `cells/current_switch.spice` | Main mirror device, steering pair, two matched cascodes | VDD VSS VBP VBPC CHARGE CHARGE_B HOLD |
 | `cells/comparator.spice` | PMOS pair with diode loads, current-mirror gain stage, output stage, inverter | VDD VSS VBP VBN INP INM OUT |
-| `cells/stage1.spice` | SPAD and CLEAR buffers, Done latch, internal clear, RANGE latch and mux, steering gates, C_H, reset | VDD VSS VBP VBPC VBN SPAD CLEAR RANGE VREFL VREFH COMP2 STEER CLRI DONE HOLD |
-| `cells/stage2.spice` | Steering gate, C_H, reset, RANGE latch and mux, comparator, WE latch and driver | VDD VSS VBP VBPC VBN STEER CLRI RANGE VREFL VREFH COMP WE HOLD |
+| `cells/range_select.spice` | RANGE latch, open only during the internal clear, and the threshold mux | VDD VSS RANGE CLRI CLRIB VREFL VREFH VREF |
+| `cells/steer_driver.spice` | NAND3 of the pulse, CLRIB and an enable, and the switch gate drivers | VDD VSS PULSE CLRIB ENABLE CHARGE CHARGEB |
+| `cells/reset_driver.spice` | NAND of a reset request and CLRIB, and the reset switch's gate driver | VDD VSS RESET CLRIB RSG |
+| `cells/stage1.spice` | SPAD and CLEAR buffers, Done latch, internal clear, steering gates, C_H, reset switch, and one each of the cells above | VDD VSS VBP VBPC VBN SPAD CLEAR RANGE VREFL VREFH COMP2 STEER CLRI DONE HOLD |
+| `cells/stage2.spice` | C_H, reset switch, WE latch and driver, and one each of the cells above | VDD VSS VBP VBPC VBN STEER CLRI RANGE VREFL VREFH COMP WE HOLD |
 | `cells/counter.spice` | Wiring of the three blocks | VDD VSS IBIAS SPAD CLEAR RANGE VREF1L VREF1H VREF2L VREF2H WE DONE1 HOLD1 HOLD2 |
 
-Both RANGE muxes take RANGE through a latch that is open only during the internal clear, so a
-change of RANGE takes effect at the next CLEAR. The internal clear holds until both comparators
-read low. Once WE is set, stage two takes no further steps.
+Both stages instance the same RANGE latch and mux, steering driver and reset driver, so one
+design and one load serve both. Stage one ties the steering driver's enable to VDD and stage
+two ties it to WE's complement, so WE stops stage two's steps. Stage two ties the reset request
+high, so only CLRI resets it. A change of RANGE takes effect at the next CLEAR. The internal
+clear holds until both comparators read low.
+
+The drawn cells carry no wire loads, since LVS refuses ideal elements. Stage two and the block
+benches simulate views under `cells/loaded/`, which `cells/loads.py` writes from the drawn
+cells' own device lines with a capacitor on every inner net, each taken from stage one's
+extraction. Stage two copies stage one's extracted HOLD, VREF, CHARGE, CHARGEB and RSG loads,
+and carries an 8 fF estimate on STEER, the wire between the stages.
 
 ## Benches
 
 | Bench | Kind | Figures |
 |---|---|---|
 | `count_low` | `benches/count.py low` | trim, then frame A at 5 Mcps, frame B 2 ns after a 10 ns CLEAR that follows A's WE, frame C at 20 Mcps and, at tt and 1.8 V, frame D at 40 Mcps |
-| `count_high` | `benches/count.py high` | trim, then frame A at 5 Mcps and, at tt and ss_cold, frame C at 20 Mcps |
-| `trip` | deck, 30 mismatch samples | trip point of each stage in its own steps |
+| `count_high` | `benches/count.py high` | trim, then one frame at 5 Mcps |
+| `count_high_rate` | `benches/count.py high --rate` | trim, then one frame at 20 Mcps, at tt and ss_cold |
+| `trip` | deck, 30 mismatch samples | trip point of each stage in its own steps, and the threshold each comparator saw |
 | `droop` | deck | droop of each stage over 200 us at the high-range top and at one step |
 | `supply` | deck | supply current at 1 Mcps |
 | `comparator_block` | deck | decision, recovery, tail current and headroom |
 | `bias_headroom` | deck | mirror and cascode headroom, IBIAS pin voltage |
 | `reset_leakage` | deck | net leakage of each hold node at ff_hot |
 | `range_change` | deck | WE while RANGE changes before CLEAR, and the count after it |
+| `stage1_cycle` | `benches/stage1_cycle.py`, stage one's configuration | trim, then the SPAD pulses from CLEAR to stage one's second Done at 20 Mcps |
+| `random_frames` | `benches/random_frames.py`, outside CI | trim, then ten seeded Poisson frames at 20 Mcps |
+| `step_settings` | `benches/step_settings.py`, outside CI | 40 pulses at 20 Mcps under each time-step setting |
 
 Every bench feeds the channel through the source impedances of the system: SPAD through 200 ohm
 with 0.5 ns edges, CLEAR and RANGE through 1 kohm, each VREF through 5 kohm with 1 pF, IBIAS
@@ -135,6 +159,11 @@ needs, and the other count jobs come close to it. This is an open item in `signo
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with each failing case, its fix and the test
-  that covers it.
+- `doc/design_review.rst`: the reviews of the plan, with each failing case, its fix and the test
+  or run that covers it.
 - `doc/design_failures.rst`: each design failure met so far, its cause and its fix.
+- `doc/crossings.rst`: each block's shortest bench at the crossings of process, supply,
+  temperature and passives.
+- `doc/random_arrivals.rst`: the seeded random-arrival frames, seed by seed, and the decision
+  window at each corner.
+- `doc/simulation_settings.rst`: the count benches' time-step settings against looser ones.
