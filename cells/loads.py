@@ -16,7 +16,7 @@ LOADS = {
     "comparator": {"S": 14.1, "A": 11.9, "X": 9.5, "B": 6.6, "Y": 5.7, "Z": 1.3, "ZB": 1.2},
     "current_switch": {"D": 3.8, "SH": 1.9, "SD": 2.1},
     "range_select": {"RGN": 3.5, "RL1": 3.6, "RSEL": 5.1, "RSELB": 4.6},
-    "steer_driver": {"DN": 2.3, "HA": 0.6, "HB": 0.6},
+    "steer_driver": {"DN": 2.3, "HA": 0.6, "HB": 0.6},  # DN is stage one's extracted 2.29 fF
     "reset_driver": {"RS": 2.8, "VA": 0.4, "RSN": 1.4},
 }
 SUFFIX = "_loaded"

@@ -47,13 +47,13 @@ XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2  $ same as stage one's
 * HOLD, VREF, CHARGE, CHARGEB and RSG carry stage one's extracted loads (signoff extract
 * signoff/stage1.toml stage1, read by layout/extracted_loads.py), so both steps agree. STEER
 * carries the estimate of the wire from stage one, which equals stage one's extracted PULSE1.
-CWH HOLD VSS 11.0f
-CWR VREF VSS 10.2f
+CWH HOLD VSS 11.0f  $ stage one's extracted HOLD, 11.03 fF beyond its devices
+CWR VREF VSS 10.2f  $ stage one's extracted VREF, 10.19 fF
 CWM COMP VSS 15f
-CWCHARGE CHARGE VSS 3.1f
-CWCHARGEB CHARGEB VSS 2.6f
-CWRSG RSG VSS 2.0f
-CWT STEER VSS 8f
+CWCHARGE CHARGE VSS 3.1f  $ stage one's extracted CHARGE, 3.11 fF
+CWCHARGEB CHARGEB VSS 2.6f  $ stage one's extracted CHARGEB, 2.59 fF
+CWRSG RSG VSS 2.0f  $ stage one's extracted RSG, 1.96 fF
+CWT STEER VSS 8f  $ estimate of the wire between the stages; stage one's extracted PULSE1 is 8.01 fF
 CWW WE VSS 5f
 * logic wire loads, from the twin nets of stage one's extraction (Done latch for the WE latch,
 * Done buffer for WEN, stage one's CLRIB for CLRIB)

@@ -39,8 +39,10 @@ spec``). The configuration holds the same limits as the channel's rows.
 Results
 -------
 
-Every figure comes from run 1 of ``make crossings`` on 2026-12-21. Stage one is its
-extraction, and the bias, comparator and current switch blocks are their wire-loaded views.
+Every figure comes from run 2 of ``make crossings`` on 2026-12-21, on the final circuits. Stage
+one is its extraction, and the bias, comparator and current switch blocks are their wire-loaded
+views. Run 1, made before stage two took its extracted latch loads, gave the same figures to
+0.1 % apart from the WE levels of the range bench, which are all under 0.2 mV in both runs.
 
 .. list-table::
    :header-rows: 1
@@ -125,10 +127,10 @@ extraction, and the bias, comparator and current switch blocks are their wire-lo
      - 17.5
    * - ``range_change`` highest WE before CLEAR (mV)
      - at most 200
-     - 0.05
-     - 0.12
-     - 0.05
-     - 0.17
+     - 0.04
+     - 0.09
+     - 0.04
+     - 0.14
    * - ``range_change`` held level after 15 steps (mV)
      - 300 to 500
      - 340
@@ -146,8 +148,8 @@ Every block works at every crossing and every row is met. The comparator is slow
 crossings, where it decides at 1.25 mV of overdrive in 35.7 ns against 40 ns. The cascode's
 headroom is smallest fast and hot at 1.62 V (71 mV), where the cascode's threshold is lowest.
 
-The range bench also counts the untrimmed stage two's steps to WE after the CLEAR. That count
-read 13, 11, 11 and 13 steps at the four crossings. The bench runs at 5.0 uA without a trim, so
+The range bench also counts the untrimmed stage two's steps to WE after the CLEAR. In run 1
+that count read 13, 11, 11 and 13 steps at the four crossings. The bench runs at 5.0 uA without a trim, so
 its step is 25 mV at the typical corner only, and the count follows the untrimmed step
 elsewhere. The channel's configuration holds that row at the typical corner alone, and the
 crossings configuration leaves it out. The trimmed counts of stage one (``stage1_cycle``) are

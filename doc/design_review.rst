@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any circuit existed, by working concrete cases through it at the
 worst corner. The table keeps each failing case, its severity, the change it brought and the test
 or run that now covers it. A second review of the plan added the cases C1 to C3. Results quote
-the schematic runs of ``signoff run signoff/counter.toml`` and of the block decks named in the
-last column. A row whose test is not built yet says so.
+the clean-clone run of ``.ci/run`` on 2026-12-21, with stage one drawn and extracted, and the
+block decks named in the last column. A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ last column. A row whose test is not built yet says so.
        below the high-range thresholds and the decision takes microseconds.
      - fatal
      - pfet_01v8_lvt input pair, PMOS tail on VBP, tail of 12 uA sized for 0.65 V at the input.
-     - ``comparator_block`` at ss_cold with 0.6 V at the input: decision 18.4 ns at 5 mV,
+     - ``comparator_block`` at ss_cold with 0.6 V at the input: decision 21.9 ns at 5 mV,
        tail 12.4 uA, tail headroom 14 mV (rows ``comparator_*``, met).
    * - R2
      - With pfet_01v8 mirror and cascode devices the main device sits in triode at ss_cold and
@@ -37,7 +37,8 @@ last column. A row whose test is not built yet says so.
      - fatal
      - CLRI is held until both comparators read low. Comparator recovery under 6 ns.
      - ``count_low`` frame B starts 2 ns after a 10 ns CLEAR placed right after WE (row
-       ``function_corners``). Recovery 3.5 ns at every corner in ``comparator_block``.
+       ``function_corners``, met on the extracted stage one). Recovery 5.1 ns at worst in
+       ``comparator_block``.
    * - R4
      - At ff the trim's trial bias trips stage one early, it resets itself and the secant moves
        the wrong way.
@@ -51,7 +52,8 @@ last column. A row whose test is not built yet says so.
        decision.
      - serious
      - Decision budgeted at the smallest overdrive; 2 ns least low time on SPAD.
-     - Seeded random-arrival train as a make target: not built yet (pending).
+     - ``make random``: seeded frames on the extracted stage one at tt and ss_cold, recorded
+       in ``doc/random_arrivals.rst`` (see R15).
    * - R6
      - Untrimmed at ss_cold, stage two trips with 1.8 mV of overdrive and the repeat count is a
        coin toss.
@@ -76,8 +78,8 @@ last column. A row whose test is not built yet says so.
      - Parasitics of 30 to 75 fF beside the MIM move the typical trim away from 5.0 uA.
      - serious
      - C_H of 31.2 um by 31.2 um, so the whole hold node is 2.0 pF.
-     - ``count_low`` prints ``ibias_trim_ua`` at every corner: 4.98 uA at tt, 0.3 % below
-       5.0 uA.
+     - ``count_low`` prints ``ibias_trim_ua`` at every corner: 4.963 uA at tt on the extracted
+       stage one, 0.7 % below 5.0 uA.
    * - R10
      - A model that divides by the nominal 2 pF is off by up to 0.43 step.
      - serious
@@ -88,9 +90,9 @@ last column. A row whose test is not built yet says so.
      - serious
      - One ngspice session a count job, the trim in the same session, only measured nodes
        saved.
-     - Each count job prints ``cpu_minutes``: ``count_low`` takes 5.6 to 8.6 and ``count_high``
-       6.7 to 15.3 in three clean-clone runs, over the budget at tt and ss_cold, where it runs
-       its 20 Mcps frame (open). One whole run took 95 CPU-minutes.
+     - Each count job prints ``cpu_minutes``. Before stage one was drawn, ``count_low`` took 5.6
+       to 8.6 and ``count_high`` 6.7 to 15.3 in three clean-clone runs. See R16 for the runs
+       on the extracted stage one.
    * - R12
      - The thick-oxide reset switch may leak 60 to 80 pA at ff_hot against a 60 pA budget.
      - serious
@@ -122,8 +124,8 @@ last column. A row whose test is not built yet says so.
        meets the 5 mV budget can decide too late.
      - serious
      - Decision budgeted at 1.25 mV within 40 ns at ss_cold; a high-range frame at 20 Mcps.
-     - ``comparator_decision_1mv25`` (29.7 ns at ss_cold, met) and ``rate_error_high_20mcps``
-       at tt and ss_cold (met).
+     - ``comparator_decision_1mv25`` (35.7 ns at ss_cold, met) and ``count_high_20mcps`` at tt
+       and ss_cold (576, met).
    * - C3
      - Rows with only a maximum pass large negative errors, such as a lost count of -66.
      - serious
@@ -155,8 +157,10 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - serious
      - Characterised, not hidden: the window is measured at each corner and recorded, and the
        model's rate record will give the bias from 1 kcps to 40 Mcps.
-     - ``make random`` on the extracted stage one, 10 seeded frames a corner: see
-       ``doc/random_arrivals.rst``. The model's record is not built yet.
+     - ``make random`` on the extracted stage one, 10 seeded frames a corner: counts 145 to
+       148, a mean of 146.6 at tt and 146.3 at ss_cold, with a decision window of 12.4 to
+       12.7 ns at tt and 11.2 to 11.5 ns at ss_cold (``doc/random_arrivals.rst``). The model's
+       record is not built yet.
    * - R16
      - The high-range count job took 12 to 15 CPU-minutes against 8, and CI 108 of its 120
        CPU-minutes before extraction, the stage-one configuration and the faults.
@@ -164,8 +168,9 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - Time-step settings compared with the present ones to 0.01 step (none looser passed on
        both netlists); the 50 ns largest step kept; the high range's 20 Mcps frame split into
        ``count_high_rate``.
-     - ``doc/simulation_settings.rst``; each count job prints ``cpu_minutes``, quoted with the
-       run's total in the README.
+     - ``doc/simulation_settings.rst``; each count job prints ``cpu_minutes``. In the run the
+       jobs took 7.0 to 11.6 CPU-minutes and CI 162 in 29 minutes, over the budget (open in
+       ``signoff/pending`` with these figures).
    * - R17
      - Taking the wire loads out of the drawn cells for LVS would take them out of stage two and
        the block benches too, so the comparator rows would judge a lighter comparator.
@@ -173,8 +178,9 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - Stage two and the block benches simulate wire-loaded views that ``cells/loads.py``
        writes from the drawn cells' own device lines, with every inner load taken from stage
        one's extraction.
-     - ``tests/test_extracted_loads.py`` fails when a view is out of date; the comparator rows
-       on the loaded view.
+     - ``tests/test_extracted_loads.py`` fails when a view is out of date. The comparator rows
+       on the loaded view: decision 21.9 ns at 5 mV and 35.7 ns at 1.25 mV at ss_cold (met),
+       against 18.4 and 29.7 ns on the lighter estimates.
    * - R18
      - A model fed V0, step and offset from the run that defines the transistor trip returns the
        same trip, so its rows pass whatever the model gets wrong.
@@ -196,7 +202,7 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - minor
      - Only the logic (li to metal 2) lies under the MIM; the current switch, reset switch and
        comparator stand along its right edge, joined to the top plate by a met4 run.
-     - DRC of stage one (zero violations in KLayout's deck and Magic's rules).
+     - DRC of stage one: zero violations in KLayout's deck and in Magic's rules (met).
    * - R21
      - Stage one's pulse width is set by the extracted loads on DN, CHARGE and CHARGE_B, and the
        STEER wire's load leaves with stage one's wire loads.
@@ -204,7 +210,8 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - Stage two copies DN (in the steering driver's loaded view), CHARGE, CHARGEB and RSG from
        the extraction, and carries the STEER wire estimate of 8 fF, which equals stage one's
        extracted PULSE1.
-     - ``count_low`` and ``count_high`` print both stages' steps and margins.
+     - ``count_low`` and ``count_high`` print both stages' steps and margins: 25.00 and
+       25.09 mV at tt, 0.36 % apart; ``count_high_typical`` and ``count_high_supply`` (met).
    * - R22
      - The copied HOLD load goes stale when the layout changes, and no row fails until about
        20 fF.

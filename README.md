@@ -28,41 +28,72 @@ pulse's own width. Stage two trips on its 12th (24th) step and sets WE, which ho
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. They were made by
-`signoff run signoff/counter.toml` as `.ci/run` ran it on clean clones on 2026-12-20 (two runs
-with the same circuits gave the same figures), at three
-corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V,
-85 C, res and cap low). Counts are taken after the IBIAS trim at 27 C and 1.8 V of each process
-corner, which lands at 4.98 uA at tt, 5.58 uA at ss and 4.42 uA at ff. "Worst" is the worst
+Stage one is drawn, and every figure of the channel below comes from its extraction (Magic,
+wiring capacitance), with the bias block and stage two simulated from their wire-loaded
+schematics. The figures were made by `signoff run signoff/counter.toml` and `signoff run
+signoff/stage1.toml` as `.ci/run` ran them on a clean clone on 2026-12-21, at three corners:
+tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
+res and cap low). Counts are taken after the IBIAS trim at 27 C and 1.8 V of each process
+corner, which lands at 4.963 uA at tt, 5.565 uA at ss and 4.393 uA at ff. "Worst" is the worst
 value over the corners, or the statistic over 30 mismatch samples.
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| Total count, low range | 129.6 to 158.4 | 144 | every corner |
-| Total count, high range | 518.4 to 633.6 | 576 | every corner |
-| Count at 20 Mcps less count at 5 Mcps, low range | 0 | 0 | every corner |
-| Count at 20 Mcps less count at 5 Mcps, high range | 0 | 0 | tt, ss_cold |
-| Count at 40 Mcps less count at 5 Mcps, low range (goal) | 0 | 0 | tt |
-| Frame right after a 10 ns CLEAR less the first frame | 0 | 0 | every corner |
-| Count at 1.62 V and 1.98 V, low and high range | 144, 576 | 144, 576 | tt |
-| Trip point sigma, stage one, untrimmed | 0.35 step | 0.259 step | tt, 30 samples |
-| Trip point sigma, stage two, untrimmed | 0.35 step | 0.212 step | tt, 30 samples |
-| Held voltage droop over 200 us, stage one and two | 0.5 step | 0.058, 0.060 step | ff_hot |
-| Supply current at 1 Mcps, IBIAS included | 100 uA | 82.1 uA | tt |
-| Model trip point against transistors | 0.2 step | not built yet | |
+| Figure | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| Total count, low range | 129.6 to 158.4 | 144 | every corner | extracted stage one |
+| Total count, high range | 518.4 to 633.6 | 576 | every corner | extracted stage one |
+| Count at 20 Mcps less count at 5 Mcps, low range | 0 | 0 | every corner | extracted stage one |
+| Count at 20 Mcps, high range | 576 | 576 | tt, ss_cold | extracted stage one |
+| Count at 40 Mcps less count at 5 Mcps, low range (goal) | 0 | 0 | tt | extracted stage one |
+| Frame right after a 10 ns CLEAR less the first frame | 0 | 0 | every corner | extracted stage one |
+| Count at 1.62 V and 1.98 V, low and high range | 144, 576 | 144, 576 | tt | extracted stage one |
+| Trip point sigma, stage one, untrimmed | 0.35 step | 0.186 step | tt, 30 samples | extracted stage one |
+| Trip point sigma, stage two, untrimmed | 0.35 step | 0.177 step | tt, 30 samples | schematic, beside the extracted stage one |
+| Held voltage droop over 200 us, stage one and two | 0.5 step | 0.020, 0.061 step | ff_hot | extracted stage one, schematic stage two |
+| Supply current at 1 Mcps, IBIAS included | 100 uA | 82.2 uA | tt | extracted stage one |
+| SPAD pulses from CLEAR to stage one's second Done, 20 Mcps | 23 | 23 | every corner | extracted stage one alone |
+| Model trip point against transistors | 0.2 step | not built yet | | |
 
-At tt, stage one holds 0.41 step above its threshold after its tripping pulse and 0.58 step
-below it one pulse earlier in the low range (0.44 and 0.55 in the high range), and stage two
-keeps about the same margins.
+Stage one's configuration also shows zero DRC errors in the kit's KLayout deck and in Magic's
+rules, and an LVS match of 130 devices and 15 ports. At tt, stage one's step is 25.00 mV and
+stage two's 25.09 mV, 0.36 % apart against the budget of 0.4 %, and stage one holds 0.40 step
+above its threshold after its tripping pulse in the low range (`count_low` at tt).
 
-The block benches hold these project rows at every corner: comparator decision 18.4 ns at 5 mV
-and 29.7 ns at 1.25 mV of overdrive (worst at ss_cold, limits 35 and 40 ns), recovery from one
-step above the threshold 5.1 ns (limit 6 ns), first stage 12.4 uA, main mirror VSD 237 mV above
-saturation at ss_cold (limit 50 mV) and hold-node leakage 17.5 pA at ff_hot (limit 80 pA).
+The block benches hold these project rows at every corner, on the wire-loaded views whose
+loads come from stage one's extraction: comparator decision 21.9 ns at 5 mV and 35.7 ns at
+1.25 mV of overdrive (worst at ss_cold, limits 35 and 40 ns), recovery from one step above the
+threshold 5.1 ns (limit 6 ns), first stage 12.4 uA, main mirror VSD 237 mV above saturation at
+ss_cold (limit 50 mV) and hold-node leakage 17.5 pA at ff_hot (limit 80 pA).
 
 `signoff/pending` lists what is not met or not built yet, with its reason. Only `SIGNOFF PASS`
 on the last line of `signoff run` is signed off, and the channel is not signed off until the
-list is empty.
+list is empty. Stage one's own configuration ends `SIGNOFF PASS`.
+
+## Layout
+
+![Stage one, drawn](doc/stage1_layout.png)
+
+Stage one is drawn by `layout/stage1.py`, a klayout.db script that `make layout` runs to write
+`build/gds/stage1.gds`. The GDS is never committed, and CI builds it before the sign-off. The
+picture comes from that GDS through `make picture` (`layout/picture.py`). Stage one covers
+3514.9 um2 (`stage1.area_um2` of `signoff run signoff/stage1.toml`), with 380 fF of extracted
+wiring.
+
+The 31.2 um MIM lies over the logic, which uses li to metal 2 only, and its metal 3 bottom plate
+on VSS screens the logic from HOLD. The comparator and, above it, the current switch, the reset
+switch and their drivers stand along the plate's right edge. HOLD leaves the top plate through a
+via3 array and runs on metal 4 to the comparator's input pair, the HOLD-leg cascode and the
+reset switch. Where the logic's PULSE1, CLRIB and UN wires pass under that run, a VSS strip of
+metal 3 lies between. VDD comes round the bottom on metal 3, and the plate carries VSS.
+
+| Part | Module | Drawn as |
+|---|---|---|
+| Comparator | `layout/comparator.py` | Input pair in one strip of fingers A A B B B B A A with a shorted dummy at each end; diode loads, gain-stage mirrors and PMOS mirror as ABBA pairs |
+| Hold-node switches | `layout/hold.py` | Mirror device of two 12/12 fingers, steering pair sharing node D, cascodes in the order D H H D, reset switch of two fingers around HOLD, steering and reset drivers |
+| Logic | `layout/logic.py` | Two rows of gates facing a channel of metal 2 tracks, one track a net, with the threshold mux at the edge next to the comparator |
+| Devices | `layout/devices.py` | MOS, finger row, tap, via stack, wire, label and MIM |
+
+`signoff extract signoff/stage1.toml stage1` writes the extraction that every bench of the
+channel simulates, and `make loads` checks that stage two still carries its HOLD load.
 
 ## Getting started
 
@@ -142,20 +173,21 @@ its shared library, one session a bench run, and their tests are under `tests/`.
 
 ## CPU time
 
-Each count job prints `cpu_minutes`. In the last clean-clone run of `.ci/run`, with eight jobs
-at once on eight cores, the jobs took:
+Each count job prints `cpu_minutes`. In the clean-clone run of `.ci/run` on 2026-12-21, with
+up to eight jobs at once on eight cores, the jobs took:
 
 | Job | tt | tt 1.62 V | tt 1.98 V | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `count_low` | 8.6 | 7.0 | 7.0 | 7.2 | 7.3 |
-| `count_high` | 15.0 | 8.1 | 8.5 | 15.3 | 8.4 |
+| `count_low` | 11.6 | 9.4 | 9.9 | 9.6 | 9.7 |
+| `count_high` | 10.8 | 8.5 | 8.9 | 10.5 | 10.5 |
+| `count_high_rate` | 7.0 | | | 7.1 | |
 
-Across three clean-clone runs the same jobs took 5.6 to 8.6 (`count_low`) and 6.7 to 15.3
-(`count_high`) CPU-minutes, depending on the load of the machine. One whole run took
-95 CPU-minutes, within the 120 CPU-minutes of the budget. `count_high` exceeds the budget of
-8 CPU-minutes a job at tt and ss_cold in every run, because the high range's 20 Mcps frame
-doubles the pulses and each pulse edge needs about 100 time steps at the accuracy that the step
-needs, and the other count jobs come close to it. This is an open item in `signoff/pending`.
+The whole run took 162 CPU-minutes and 29 minutes, against the budget of 8 CPU-minutes a job
+and 120 for all of CI. A pulse costs about 100 time points at the accuracy that the step needs,
+and no looser setting held every level within 0.01 step on both netlists
+(`doc/simulation_settings.rst`), so the budget stays an open item in `signoff/pending` with
+these figures. The high range's 20 Mcps frame already runs as a job of its own, and the trip
+deck ramps its thresholds four times faster than before.
 
 ## Documents
 
