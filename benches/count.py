@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from countbench import channel  # noqa: E402
 from countbench.frames import Frame, difference, supplied_pulses  # noqa: E402
 from countbench.levels import largest_magnitude  # noqa: E402
-from countbench.spice import Session, SpiceError, progress  # noqa: E402
+from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
 NOMINAL = {"low": 144, "high": 576}
@@ -62,16 +62,11 @@ def main():
     parser.add_argument("range", choices=sorted(NOMINAL))
     parser.add_argument("--rate", action="store_true", help="high range: only the 20 Mcps frame, where it is rated")
     arguments = parser.parse_args()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ.get("SIGNOFF_DIR", ".")
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        progress("count: %s is not set; run this bench through signoff" % missing)
+    environment = signoff_environment("count")
+    if environment is None:
         return 2
+    header, cells, workdir = environment["header"], environment["cells"], environment["workdir"]
+    corner, vdd, temperature = environment["corner"], environment["vdd"], environment["temperature"]
 
     nominal = NOMINAL[arguments.range]
     supplied = supplied_pulses(nominal)

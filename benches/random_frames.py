@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from countbench import channel  # noqa: E402
 from countbench.arrivals import RandomTrain, arrivals, decision_windows  # noqa: E402
 from countbench.frames import count_at_we, rising_crossing  # noqa: E402
-from countbench.spice import Session, SpiceError, progress  # noqa: E402
+from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
 RATE = 20e6
@@ -24,16 +24,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--frames", type=int, default=10)
     arguments = parser.parse_args()
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ.get("SIGNOFF_DIR", ".")
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        progress("random_frames: %s is not set; run this bench through signoff" % missing)
+    environment = signoff_environment("random_frames")
+    if environment is None:
         return 2
+    header, cells, workdir = environment["header"], environment["cells"], environment["workdir"]
+    corner, vdd, temperature = environment["corner"], environment["vdd"], environment["temperature"]
 
     windows, counts, inside_count = [], [], 0
     with open(os.path.join(workdir, "ngspice.log"), "w") as log:

@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from countbench import channel  # noqa: E402
 from countbench.frames import Frame, pulses_to_rise  # noqa: E402
-from countbench.spice import Session, SpiceError, progress  # noqa: E402
+from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
 PERIOD = 50e-9
@@ -22,16 +22,11 @@ FIXTURE = ["cells/bias.spice", "cells/stage2.spice"] + [
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ.get("SIGNOFF_DIR", ".")
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        progress("stage1_cycle: %s is not set; run this bench through signoff" % missing)
+    environment = signoff_environment("stage1_cycle")
+    if environment is None:
         return 2
+    header, cells, workdir = environment["header"], environment["cells"], environment["workdir"]
+    corner, vdd, temperature = environment["corner"], environment["vdd"], environment["temperature"]
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     extra = [os.path.join(root, path) for path in FIXTURE]
 

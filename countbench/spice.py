@@ -134,3 +134,21 @@ def progress(message):
     """Report progress on stderr, keeping stdout for figures."""
     sys.stderr.write(message + "\n")
     sys.stderr.flush()
+
+
+def signoff_environment(bench):
+    """Return the settings that signoff gives a command bench, or None after saying what is missing."""
+    try:
+        return {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "cells": os.environ["SIGNOFF_NETLIST"],
+            "workdir": os.environ.get("SIGNOFF_DIR", "."),
+            "corner": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temperature": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except KeyError as missing:
+        progress("%s: %s is not set; run this bench through signoff" % (bench, missing))
+    except ValueError as garbled:
+        progress("%s: unreadable supply or temperature: %s" % (bench, garbled))
+    return None

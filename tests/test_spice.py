@@ -2,7 +2,7 @@
 
 import pytest
 
-from countbench.spice import Session, SpiceError, is_error
+from countbench.spice import Session, SpiceError, is_error, signoff_environment
 
 
 def test_error_lines_are_recognised():
@@ -32,3 +32,25 @@ def test_session_fails_on_a_missing_vector():
     session.command("op")
     with pytest.raises(SpiceError):
         session.vector("v(nowhere)")
+
+
+SETTINGS = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": "run",
+            "SIGNOFF_CORNER": "ss_cold", "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "-40"}
+
+
+def test_signoff_environment_reads_every_setting(monkeypatch):
+    for name, value in SETTINGS.items():
+        monkeypatch.setenv(name, value)
+    environment = signoff_environment("test")
+    assert environment["corner"] == "ss_cold" and environment["cells"] == "n.spice"
+    assert environment["vdd"] == 1.62 and environment["temperature"] == -40.0
+
+
+def test_signoff_environment_fails_on_a_missing_or_garbled_setting(monkeypatch):
+    for name, value in SETTINGS.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert signoff_environment("test") is None
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62V")
+    assert signoff_environment("test") is None
