@@ -168,9 +168,9 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - Time-step settings compared with the present ones to 0.01 step (none looser passed on
        both netlists); the 50 ns largest step kept; the high range's 20 Mcps frame split into
        ``count_high_rate``.
-     - ``doc/simulation_settings.rst``; each count job prints ``cpu_minutes``. In the run the
-       jobs took 7.0 to 11.6 CPU-minutes and CI 162 in 29 minutes, over the budget (open in
-       ``signoff/pending`` with these figures).
+     - ``doc/simulation_settings.rst``; each count job prints ``cpu_minutes``. In the last
+       clean-clone run the jobs took 8.3 to 11.3 CPU-minutes and CI 165 in 31 minutes, over the
+       budget (open in ``signoff/pending`` with these figures).
    * - R17
      - Taking the wire loads out of the drawn cells for LVS would take them out of stage two and
        the block benches too, so the comparator rows would judge a lighter comparator.

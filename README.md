@@ -173,21 +173,22 @@ its shared library, one session a bench run, and their tests are under `tests/`.
 
 ## CPU time
 
-Each count job prints `cpu_minutes`. In the clean-clone run of `.ci/run` on 2026-12-21, with
-up to eight jobs at once on eight cores, the jobs took:
+Each count job prints `cpu_minutes`. In the last clean-clone run of `.ci/run` on 2026-12-21,
+with up to eight jobs at once on eight cores, the jobs took:
 
 | Job | tt | tt 1.62 V | tt 1.98 V | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `count_low` | 11.6 | 9.4 | 9.9 | 9.6 | 9.7 |
-| `count_high` | 10.8 | 8.5 | 8.9 | 10.5 | 10.5 |
-| `count_high_rate` | 7.0 | | | 7.1 | |
+| `count_low` | 10.6 | 8.3 | 8.7 | 8.5 | 8.6 |
+| `count_high` | 9.5 | 10.1 | 11.3 | 9.7 | 9.6 |
+| `count_high_rate` | 10.8 | | | 10.9 | |
 
-The whole run took 162 CPU-minutes and 29 minutes, against the budget of 8 CPU-minutes a job
-and 120 for all of CI. A pulse costs about 100 time points at the accuracy that the step needs,
-and no looser setting held every level within 0.01 step on both netlists
-(`doc/simulation_settings.rst`), so the budget stays an open item in `signoff/pending` with
-these figures. The high range's 20 Mcps frame already runs as a job of its own, and the trip
-deck ramps its thresholds four times faster than before.
+That run took 165 CPU-minutes and 31 minutes, and an earlier clean-clone run of the same day
+took 162 CPU-minutes and 29 minutes, with the jobs at 7.0 to 11.6 CPU-minutes. The budget is
+8 CPU-minutes a job and 120 for all of CI. A pulse costs about 100 time points at the accuracy
+that the step needs, and no looser setting held every level within 0.01 step on both netlists
+(`doc/simulation_settings.rst`), so the budget stays an open item in `signoff/pending` with these
+figures. The high range's 20 Mcps frame already runs as a job of its own, and the trip deck
+ramps its thresholds four times faster than before.
 
 ## Documents
 
