@@ -6,7 +6,7 @@ STAGE1 := signoff/stage1.toml
 GDS := build/gds/stage1.gds
 EXTRACTED := build/extracted/stage1.spice
 
-.PHONY: all typical test unit layout extract loads picture signoff slow fast pending crossings random settings clean
+.PHONY: all typical test unit model layout extract loads picture signoff slow fast pending crossings random settings clean
 
 # typical low-range count, the main function
 all: typical
@@ -14,11 +14,19 @@ all: typical
 typical: layout
 	signoff sim $(CONFIG) count_low --corner tt
 
-# unit tests, the drawn stage one and its loads, then the whole sign-off
-test: unit loads signoff
+MODEL := model/parameters_tt.sv model/hold_comparator.sv model/stage1.sv model/stage2.sv model/counter.sv
+
+# unit tests, the model's testbench, the drawn stage one and its loads, then the whole sign-off
+test: unit model loads signoff
 
 unit:
 	$(PYTHON) -m pytest -q
+
+# real-number model at tt, counted from CLEAR in both ranges
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o build/model/counter_tb $(MODEL) model/counter_tb.sv
+	vvp -n build/model/counter_tb
 
 layout:
 	$(PYTHON_EXE) layout/stage1.py

@@ -56,10 +56,11 @@ def clear_source(starts, vdd):
     return "Vclr clr_src 0 pwl(%s)" % " ".join("%.12g %g" % point for point in points)
 
 
-def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title, extra=()):
+def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title, extra=(), thresholds=None):
     """Return the bench's lines: static sources through their source impedances around the counter.
 
-    extra names more cell files, for blocks that the sign-off netlist does not hold."""
+    extra names more cell files, for blocks that the sign-off netlist does not hold, and thresholds
+    gives other levels to any of the four VREF pins."""
     lines = [title, ".include %s" % header, ".include %s" % cells]
     lines += [".include %s" % path for path in extra]
     lines += [
@@ -84,6 +85,7 @@ def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title, extra
     lines.append("Rsp %s sp 200" % node if trains else "Rsp 0 sp 200")
 
     levels = dict(THRESHOLDS, vref1h=vref1h)
+    levels.update(thresholds or {})
     for name in ("vref1l", "vref1h", "vref2l", "vref2h"):
         lines += [
             "V%s %s_src 0 pwl(0 0 %g %g)" % (name, name, SUPPLY_RAMP, levels[name]),

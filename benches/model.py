@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+"""Model bench: block parameters, the model in Icarus, and each stage's trip on transistors."""
+
+import argparse
+import math
+import os
+import resource
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from countbench import blocks, channel  # noqa: E402
+from countbench.levels import sample  # noqa: E402
+from countbench.model import (comparator_parameters, hold_parameters, leakage_parameters, parameter_package,  # noqa: E402
+                              switch_parameters, timing_parameters, trip_steps, TripSearch)
+from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
+from countbench.trim import TrimError  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = [os.path.join(ROOT, "model", name) for name in ("hold_comparator.sv", "stage1.sv", "stage2.sv", "counter.sv")]
+TRIP_BENCH = os.path.join(ROOT, "model", "trip_search.sv")
+STEER_GATE = os.path.join(ROOT, "benches", "steer_gate.spice")
+TOP = os.path.join(ROOT, "cells", "counter.spice")
+
+# trip route: low range, pulses at 10 Mcps, then time for the slowest decision
+PERIOD = 100e-9
+SETTLE = 1e-6
+STEP = 25e-3
+BRACKET = (-0.5 * STEP, 1.5 * STEP)
+ITERATIONS = 8
+STAGES = {
+    1: {"pulses": 11, "nominal": channel.THRESHOLDS["vref1l"]},
+    2: {"pulses": 12, "nominal": channel.THRESHOLDS["vref2l"]},
+}
+
+SWITCH_FIGURES = ["charge_0mv_fc", "charge_150mv_fc", "charge_300mv_fc", "charge_450mv_fc", "charge_600mv_fc", "charge_300mv_20ns_fc"]
+OFFSET_FIGURES = ["offset_stage%d_%s_mv" % (stage, side) for stage in (1, 2) for side in ("low", "high")]
+HOLD_FIGURES = (["v0_stage1_mv", "v0_stage2_mv", "level_seg1_mv", "level_seg6_mv"]
+                + ["cap_stage%d_seg%d_ff" % (stage, index) for stage in (1, 2) for index in range(1, 7)])
+LEAK_FIGURES = ["leak_stage%d_%s_pa" % (stage, level) for stage in (1, 2) for level in ("top", "step")]
+GATE_FIGURES = ["clri_release_ns", "latch_close_ns", "latch_open_ns", "done_set_ns", "decision_window_ns", "steer_delay_ns",
+                "steer_width_ns", "reset_release_ns", "done_clear_ns", "we_set_ns", "clri_set_ns", "clri_after_comparator_ns",
+                "clri_after_clear_ns", "we_clear_ns"]
+
+
+def decision_figures():
+    from countbench.model import OVERDRIVES, overdrive_tag
+    names = ["decision_stage%d_%s_%s_ns" % (stage, side, overdrive_tag(overdrive))
+             for stage in (1, 2) for side in ("low", "high") for overdrive in OVERDRIVES]
+    return names + ["recovery_stage%d_%s_ns" % (stage, side) for stage in (1, 2) for side in ("low", "high")]
+
+
+def block_parameters(header, cells, workdir, bias):
+    """Run the block decks and return both stages' parameters and the decision fit's worst residual."""
+    deck = lambda name: os.path.join(ROOT, "benches", name)  # noqa: E731
+    common = {"ibias": bias}
+    switch = blocks.run(deck("model_switch.sp"), header, cells, workdir, SWITCH_FIGURES, [STEER_GATE], common, progress)
+    offsets = blocks.run(deck("model_offset.sp"), header, cells, workdir, OFFSET_FIGURES, [], common, progress)
+    decision_parameters = dict(common, offset_l=offsets["offset_stage1_low_mv"] * 1e-3, offset_h=offsets["offset_stage1_high_mv"] * 1e-3)
+    decisions = blocks.run(deck("model_decision.sp"), header, cells, workdir, decision_figures(), [], decision_parameters, progress)
+    hold = blocks.run(deck("model_hold.sp"), header, cells, workdir, HOLD_FIGURES, [TOP], common, progress)
+    leakage = blocks.run(deck("model_leakage.sp"), header, cells, workdir, LEAK_FIGURES, [TOP], common, progress)
+    gates = blocks.run(deck("model_gates.sp"), header, cells, workdir, GATE_FIGURES, [TOP], common, progress)
+
+    timings = timing_parameters(gates)
+    stages, worst = {}, 0.0
+    for stage in (1, 2):
+        comparator, residual = comparator_parameters(offsets, decisions, stage)
+        worst = max(worst, residual)
+        stages[stage] = dict(switch_parameters(switch), **hold_parameters(hold, stage), **leakage_parameters(leakage, stage),
+                             **comparator, **timings[stage - 1])
+    return stages, worst, gates
+
+
+def model_trip(workdir, package, stage, report):
+    """Run the trip search on the model in Icarus and return (boundary, first level, last level)."""
+    setting = STAGES[stage]
+    binary = os.path.join(workdir, "trip_search.vvp")
+    sources = [package] + MODEL + [TRIP_BENCH]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", binary, "-s", "trip_search"] + sources, capture_output=True, text=True)
+    if compiled.returncode != 0 or compiled.stderr.strip():
+        raise SpiceError("iverilog failed: %s" % (compiled.stderr.strip() or compiled.stdout.strip()))
+    low = setting["nominal"] + BRACKET[0]
+    high = setting["nominal"] + BRACKET[1]
+    arguments = ["+stage=%d" % stage, "+pulses=%d" % setting["pulses"], "+period=%.9g" % PERIOD, "+settle=%.9g" % SETTLE,
+                 "+low=%.9g" % low, "+high=%.9g" % high, "+iterations=%d" % ITERATIONS]
+    result = subprocess.run(["vvp", "-n", binary] + arguments, capture_output=True, text=True, cwd=workdir)
+    with open(os.path.join(workdir, "trip_search_stage%d.log" % stage), "w") as log:
+        log.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SpiceError("the model's trip search failed: %s" % result.stderr.strip())
+    figures = blocks.read_figures(result.stdout, ["boundary", "first_level", "last_level", "both_seen"])
+    if figures["both_seen"] != 1:
+        raise SpiceError("the model's trip boundary of stage %d lies outside %.4g to %.4g V" % (stage, low, high))
+    report("model stage %d: boundary %.3f mV, staircase %.3f to %.3f mV" % (stage, figures["boundary"] * 1e3,
+                                                                              figures["first_level"] * 1e3, figures["last_level"] * 1e3))
+    return figures["boundary"], figures["first_level"], figures["last_level"]
+
+
+def stage2_lines(header, cells, vdd, bias, vref, pulses, title):
+    """Return a deck of stage two alone: STEER through a copy of stage one's gate, CLRI from a source."""
+    train = channel.Train(channel.FIRST_PULSE, PERIOD, pulses)
+    lines = [title, ".include %s" % header, ".include %s" % cells, ".include %s" % STEER_GATE, channel.OPTIONS,
+             "Vdd vdd_src 0 pwl(0 0 %g %g)" % (channel.SUPPLY_RAMP, vdd), "Rdd vdd_src vdd 1",
+             "Ib ib 0 pwl(0 0 %g 0 %g %.9g)" % (channel.BIAS_RAMP[0], channel.BIAS_RAMP[1], bias),
+             "Rib ib 0 10meg", "Cib ib 0 0.5p", "XBIAS vdd 0 ib vbp vbpc vbn bias",
+             "Vclri clri 0 pwl(0 0 %g %g %.9g %g %.9g 0)" % (channel.SUPPLY_RAMP, vdd, channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH,
+                                                           vdd, channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH + 1e-9),
+             "Vrng rng 0 0"]
+    lines += train.source("Vsp", "sp_src", "0", vdd)
+    lines += ["Rsp sp_src sp 200", "XGATE sp steer vdd 0 steer_gate"]
+    for name, level in (("vref2l", vref), ("vref2h", channel.THRESHOLDS["vref2h"])):
+        lines += ["V%s %s_src 0 pwl(0 0 %g %.9g)" % (name, name, channel.SUPPLY_RAMP, level),
+                  "R%s %s_src %s 5k" % (name, name, name), "C%s %s 0 1p" % (name, name)]
+    lines += ["XS2 vdd 0 vbp vbpc vbn steer clri rng vref2l vref2h comp we hold stage2", "Cwe we 0 20f", ".end"]
+    return lines, train
+
+
+class TransistorStage:
+    """One stage on transistors: does it trip within its first pulses at a given threshold?"""
+
+    def __init__(self, session, header, cells, vdd, temperature, bias, stage):
+        self.session, self.header, self.cells = session, header, cells
+        self.vdd, self.temperature, self.bias, self.stage = vdd, temperature, bias, stage
+        self.pulses = STAGES[stage]["pulses"]
+        self.levels = None
+
+    def tripped(self, vref):
+        if self.stage == 1:
+            train = channel.Train(channel.FIRST_PULSE, PERIOD, self.pulses)
+            lines = channel.netlist(self.header, self.cells, self.vdd, self.bias, 0, channel.THRESHOLDS["vref1h"], [train], [],
+                                    "stage one trip at %.4f mV" % (vref * 1e3), thresholds={"vref1l": vref})
+            saved, hold, output = ("v(hold1)", "v(done1)", "v(sp)"), "v(hold1)", "v(done1)"
+        else:
+            lines, train = stage2_lines(self.header, self.cells, self.vdd, self.bias, vref, self.pulses,
+                                        "stage two trip at %.4f mV" % (vref * 1e3))
+            saved, hold, output = ("v(hold)", "v(we)", "v(sp)"), "v(hold)", "v(we)"
+        stop = train.end() + SETTLE
+        self.session.command("destroy all")
+        if self.session.loaded:
+            self.session.command("remcirc")
+        self.session.load(lines)
+        self.session.command("option temp=%g" % self.temperature)
+        self.session.command("save time %s" % " ".join(saved))
+        self.session.command("tran 0.1n %.12g 0 %g" % (stop, channel.MAX_STEP))
+        time = self.session.vector("time")
+        rises = [train.first_rise + index * PERIOD for index in range(self.pulses)]
+        pulse_levels = sample(time, self.session.vector("v(sp)"), [rise + 5e-9 for rise in rises])
+        if min(pulse_levels) < 0.8 * self.vdd:
+            raise SpiceError("stage %d: a pulse never reached the input" % self.stage)
+        after = [train.first_rise - 2e-9, rises[-1] + channel.PULSE_WIDTH + 40e-9]
+        self.levels = tuple(float(level) for level in sample(time, self.session.vector(hold), after))
+        values = self.session.vector(output)
+        return bool(values[time > train.first_rise - 5e-9].max() > self.vdd / 2)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--keep-parameters", help="copy the model's parameter package here")
+    arguments = parser.parse_args()
+    environment = signoff_environment("model")
+    if environment is None:
+        return 2
+    header, cells, workdir = environment["header"], environment["cells"], environment["workdir"]
+    corner, vdd, temperature = environment["corner"], environment["vdd"], environment["temperature"]
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        progress("model: Icarus Verilog (iverilog, vvp) is not on PATH")
+        return 1
+
+    with open(os.path.join(workdir, "ngspice.log"), "w") as log:
+        session = Session(log=log)
+        try:
+            progress("model at %s, %.2f V, %g C: trim at 1.8 V and 27 C" % (corner, vdd, temperature))
+            bias, _ = channel.trim(session, header, cells)
+            print("ibias_trim_ua = %.6g" % (bias * 1e6))
+
+            # model parameters from the block benches
+            stages, residual, gates = block_parameters(header, cells, workdir, bias)
+            package = os.path.join(workdir, "parameters_%s.sv" % corner)
+            with open(package, "w") as target:
+                target.write(parameter_package(corner, stages[1], stages[2], "benches/model.py"))
+            if arguments.keep_parameters:
+                shutil.copyfile(package, arguments.keep_parameters)
+            for stage in (1, 2):
+                values = stages[stage]
+                print("step_stage%d_mv = %.5g" % (stage, 1e3 * values["I_SWITCH"] * (10e-9 - values["T_LOST"]) / values["C_HOLD"]))
+                print("v0_stage%d_mv = %.5g" % (stage, values["V0"] * 1e3))
+                print("offset_stage%d_mv = %.5g" % (stage, values["OFFSET_LOW"] * 1e3))
+            print("decision_fit_residual_ns = %.4g" % (residual * 1e9))
+            print("decision_window_ns = %.4g" % gates["decision_window_ns"])
+
+            # each stage's trip point, in the model and on transistors
+            for stage in (1, 2):
+                setting = STAGES[stage]
+                boundary, first, last = model_trip(workdir, package, stage, progress)
+                model_steps, _ = trip_steps(setting["nominal"], boundary, first, last, setting["pulses"])
+                transistors = TransistorStage(session, header, cells, vdd, temperature, bias, stage)
+                search = TripSearch(transistors.tripped, setting["nominal"] + BRACKET[0], setting["nominal"] + BRACKET[1], ITERATIONS)
+                boundary = search.run(progress)
+                first, last = transistors.levels
+                transistor_steps, step = trip_steps(setting["nominal"], boundary, first, last, setting["pulses"])
+                progress("stage %d: trip %.4f steps in the model, %.4f on transistors (staircase step %.3f mV)"
+                         % (stage, model_steps, transistor_steps, step * 1e3))
+                print("trip_model_stage%d_steps = %.5g" % (stage, model_steps))
+                print("trip_transistor_stage%d_steps = %.5g" % (stage, transistor_steps))
+                print("trip_error_stage%d_steps = %.5g" % (stage, abs(model_steps - transistor_steps)))
+        except (SpiceError, TrimError, ValueError, KeyError) as failure:
+            progress("model: %s" % failure)
+            return 1
+
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("cpu_minutes = %.3g" % ((usage.ru_utime + usage.ru_stime + children.ru_utime + children.ru_stime) / 60))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+* Comparator offset at each threshold, model block bench
+
+* supply and trimmed bias, static
+VSUP vdd 0 {vdd}
+IBIAS ibias 0 {ibias}
+RBIAS ibias 0 10meg
+XBIAS vdd 0 ibias vbp vbpc vbn bias
+
+* difference between each hold-node input and its threshold, swept
+VDIFF diff 0 0
+
+* threshold 0.2625 V
+VREF0 inm0 0 0.2625
+EIN0 inp0 inm0 diff 0 1
+XCMP0 vdd 0 vbp vbn inp0 inm0 out0 comparator_loaded
+COUT0 out0 0 5f
+
+* threshold 0.2875 V
+VREF1 inm1 0 0.2875
+EIN1 inp1 inm1 diff 0 1
+XCMP1 vdd 0 vbp vbn inp1 inm1 out1 comparator_loaded
+COUT1 out1 0 5f
+
+* threshold 0.5625 V
+VREF2 inm2 0 0.5625
+EIN2 inp2 inm2 diff 0 1
+XCMP2 vdd 0 vbp vbn inp2 inm2 out2 comparator_loaded
+COUT2 out2 0 5f
+
+* threshold 0.5875 V
+VREF3 inm3 0 0.5875
+EIN3 inp3 inm3 diff 0 1
+XCMP3 vdd 0 vbp vbn inp3 inm3 out3 comparator_loaded
+COUT3 out3 0 5f
+
+.control
+set num_threads=1
+dc VDIFF -15m 15m 0.01m
+let half = v(vdd)[0]/2
+
+* input difference where each output crosses half the supply
+meas dc cross0 find v(diff) when v(out0)=$&half
+meas dc cross1 find v(diff) when v(out1)=$&half
+meas dc cross2 find v(diff) when v(out2)=$&half
+meas dc cross3 find v(diff) when v(out3)=$&half
+let offset_stage1_low_mv = cross0*1e3
+let offset_stage2_low_mv = cross1*1e3
+let offset_stage1_high_mv = cross2*1e3
+let offset_stage2_high_mv = cross3*1e3
+print offset_stage1_low_mv offset_stage2_low_mv offset_stage1_high_mv offset_stage2_high_mv
+.endc
+.end

@@ -1,0 +1,170 @@
+"""Model parameters from the block benches, the model's parameter file and the trip search."""
+
+import math
+
+import numpy
+
+PULSE_WIDTHS = (10e-9, 20e-9)
+SWITCH_LEVELS = (0.0, 0.15, 0.3, 0.45, 0.6)
+OVERDRIVES = (0.5e-3, 1.25e-3, 5e-3, 12.5e-3, 20e-3)
+HOLD_SEGMENTS = 6
+
+
+def fit_line(xs, ys):
+    """Return (intercept, slope, largest residual) of a least-squares straight line."""
+    xs = numpy.asarray(xs, dtype=float)
+    ys = numpy.asarray(ys, dtype=float)
+    if xs.size < 2 or xs.size != ys.size or numpy.ptp(xs) == 0:
+        raise ValueError("a line needs two or more distinct points")
+    slope, intercept = numpy.polyfit(xs, ys, 1)
+    residual = float(numpy.max(numpy.abs(ys - (intercept + slope * xs))))
+    return float(intercept), float(slope), residual
+
+
+def switch_parameters(figures):
+    """Return I_SWITCH, I_SLOPE and T_LOST from the charges of the switch bench (fC).
+
+    A pulse of width w delivers i(v) (w - T_LOST); the 10 and 20 ns pulses at 0.3 V give the
+    current and the lost time, and the 10 ns pulses at each level give the current's slope.
+    """
+    short = figures["charge_300mv_fc"] * 1e-15
+    long = figures["charge_300mv_20ns_fc"] * 1e-15
+    current = (long - short) / (PULSE_WIDTHS[1] - PULSE_WIDTHS[0])
+    if not current > 0:
+        raise ValueError("the 20 ns pulse delivered no more charge than the 10 ns one")
+    lost = PULSE_WIDTHS[0] - short / current
+    names = ("charge_0mv_fc", "charge_150mv_fc", "charge_300mv_fc", "charge_450mv_fc", "charge_600mv_fc")
+    currents = [figures[name] * 1e-15 / (PULSE_WIDTHS[0] - lost) for name in names]
+    intercept, slope, _ = fit_line(SWITCH_LEVELS, currents)
+    return {"I_SWITCH": intercept, "I_SLOPE": slope, "T_LOST": lost}
+
+
+def hold_parameters(figures, stage):
+    """Return V0, C_HOLD and C_SLOPE of one stage from the hold bench."""
+    low, high = figures["level_seg1_mv"] * 1e-3, figures["level_seg%d_mv" % HOLD_SEGMENTS] * 1e-3
+    levels = numpy.linspace(low, high, HOLD_SEGMENTS)
+    capacitances = [figures["cap_stage%d_seg%d_ff" % (stage, index)] * 1e-15 for index in range(1, HOLD_SEGMENTS + 1)]
+    if min(capacitances) <= 0:
+        raise ValueError("stage %d: a hold-node segment gave no positive capacitance" % stage)
+    intercept, slope, _ = fit_line(levels, capacitances)
+    return {"V0": figures["v0_stage%d_mv" % stage] * 1e-3, "C_HOLD": intercept, "C_SLOPE": slope}
+
+
+def leakage_parameters(figures, stage):
+    """Return I_LEAK and LEAK_SLOPE of one stage from the net currents at two forced levels (pA)."""
+    low, high = 0.025, 0.575
+    bottom = figures["leak_stage%d_step_pa" % stage] * 1e-12
+    top = figures["leak_stage%d_top_pa" % stage] * 1e-12
+    slope = (top - bottom) / (high - low)
+    return {"I_LEAK": bottom - slope * low, "LEAK_SLOPE": slope}
+
+
+def fit_decision(overdrives, times):
+    """Return (base, scale, largest residual) of t = base + scale sqrt(1 mV / overdrive), in s."""
+    xs = [math.sqrt(1e-3 / overdrive) for overdrive in overdrives]
+    if any(not time > 0 for time in times):
+        raise ValueError("decision times must be positive")
+    intercept, slope, residual = fit_line(xs, times)
+    if slope <= 0:
+        raise ValueError("decision time does not grow as the overdrive falls")
+    return intercept, slope, residual
+
+
+def overdrive_tag(overdrive):
+    return ("%g" % (overdrive * 1e3)).replace(".", "p")
+
+
+def comparator_parameters(offsets, decisions, stage):
+    """Return the comparator's offsets, decision fits and recovery for one stage, and the fits' worst residual (s)."""
+    parameters = {
+        "OFFSET_LOW": offsets["offset_stage%d_low_mv" % stage] * 1e-3,
+        "OFFSET_HIGH": offsets["offset_stage%d_high_mv" % stage] * 1e-3,
+        "T_RECOVER": decisions["recovery_stage%d_low_ns" % stage] * 1e-9,
+    }
+    worst = 0.0
+    for side in ("low", "high"):
+        times = [decisions["decision_stage%d_%s_%s_ns" % (stage, side, overdrive_tag(overdrive))] * 1e-9 for overdrive in OVERDRIVES]
+        base, scale, residual = fit_decision(OVERDRIVES, times)
+        parameters["DECISION_BASE_%s" % side.upper()] = base
+        parameters["DECISION_SCALE_%s" % side.upper()] = scale
+        worst = max(worst, residual)
+    return parameters, worst
+
+
+def timing_parameters(figures):
+    """Return the latch and gate timings of both stages (s) from the gates bench."""
+    stage1 = {
+        "T_CLOSE": figures["latch_close_ns"], "T_OPEN": figures["latch_open_ns"], "T_SET": figures["done_set_ns"],
+        "T_STEER": figures["steer_delay_ns"], "T_RELEASE": figures["reset_release_ns"],
+        "T_CLRI_SET": figures["clri_set_ns"], "T_CLRI": figures["clri_release_ns"],
+    }
+    stage2 = {"T_WE": figures["we_set_ns"]}
+    for table in (stage1, stage2):
+        for name, value in table.items():
+            if not value > 0:
+                raise ValueError("timing %s is %g ns; every timing must be positive" % (name, value))
+            table[name] = value * 1e-9
+    return stage1, stage2
+
+
+STAGE1_NAMES = ("V0", "C_HOLD", "C_SLOPE", "I_SWITCH", "I_SLOPE", "T_LOST", "I_LEAK", "LEAK_SLOPE", "OFFSET_LOW",
+                "OFFSET_HIGH", "DECISION_BASE_LOW", "DECISION_SCALE_LOW", "DECISION_BASE_HIGH", "DECISION_SCALE_HIGH",
+                "T_RECOVER", "T_CLOSE", "T_OPEN", "T_SET", "T_STEER", "T_RELEASE", "T_CLRI_SET", "T_CLRI")
+STAGE2_NAMES = STAGE1_NAMES[:15] + ("T_WE",)
+
+
+def parameter_package(corner, stage1, stage2, source):
+    """Return the SystemVerilog package of both stages' parameters."""
+    lines = ["// Model parameters at %s" % corner,
+             "// Generated by %s from its block benches; run it again rather than edit this file." % source,
+             "`timescale 1ns / 1ps", "", "package counter_parameters;"]
+    for prefix, names, values in (("STAGE1", STAGE1_NAMES, stage1), ("STAGE2", STAGE2_NAMES, stage2)):
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise ValueError("%s lacks %s" % (prefix.lower(), ", ".join(missing)))
+        for name in names:
+            value = values[name]
+            if not math.isfinite(value):
+                raise ValueError("%s_%s is %r" % (prefix, name, value))
+            lines.append("  localparam real %s_%s = %.9g;" % (prefix, name, value))
+    lines.append("endpackage")
+    return "\n".join(lines) + "\n"
+
+
+class TripSearch:
+    """Bisection for the highest threshold at which a stage trips within its first pulses.
+
+    tripped(vref) must be true below the boundary and false above it; both outcomes must be
+    seen, or the boundary lay outside the bracket and the search fails.
+    """
+
+    def __init__(self, tripped, low, high, iterations):
+        if not low < high or iterations < 1:
+            raise ValueError("need low < high and one iteration or more")
+        self.tripped, self.low, self.high, self.iterations = tripped, low, high, iterations
+
+    def run(self, report=None):
+        low, high = self.low, self.high
+        seen = set()
+        for _ in range(self.iterations):
+            middle = (low + high) / 2
+            outcome = bool(self.tripped(middle))
+            seen.add(outcome)
+            if report:
+                report("trip search: VREF %.3f mV %s" % (middle * 1e3, "trips" if outcome else "does not trip"))
+            if outcome:
+                low = middle
+            else:
+                high = middle
+        if seen != {True, False}:
+            raise ValueError("the trip boundary lies outside %.4g to %.4g V" % (self.low, self.high))
+        return (low + high) / 2
+
+
+def trip_steps(nominal, boundary, first, last, pulses):
+    """Return the trip point in steps: pulses plus the threshold's distance above the boundary,
+    in the staircase's own mean step from its first level to its level after the last pulse."""
+    step = (last - first) / pulses
+    if not step > 0:
+        raise ValueError("the staircase did not climb")
+    return pulses + (nominal - boundary) / step, step

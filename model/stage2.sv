@@ -1,0 +1,57 @@
+// Counter stage two
+`timescale 1ns / 1ps
+
+module stage2 #(
+    parameter real V0 = counter_parameters::STAGE2_V0,
+    parameter real C_HOLD = counter_parameters::STAGE2_C_HOLD,
+    parameter real C_SLOPE = counter_parameters::STAGE2_C_SLOPE,
+    parameter real I_SWITCH = counter_parameters::STAGE2_I_SWITCH,
+    parameter real I_SLOPE = counter_parameters::STAGE2_I_SLOPE,
+    parameter real T_LOST = counter_parameters::STAGE2_T_LOST,
+    parameter real I_LEAK = counter_parameters::STAGE2_I_LEAK,
+    parameter real LEAK_SLOPE = counter_parameters::STAGE2_LEAK_SLOPE,
+    parameter real OFFSET_LOW = counter_parameters::STAGE2_OFFSET_LOW,
+    parameter real OFFSET_HIGH = counter_parameters::STAGE2_OFFSET_HIGH,
+    parameter real DECISION_BASE_LOW = counter_parameters::STAGE2_DECISION_BASE_LOW,
+    parameter real DECISION_SCALE_LOW = counter_parameters::STAGE2_DECISION_SCALE_LOW,
+    parameter real DECISION_BASE_HIGH = counter_parameters::STAGE2_DECISION_BASE_HIGH,
+    parameter real DECISION_SCALE_HIGH = counter_parameters::STAGE2_DECISION_SCALE_HIGH,
+    parameter real T_RECOVER = counter_parameters::STAGE2_T_RECOVER,
+    parameter real T_WE = counter_parameters::STAGE2_T_WE        // comparator to WE (s)
+) (
+    input  logic steer,
+    input  logic clri,
+    input  logic range_select,
+    input  real  vrefl,
+    input  real  vrefh,
+    output logic comp,
+    output logic we,
+    output real  hold
+);
+  logic high_range;
+  logic we_state;
+
+  // RANGE latch and threshold mux
+  always_latch if (clri === 1'b1) high_range = range_select;
+  wire real vref = high_range === 1'b1 ? vrefh : vrefl;
+
+  // WE latch, set by the comparator and cleared by CLRI
+  always_latch
+    if (clri === 1'b1) we_state = 1'b0;
+    else if (comp === 1'b1) we_state = 1'b1;
+  assign #(1e9 * T_WE) we = we_state;
+
+  // WE stops further steps
+  wire charge = steer & ~we & ~clri;
+
+  hold_comparator #(
+      .V0(V0), .C_HOLD(C_HOLD), .C_SLOPE(C_SLOPE), .I_SWITCH(I_SWITCH), .I_SLOPE(I_SLOPE),
+      .T_LOST(T_LOST), .I_LEAK(I_LEAK), .LEAK_SLOPE(LEAK_SLOPE),
+      .OFFSET_LOW(OFFSET_LOW), .OFFSET_HIGH(OFFSET_HIGH),
+      .DECISION_BASE_LOW(DECISION_BASE_LOW), .DECISION_SCALE_LOW(DECISION_SCALE_LOW),
+      .DECISION_BASE_HIGH(DECISION_BASE_HIGH), .DECISION_SCALE_HIGH(DECISION_SCALE_HIGH),
+      .T_RECOVER(T_RECOVER)
+  ) hold_node (
+      .charge(charge), .reset(clri), .high_range(high_range), .vref(vref), .cmp(comp), .hold(hold)
+  );
+endmodule
