@@ -13,8 +13,9 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from countbench import blocks, channel  # noqa: E402
 from countbench.levels import sample  # noqa: E402
-from countbench.model import (comparator_parameters, hold_parameters, leakage_parameters, parameter_package,  # noqa: E402
-                              switch_parameters, timing_parameters, trip_steps, TripSearch)
+from countbench.model import (DECISION_CHECKS, DECISION_KNOTS, TripSearch, comparator_parameters, hold_parameters,  # noqa: E402
+                              leakage_parameters, overdrive_tag, parameter_package, switch_parameters, timing_parameters,
+                              trip_steps)
 from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
@@ -28,8 +29,8 @@ TOP = os.path.join(ROOT, "cells", "counter.spice")
 PERIOD = 100e-9
 SETTLE = 1e-6
 STEP = 25e-3
-BRACKET = (-0.5 * STEP, 1.5 * STEP)
-ITERATIONS = 8
+BRACKET = (-1.5 * STEP, 1.5 * STEP)
+ITERATIONS = 9
 STAGES = {
     1: {"pulses": 11, "nominal": channel.THRESHOLDS["vref1l"]},
     2: {"pulses": 12, "nominal": channel.THRESHOLDS["vref2l"]},
@@ -46,14 +47,15 @@ GATE_FIGURES = ["clri_release_ns", "latch_close_ns", "latch_open_ns", "done_set_
 
 
 def decision_figures():
-    from countbench.model import OVERDRIVES, overdrive_tag
     names = ["decision_stage%d_%s_%s_ns" % (stage, side, overdrive_tag(overdrive))
-             for stage in (1, 2) for side in ("low", "high") for overdrive in OVERDRIVES]
+             for stage in (1, 2) for side in ("low", "high") for overdrive in DECISION_KNOTS]
+    names += ["decision_stage%d_low_%s_ns" % (stage, overdrive_tag(overdrive)) for stage in (1, 2) for overdrive in DECISION_CHECKS]
     return names + ["recovery_stage%d_%s_ns" % (stage, side) for stage in (1, 2) for side in ("low", "high")]
 
 
 def block_parameters(header, cells, workdir, bias):
-    """Run the block decks and return both stages' parameters and the decision fit's worst residual."""
+    """Run the block decks and return both stages' parameters, the decision table's worst error at
+    its check points, and the gate figures."""
     deck = lambda name: os.path.join(ROOT, "benches", name)  # noqa: E731
     common = {"ibias": bias}
     switch = blocks.run(deck("model_switch.sp"), header, cells, workdir, SWITCH_FIGURES, [STEER_GATE], common, progress)
@@ -188,7 +190,7 @@ def main():
                 print("step_stage%d_mv = %.5g" % (stage, 1e3 * values["I_SWITCH"] * (10e-9 - values["T_LOST"]) / values["C_HOLD"]))
                 print("v0_stage%d_mv = %.5g" % (stage, values["V0"] * 1e3))
                 print("offset_stage%d_mv = %.5g" % (stage, values["OFFSET_LOW"] * 1e3))
-            print("decision_fit_residual_ns = %.4g" % (residual * 1e9))
+            print("decision_check_error_ns = %.4g" % (residual * 1e9))
             print("decision_window_ns = %.4g" % gates["decision_window_ns"])
 
             # each stage's trip point, in the model and on transistors

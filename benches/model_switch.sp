@@ -4,12 +4,6 @@
 VSUP vsup 0 PWL(0 0 1u {vdd})
 RSUP vsup vdd 1
 
-* trimmed bias current sink, enabled after the supply ramp
-IBIAS ibias 0 PWL(0 0 1u 0 1.5u {ibias})
-RBIAS ibias 0 10meg
-CBIAS ibias 0 0.5p
-XBIAS vdd 0 ibias vbp vbpc vbn bias
-
 * SPAD-like pulses, 10 ns and 20 ns at their 50 % points, with 0.5 ns edges
 VP10 p10 0 PULSE(0 {vdd} 3.99975u 0.5n 0.5n 9.5n 1 1)
 RP10 p10 in10 200
@@ -17,7 +11,12 @@ VP20 p20 0 PULSE(0 {vdd} 3.99975u 0.5n 0.5n 19.5n 1 1)
 RP20 p20 in20 200
 
 * one steering path a held level: STEER gate, STEER wire, driver, switch, HOLD forced
-.subckt charge_path IN HOLD VDD VSS VBP VBPC
+* Each path has a bias block of its own, so that no path sees another's kick on VBP.
+.subckt charge_path IN HOLD VDD VSS
+IBIAS ibias VSS PWL(0 0 1u 0 1.5u {ibias})
+RBIAS ibias VSS 10meg
+CBIAS ibias VSS 0.5p
+XBIAS VDD VSS ibias VBP VBPC VBN bias
 XGATE IN PULSE VDD VSS steer_gate
 CWT PULSE VSS 8f  $ stage one's extracted PULSE1, the STEER wire estimate of stage two
 XSTEER VDD VSS PULSE VDD VDD CHARGE CHARGEB steer_driver_loaded
@@ -26,17 +25,17 @@ CWCB CHARGEB VSS 2.6f  $ stage one's extracted CHARGEB
 XSW VDD VSS VBP VBPC CHARGE CHARGEB HOLD current_switch_loaded
 .ends charge_path
 
-XP0 in10 h0 vdd 0 vbp vbpc charge_path
+XP0 in10 h0 vdd 0 charge_path
 VH0 h0 0 0.0
-XP1 in10 h1 vdd 0 vbp vbpc charge_path
+XP1 in10 h1 vdd 0 charge_path
 VH1 h1 0 0.15
-XP2 in10 h2 vdd 0 vbp vbpc charge_path
+XP2 in10 h2 vdd 0 charge_path
 VH2 h2 0 0.3
-XP3 in10 h3 vdd 0 vbp vbpc charge_path
+XP3 in10 h3 vdd 0 charge_path
 VH3 h3 0 0.45
-XP4 in10 h4 vdd 0 vbp vbpc charge_path
+XP4 in10 h4 vdd 0 charge_path
 VH4 h4 0 0.6
-XP5 in20 h5 vdd 0 vbp vbpc charge_path
+XP5 in20 h5 vdd 0 charge_path
 VH5 h5 0 0.3
 
 .save i(vh0) i(vh1) i(vh2) i(vh3) i(vh4) i(vh5)

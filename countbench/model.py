@@ -6,7 +6,8 @@ import numpy
 
 PULSE_WIDTHS = (10e-9, 20e-9)
 SWITCH_LEVELS = (0.0, 0.15, 0.3, 0.45, 0.6)
-OVERDRIVES = (0.5e-3, 1.25e-3, 5e-3, 12.5e-3, 20e-3)
+DECISION_KNOTS = (0.5e-3, 1.25e-3, 5e-3, 20e-3)
+DECISION_CHECKS = (2.5e-3, 12.5e-3)
 HOLD_SEGMENTS = 6
 
 
@@ -59,15 +60,17 @@ def leakage_parameters(figures, stage):
     return {"I_LEAK": bottom - slope * low, "LEAK_SLOPE": slope}
 
 
-def fit_decision(overdrives, times):
-    """Return (base, scale, largest residual) of t = base + scale sqrt(1 mV / overdrive), in s."""
-    xs = [math.sqrt(1e-3 / overdrive) for overdrive in overdrives]
-    if any(not time > 0 for time in times):
-        raise ValueError("decision times must be positive")
-    intercept, slope, residual = fit_line(xs, times)
-    if slope <= 0:
-        raise ValueError("decision time does not grow as the overdrive falls")
-    return intercept, slope, residual
+def decision_time(overdrive, knots, times):
+    """Return the decision time at an overdrive: a power law between neighbouring measured
+    points, t = t_i (overdrive / v_i) ** -n_i, whose end segments extend beyond the points."""
+    if not overdrive > 0:
+        raise ValueError("the overdrive must be positive")
+    segment = 0
+    while segment < len(knots) - 2 and overdrive >= knots[segment + 1]:
+        segment += 1
+    low, high = knots[segment], knots[segment + 1]
+    exponent = math.log(times[segment] / times[segment + 1]) / math.log(high / low)
+    return times[segment] * (overdrive / low) ** -exponent
 
 
 def overdrive_tag(overdrive):
@@ -75,20 +78,32 @@ def overdrive_tag(overdrive):
 
 
 def comparator_parameters(offsets, decisions, stage):
-    """Return the comparator's offsets, decision fits and recovery for one stage, and the fits' worst residual (s)."""
+    """Return one stage's comparator offsets, decision times at the knots and recovery, and the
+    largest error of the interpolation at the check points (s)."""
     parameters = {
         "OFFSET_LOW": offsets["offset_stage%d_low_mv" % stage] * 1e-3,
         "OFFSET_HIGH": offsets["offset_stage%d_high_mv" % stage] * 1e-3,
         "T_RECOVER": decisions["recovery_stage%d_low_ns" % stage] * 1e-9,
     }
-    worst = 0.0
+    tables = {}
     for side in ("low", "high"):
-        times = [decisions["decision_stage%d_%s_%s_ns" % (stage, side, overdrive_tag(overdrive))] * 1e-9 for overdrive in OVERDRIVES]
-        base, scale, residual = fit_decision(OVERDRIVES, times)
-        parameters["DECISION_BASE_%s" % side.upper()] = base
-        parameters["DECISION_SCALE_%s" % side.upper()] = scale
-        worst = max(worst, residual)
+        times = [decisions["decision_stage%d_%s_%s_ns" % (stage, side, overdrive_tag(knot))] * 1e-9 for knot in DECISION_KNOTS]
+        if any(not time > 0 for time in times) or any(later >= earlier for earlier, later in zip(times, times[1:])):
+            raise ValueError("stage %d, %s thresholds: decision times must be positive and fall as the overdrive grows" % (stage, side))
+        tables[side] = times
+        for knot, time in zip(DECISION_KNOTS, times):
+            parameters["DECISION_%s_%s" % (side.upper(), knot_name(knot))] = time
+    worst = 0.0
+    for check in DECISION_CHECKS:
+        measured = decisions["decision_stage%d_low_%s_ns" % (stage, overdrive_tag(check))] * 1e-9
+        worst = max(worst, abs(decision_time(check, DECISION_KNOTS, tables["low"]) - measured))
     return parameters, worst
+
+
+def knot_name(knot):
+    """Return a parameter suffix for an overdrive: 0MV5, 1MV25, 5MV, 20MV."""
+    text = "%g" % (knot * 1e3)
+    return text.replace(".", "MV") if "." in text else text + "MV"
 
 
 def timing_parameters(figures):
@@ -107,10 +122,11 @@ def timing_parameters(figures):
     return stage1, stage2
 
 
-STAGE1_NAMES = ("V0", "C_HOLD", "C_SLOPE", "I_SWITCH", "I_SLOPE", "T_LOST", "I_LEAK", "LEAK_SLOPE", "OFFSET_LOW",
-                "OFFSET_HIGH", "DECISION_BASE_LOW", "DECISION_SCALE_LOW", "DECISION_BASE_HIGH", "DECISION_SCALE_HIGH",
-                "T_RECOVER", "T_CLOSE", "T_OPEN", "T_SET", "T_STEER", "T_RELEASE", "T_CLRI_SET", "T_CLRI")
-STAGE2_NAMES = STAGE1_NAMES[:15] + ("T_WE",)
+COMMON_NAMES = (("V0", "C_HOLD", "C_SLOPE", "I_SWITCH", "I_SLOPE", "T_LOST", "I_LEAK", "LEAK_SLOPE", "OFFSET_LOW", "OFFSET_HIGH")
+                + tuple("DECISION_%s_%s" % (side, knot_name(knot)) for side in ("LOW", "HIGH") for knot in DECISION_KNOTS)
+                + ("T_RECOVER",))
+STAGE1_NAMES = COMMON_NAMES + ("T_CLOSE", "T_OPEN", "T_SET", "T_STEER", "T_RELEASE", "T_CLRI_SET", "T_CLRI")
+STAGE2_NAMES = COMMON_NAMES + ("T_WE",)
 
 
 def parameter_package(corner, stage1, stage2, source):

@@ -128,3 +128,18 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
     exactly at 1.62 and 1.98 V with every frame's check met (``signoff sim signoff/counter.toml
     count_low --corner ff_hot``). A ``chgtol`` of 1e-16 also lets the step control see the
     latch, but it costs 40 % or more of the time points, so it was not kept.
+
+20. The first run of the model's testbench read WE and DONE1 as unknown at power-up, although
+    CLEAR was high. CLEAR's variable started high at time zero, so the edge-triggered set of
+    CLRI never ran, and nothing set the latches. The model's latches, CLRI among them, are now
+    level-sensitive (``always_latch``) with delays on continuous assignments, which are
+    evaluated at time zero. The testbench's reset test fails on any unknown output (``make
+    model``).
+
+21. The comparator's decision bench first drove 24 comparators from one bias block. It read
+    64.6 ns of decision at 0.5 mV of overdrive, against 58.8 ns with a bias block for each
+    comparator, because every copy's kickback landed on the shared VBP and VBN. A fit of the
+    form t = a + b / sqrt(overdrive) to the measured points also missed by up to 1.7 ns at
+    1.25 mV. Each comparator in the bench now has its own bias block, and the model holds the
+    decision times at 0.5, 1.25, 5 and 20 mV with power-law segments between them. The model
+    bench prints the segments' error at 2.5 and 12.5 mV.

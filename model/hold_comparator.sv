@@ -12,10 +12,14 @@ module hold_comparator #(
     parameter real LEAK_SLOPE = 0.0,          // (A/V)
     parameter real OFFSET_LOW = 0.0,          // comparator offset at the low thresholds (V)
     parameter real OFFSET_HIGH = 0.0,         // and at the high thresholds (V)
-    parameter real DECISION_BASE_LOW = 0.0,   // decision time, t = base + scale * sqrt(1 mV / overdrive) (s)
-    parameter real DECISION_SCALE_LOW = 45e-9,
-    parameter real DECISION_BASE_HIGH = 0.0,
-    parameter real DECISION_SCALE_HIGH = 45e-9,
+    parameter real DECISION_LOW_0MV5 = 60e-9, // decision time from the threshold crossing (s),
+    parameter real DECISION_LOW_1MV25 = 40e-9, // at 0.5, 1.25, 5 and 20 mV of overdrive, low thresholds
+    parameter real DECISION_LOW_5MV = 21e-9,
+    parameter real DECISION_LOW_20MV = 11e-9,
+    parameter real DECISION_HIGH_0MV5 = 60e-9, // and high thresholds
+    parameter real DECISION_HIGH_1MV25 = 40e-9,
+    parameter real DECISION_HIGH_5MV = 21e-9,
+    parameter real DECISION_HIGH_20MV = 11e-9,
     parameter real T_RECOVER = 5e-9           // output fall after a reset (s)
 ) (
     input  logic charge,       // switch steered into HOLD
@@ -48,12 +52,24 @@ module hold_comparator #(
     return vref + (high_range ? OFFSET_HIGH : OFFSET_LOW);
   endfunction
 
-  // Decision time in ns from the threshold crossing, for the overdrive at the end of the ramp
+  // Decision time in ns for the overdrive at the end of the ramp: a power law between the
+  // measured points, t = t_a (overdrive / v_a) ** -n, whose end segments extend beyond them
   function automatic real decision_time(input real overdrive);
-    real base, scale;
-    base = high_range ? DECISION_BASE_HIGH : DECISION_BASE_LOW;
-    scale = high_range ? DECISION_SCALE_HIGH : DECISION_SCALE_LOW;
-    return 1e9 * (base + scale * $sqrt(1e-3 / overdrive));
+    real v_a, v_b, t_a, t_b;
+    if (overdrive < 1.25e-3) begin
+      v_a = 0.5e-3;  v_b = 1.25e-3;
+      t_a = high_range ? DECISION_HIGH_0MV5 : DECISION_LOW_0MV5;
+      t_b = high_range ? DECISION_HIGH_1MV25 : DECISION_LOW_1MV25;
+    end else if (overdrive < 5e-3) begin
+      v_a = 1.25e-3; v_b = 5e-3;
+      t_a = high_range ? DECISION_HIGH_1MV25 : DECISION_LOW_1MV25;
+      t_b = high_range ? DECISION_HIGH_5MV : DECISION_LOW_5MV;
+    end else begin
+      v_a = 5e-3;    v_b = 20e-3;
+      t_a = high_range ? DECISION_HIGH_5MV : DECISION_LOW_5MV;
+      t_b = high_range ? DECISION_HIGH_20MV : DECISION_LOW_20MV;
+    end
+    return 1e9 * t_a * $pow(overdrive / v_a, -$ln(t_a / t_b) / $ln(v_b / v_a));
   endfunction
 
   // Move the output to level after delay, unless a newer decision came first

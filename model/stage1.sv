@@ -12,10 +12,14 @@ module stage1 #(
     parameter real LEAK_SLOPE = counter_parameters::STAGE1_LEAK_SLOPE,
     parameter real OFFSET_LOW = counter_parameters::STAGE1_OFFSET_LOW,
     parameter real OFFSET_HIGH = counter_parameters::STAGE1_OFFSET_HIGH,
-    parameter real DECISION_BASE_LOW = counter_parameters::STAGE1_DECISION_BASE_LOW,
-    parameter real DECISION_SCALE_LOW = counter_parameters::STAGE1_DECISION_SCALE_LOW,
-    parameter real DECISION_BASE_HIGH = counter_parameters::STAGE1_DECISION_BASE_HIGH,
-    parameter real DECISION_SCALE_HIGH = counter_parameters::STAGE1_DECISION_SCALE_HIGH,
+    parameter real DECISION_LOW_0MV5 = counter_parameters::STAGE1_DECISION_LOW_0MV5,
+    parameter real DECISION_LOW_1MV25 = counter_parameters::STAGE1_DECISION_LOW_1MV25,
+    parameter real DECISION_LOW_5MV = counter_parameters::STAGE1_DECISION_LOW_5MV,
+    parameter real DECISION_LOW_20MV = counter_parameters::STAGE1_DECISION_LOW_20MV,
+    parameter real DECISION_HIGH_0MV5 = counter_parameters::STAGE1_DECISION_HIGH_0MV5,
+    parameter real DECISION_HIGH_1MV25 = counter_parameters::STAGE1_DECISION_HIGH_1MV25,
+    parameter real DECISION_HIGH_5MV = counter_parameters::STAGE1_DECISION_HIGH_5MV,
+    parameter real DECISION_HIGH_20MV = counter_parameters::STAGE1_DECISION_HIGH_20MV,
     parameter real T_RECOVER = counter_parameters::STAGE1_T_RECOVER,
     parameter real T_CLOSE = counter_parameters::STAGE1_T_CLOSE,     // SPAD rise to Done latch closed (s)
     parameter real T_OPEN = counter_parameters::STAGE1_T_OPEN,      // SPAD fall to Done latch open (s)
@@ -71,8 +75,10 @@ module stage1 #(
       .V0(V0), .C_HOLD(C_HOLD), .C_SLOPE(C_SLOPE), .I_SWITCH(I_SWITCH), .I_SLOPE(I_SLOPE),
       .T_LOST(T_LOST), .I_LEAK(I_LEAK), .LEAK_SLOPE(LEAK_SLOPE),
       .OFFSET_LOW(OFFSET_LOW), .OFFSET_HIGH(OFFSET_HIGH),
-      .DECISION_BASE_LOW(DECISION_BASE_LOW), .DECISION_SCALE_LOW(DECISION_SCALE_LOW),
-      .DECISION_BASE_HIGH(DECISION_BASE_HIGH), .DECISION_SCALE_HIGH(DECISION_SCALE_HIGH),
+      .DECISION_LOW_0MV5(DECISION_LOW_0MV5), .DECISION_LOW_1MV25(DECISION_LOW_1MV25),
+      .DECISION_LOW_5MV(DECISION_LOW_5MV), .DECISION_LOW_20MV(DECISION_LOW_20MV),
+      .DECISION_HIGH_0MV5(DECISION_HIGH_0MV5), .DECISION_HIGH_1MV25(DECISION_HIGH_1MV25),
+      .DECISION_HIGH_5MV(DECISION_HIGH_5MV), .DECISION_HIGH_20MV(DECISION_HIGH_20MV),
       .T_RECOVER(T_RECOVER)
   ) hold_node (
       .charge(charge), .reset(reset), .high_range(high_range), .vref(vref), .cmp(cmp), .hold(hold)

@@ -12,10 +12,14 @@ module stage2 #(
     parameter real LEAK_SLOPE = counter_parameters::STAGE2_LEAK_SLOPE,
     parameter real OFFSET_LOW = counter_parameters::STAGE2_OFFSET_LOW,
     parameter real OFFSET_HIGH = counter_parameters::STAGE2_OFFSET_HIGH,
-    parameter real DECISION_BASE_LOW = counter_parameters::STAGE2_DECISION_BASE_LOW,
-    parameter real DECISION_SCALE_LOW = counter_parameters::STAGE2_DECISION_SCALE_LOW,
-    parameter real DECISION_BASE_HIGH = counter_parameters::STAGE2_DECISION_BASE_HIGH,
-    parameter real DECISION_SCALE_HIGH = counter_parameters::STAGE2_DECISION_SCALE_HIGH,
+    parameter real DECISION_LOW_0MV5 = counter_parameters::STAGE2_DECISION_LOW_0MV5,
+    parameter real DECISION_LOW_1MV25 = counter_parameters::STAGE2_DECISION_LOW_1MV25,
+    parameter real DECISION_LOW_5MV = counter_parameters::STAGE2_DECISION_LOW_5MV,
+    parameter real DECISION_LOW_20MV = counter_parameters::STAGE2_DECISION_LOW_20MV,
+    parameter real DECISION_HIGH_0MV5 = counter_parameters::STAGE2_DECISION_HIGH_0MV5,
+    parameter real DECISION_HIGH_1MV25 = counter_parameters::STAGE2_DECISION_HIGH_1MV25,
+    parameter real DECISION_HIGH_5MV = counter_parameters::STAGE2_DECISION_HIGH_5MV,
+    parameter real DECISION_HIGH_20MV = counter_parameters::STAGE2_DECISION_HIGH_20MV,
     parameter real T_RECOVER = counter_parameters::STAGE2_T_RECOVER,
     parameter real T_WE = counter_parameters::STAGE2_T_WE        // comparator to WE (s)
 ) (
@@ -48,8 +52,10 @@ module stage2 #(
       .V0(V0), .C_HOLD(C_HOLD), .C_SLOPE(C_SLOPE), .I_SWITCH(I_SWITCH), .I_SLOPE(I_SLOPE),
       .T_LOST(T_LOST), .I_LEAK(I_LEAK), .LEAK_SLOPE(LEAK_SLOPE),
       .OFFSET_LOW(OFFSET_LOW), .OFFSET_HIGH(OFFSET_HIGH),
-      .DECISION_BASE_LOW(DECISION_BASE_LOW), .DECISION_SCALE_LOW(DECISION_SCALE_LOW),
-      .DECISION_BASE_HIGH(DECISION_BASE_HIGH), .DECISION_SCALE_HIGH(DECISION_SCALE_HIGH),
+      .DECISION_LOW_0MV5(DECISION_LOW_0MV5), .DECISION_LOW_1MV25(DECISION_LOW_1MV25),
+      .DECISION_LOW_5MV(DECISION_LOW_5MV), .DECISION_LOW_20MV(DECISION_LOW_20MV),
+      .DECISION_HIGH_0MV5(DECISION_HIGH_0MV5), .DECISION_HIGH_1MV25(DECISION_HIGH_1MV25),
+      .DECISION_HIGH_5MV(DECISION_HIGH_5MV), .DECISION_HIGH_20MV(DECISION_HIGH_20MV),
       .T_RECOVER(T_RECOVER)
   ) hold_node (
       .charge(charge), .reset(clri), .high_range(high_range), .vref(vref), .cmp(comp), .hold(hold)

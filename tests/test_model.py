@@ -5,9 +5,9 @@ import math
 import pytest
 
 from countbench import blocks
-from countbench.model import (OVERDRIVES, STAGE1_NAMES, STAGE2_NAMES, TripSearch, comparator_parameters, fit_decision,
-                              fit_line, hold_parameters, leakage_parameters, overdrive_tag, parameter_package,
-                              switch_parameters, timing_parameters, trip_steps)
+from countbench.model import (DECISION_CHECKS, DECISION_KNOTS, STAGE1_NAMES, STAGE2_NAMES, TripSearch, comparator_parameters,
+                              decision_time, fit_line, hold_parameters, knot_name, leakage_parameters, overdrive_tag,
+                              parameter_package, switch_parameters, timing_parameters, trip_steps)
 from countbench.spice import SpiceError
 
 
@@ -104,35 +104,61 @@ def test_leakage_line_both_orders():
     assert falling["I_LEAK"] + falling["LEAK_SLOPE"] * 0.025 == pytest.approx(20e-12)
 
 
-def test_decision_known_answer():
-    times = [1.3e-9 + 45e-9 * math.sqrt(1e-3 / overdrive) for overdrive in OVERDRIVES]
-    base, scale, residual = fit_decision(OVERDRIVES, times)
-    assert base == pytest.approx(1.3e-9, abs=1e-15)
-    assert scale == pytest.approx(45e-9)
-    assert residual < 1e-15
+def law(overdrive, stage=1, side="low"):
+    """A decision time that follows 1/sqrt of the overdrive, scaled per stage and side."""
+    return (1.0 + 0.1 * stage + (0.05 if side == "high" else 0.0)) * 45e-9 * math.sqrt(1e-3 / overdrive)
 
 
-def test_decision_that_shrinks_with_overdrive_fails():
-    times = [10e-9 - 1e-9 * math.sqrt(1e-3 / overdrive) for overdrive in OVERDRIVES]
+def test_decision_table_known_answer():
+    times = [law(knot) for knot in DECISION_KNOTS]
+    for overdrive in (0.2e-3, 0.5e-3, 2.5e-3, 12.5e-3, 40e-3):
+        assert decision_time(overdrive, DECISION_KNOTS, times) == pytest.approx(law(overdrive), rel=1e-9)
+
+
+def test_decision_table_segments_both_orders():
+    times = [60e-9, 40e-9, 21e-9, 11e-9]
+    assert decision_time(1.25e-3, DECISION_KNOTS, times) == pytest.approx(40e-9)
+    assert decision_time(3e-3, DECISION_KNOTS, times) < decision_time(2e-3, DECISION_KNOTS, times)
     with pytest.raises(ValueError):
-        fit_decision(OVERDRIVES, times)
+        decision_time(0.0, DECISION_KNOTS, times)
+
+
+def test_knot_names():
+    assert [knot_name(knot) for knot in DECISION_KNOTS] == ["0MV5", "1MV25", "5MV", "20MV"]
+    assert set("DECISION_LOW_%s" % knot_name(knot) for knot in DECISION_KNOTS) <= set(STAGE2_NAMES)
+
+
+def decision_table(offset_bump=0.0):
+    decisions = {}
+    for stage in (1, 2):
+        for side in ("low", "high"):
+            for overdrive in DECISION_KNOTS:
+                decisions["decision_stage%d_%s_%s_ns" % (stage, side, overdrive_tag(overdrive))] = law(overdrive, stage, side) * 1e9
+        for overdrive in DECISION_CHECKS:
+            decisions["decision_stage%d_low_%s_ns" % (stage, overdrive_tag(overdrive))] = law(overdrive, stage) * 1e9 + offset_bump
+        decisions["recovery_stage%d_low_ns" % stage] = 4.0 + stage
+    return decisions
 
 
 def test_comparator_stage_and_side():
     offsets = {"offset_stage1_low_mv": -1.2, "offset_stage1_high_mv": -1.3, "offset_stage2_low_mv": 0.4, "offset_stage2_high_mv": 0.5}
-    decisions = {}
-    for stage, scale in ((1, 40e-9), (2, 50e-9)):
-        for side, base in (("low", 1e-9), ("high", 2e-9)):
-            for overdrive in OVERDRIVES:
-                decisions["decision_stage%d_%s_%s_ns" % (stage, side, overdrive_tag(overdrive))] = (base + scale * math.sqrt(1e-3 / overdrive)) * 1e9
-        decisions["recovery_stage%d_low_ns" % stage] = 4.0 + stage
-    parameters, residual = comparator_parameters(offsets, decisions, 2)
+    parameters, worst = comparator_parameters(offsets, decision_table(), 2)
     assert parameters["OFFSET_LOW"] == pytest.approx(0.4e-3)
     assert parameters["OFFSET_HIGH"] == pytest.approx(0.5e-3)
-    assert parameters["DECISION_SCALE_LOW"] == pytest.approx(50e-9)
-    assert parameters["DECISION_BASE_HIGH"] == pytest.approx(2e-9)
+    assert parameters["DECISION_LOW_5MV"] == pytest.approx(law(5e-3, 2))
+    assert parameters["DECISION_HIGH_0MV5"] == pytest.approx(law(0.5e-3, 2, "high"))
     assert parameters["T_RECOVER"] == pytest.approx(6e-9)
-    assert residual < 1e-15
+    assert worst < 1e-15
+    _, worst = comparator_parameters(offsets, decision_table(offset_bump=0.7), 1)
+    assert worst == pytest.approx(0.7e-9)
+
+
+def test_decision_that_grows_with_overdrive_fails():
+    offsets = {"offset_stage1_low_mv": 0, "offset_stage1_high_mv": 0}
+    decisions = decision_table()
+    decisions["decision_stage1_low_20_ns"] = 99.0
+    with pytest.raises(ValueError):
+        comparator_parameters(offsets, decisions, 1)
 
 
 def gate_figures():
