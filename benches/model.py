@@ -14,8 +14,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from countbench import blocks, channel  # noqa: E402
 from countbench.levels import sample  # noqa: E402
 from countbench.model import (DECISION_CHECKS, DECISION_KNOTS, TripSearch, comparator_parameters, hold_parameters,  # noqa: E402
-                              leakage_parameters, overdrive_tag, parameter_package, switch_parameters, timing_parameters,
-                              trip_steps)
+                              leakage_parameters, output_rose, overdrive_tag, parameter_package, switch_parameters,
+                              timing_parameters, trip_steps)
 from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
@@ -154,8 +154,7 @@ class TransistorStage:
             raise SpiceError("stage %d: a pulse never reached the input" % self.stage)
         after = [train.first_rise - 2e-9, rises[-1] + channel.PULSE_WIDTH + 40e-9]
         self.levels = tuple(float(level) for level in sample(time, self.session.vector(hold), after))
-        values = self.session.vector(output)
-        return bool(values[time > train.first_rise - 5e-9].max() > self.vdd / 2)
+        return output_rose(time, self.session.vector(output), train.first_rise - 5e-9, self.vdd / 2)
 
 
 def main():

@@ -15,12 +15,12 @@ RRANGE range_src range 1k
 VCLEAR clear_src 0 PWL(0 0 1u {vdd} 4.1u {vdd} 4.101u 0 6u 0 6.001u {vdd} 6.01u {vdd} 6.011u 0)
 RCLEAR clear_src clear 1k
 
-* four pulses at 5 Mcps: two steps, the tripping step, the steered pulse
+* four pulses at 5 Mcps: stage one trips on the first and third, and steers the second and fourth
 VSPAD spad_src 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 200n 4)
 RSPAD spad_src spad 200
 
-* low thresholds set so that stage one trips on its third step and stage two on its first
-V1L r1l 0 PWL(0 0 1u 0.0625)
+* low thresholds half a step up, so that each stage trips on its first step
+V1L r1l 0 PWL(0 0 1u 0.0125)
 R1L r1l vref1l 5k
 C1L vref1l 0 1p
 V1H r1h 0 PWL(0 0 1u 0.5625)
@@ -59,26 +59,25 @@ meas tran latch_open when v(xc.xs1.lo)=$&half rise=1 from=4.4u
 let latch_close_ns = (latch_closed - spad_rise1)*1e9
 let latch_open_ns = (latch_open - spad_fall1)*1e9
 
-* Done after the comparator, third pulse
+* Done after the comparator, first pulse
 meas tran cmp_rise when v(xc.xs1.cmp)=$&half rise=1 from=4.4u
 meas tran done_rise when v(done1)=$&half rise=1 from=4.4u
-meas tran spad_fall3 when v(spad)=$&half fall=3 from=4.4u
 let done_set_ns = (done_rise - cmp_rise)*1e9
-let decision_window_ns = (done_rise - spad_fall3)*1e9
+let decision_window_ns = (done_rise - spad_fall1)*1e9
 
-* steered pulse: STEER, reset release and Done's fall, fourth pulse
-meas tran spad_rise4 when v(spad)=$&half rise=4 from=4.4u
-meas tran spad_fall4 when v(spad)=$&half fall=4 from=4.4u
+* steered pulse: STEER, reset release and Done's fall, second pulse
+meas tran spad_rise2 when v(spad)=$&half rise=2 from=4.4u
+meas tran spad_fall2 when v(spad)=$&half fall=2 from=4.4u
 meas tran steer_rise when v(xc.steer)=$&half rise=1 from=4.4u
 meas tran steer_fall when v(xc.steer)=$&half fall=1 from=4.4u
-meas tran reset_fall when v(xc.xs1.rsg)=$&half fall=1 from=spad_fall4
+meas tran reset_fall when v(xc.xs1.rsg)=$&half fall=1 from=spad_fall2
 meas tran done_fall when v(done1)=$&half fall=1 from=4.4u
-let steer_delay_ns = (steer_rise - spad_rise4)*1e9
+let steer_delay_ns = (steer_rise - spad_rise2)*1e9
 let steer_width_ns = (steer_fall - steer_rise)*1e9
-let reset_release_ns = (reset_fall - spad_fall4)*1e9
-let done_clear_ns = (done_fall - spad_fall4)*1e9
+let reset_release_ns = (reset_fall - spad_fall2)*1e9
+let done_clear_ns = (done_fall - spad_fall2)*1e9
 
-* WE after stage two's comparator
+* WE after stage two's comparator, which rises on its first step
 meas tran comp2_rise when v(xc.comp2)=$&half rise=1 from=4.4u
 meas tran we_rise when v(we)=$&half rise=1 from=4.4u
 let we_set_ns = (we_rise - comp2_rise)*1e9

@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from countbench import channel  # noqa: E402
 from countbench.arrivals import RandomTrain, arrivals, decision_windows  # noqa: E402
 from countbench.frames import count_at_we, rising_crossing  # noqa: E402
+from countbench.levels import sample  # noqa: E402
 from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
@@ -18,6 +19,16 @@ RATE = 20e6
 SUPPLIED = 170
 FIRST_SEED = 2001
 STAGE1_THRESHOLD = 0.2625
+
+
+def check_pulses(rises, we, waves, vdd):
+    """Fail when a pulse that rose before WE never reached the SPAD pin."""
+    middles = [rise + 5e-9 for rise in rises if math.isnan(we) or rise <= we]
+    middles = [middle for middle in middles if middle <= waves["time"][-1]]
+    levels = sample(waves["time"], waves["v(sp)"], middles)
+    missing = [index for index, level in enumerate(levels) if level < 0.8 * vdd]
+    if missing:
+        raise SpiceError("pulse %d of %d never reached the SPAD pin" % (missing[0] + 1, len(middles)))
 
 
 def main():
@@ -44,6 +55,7 @@ def main():
                 lines = channel.netlist(header, cells, vdd, bias, 0, 0.5625, [train], [], "random frame %d" % seed)
                 waves = channel.Run(session, vdd, temperature, lines, train.end() + 50e-9, we=True).waveforms()
                 we = rising_crossing(waves["time"], waves["v(we)"], vdd / 2, after=channel.FIRST_PULSE - 10e-9)
+                check_pulses(rises, we, waves, vdd)
                 count, reason = count_at_we(rises, we)
                 frame_windows, gaps, inside = decision_windows(rises, waves["time"], waves["v(hold1)"], waves["v(done1)"], STAGE1_THRESHOLD, vdd)
                 # a pulse that rose before Done holds the latch closed, so only the other trips time the decision

@@ -177,6 +177,17 @@ class TripSearch:
         return (low + high) / 2
 
 
+def output_rose(times, values, after, threshold):
+    """Tell whether a waveform lies above threshold anywhere after a time."""
+    times = numpy.asarray(times, dtype=float)
+    values = numpy.asarray(values, dtype=float)
+    if times.size < 2 or times.size != values.size:
+        raise ValueError("waveform needs matching time and value arrays of two or more points")
+    if not times[0] <= after < times[-1]:
+        raise ValueError("time %.4g s lies outside the waveform" % after)
+    return bool(values[times > after].max() > threshold)
+
+
 def trip_steps(nominal, boundary, first, last, pulses):
     """Return the trip point in steps: pulses plus the threshold's distance above the boundary,
     in the staircase's own mean step from its first level to its level after the last pulse."""

@@ -83,8 +83,10 @@ block decks named in the last column. A row whose test is not built yet says so.
    * - R10
      - A model that divides by the nominal 2 pF is off by up to 0.43 step.
      - serious
-     - The model bench measures each stage's step on its own netlist.
-     - The ``model`` bench is not built yet (pending).
+     - The model bench measures each stage's hold capacitance and V0 on its own netlist and
+       divides the switch's charge by that capacitance.
+     - ``model`` bench at tt: hold nodes of 2.021 and 2.024 pF, model trip errors of 0.067 and
+       0.015 step (rows ``model_trip_stage1`` and ``model_trip_stage2``, met).
    * - R11
      - A count point of 1,150 pulses costs 15 to 33 CPU minutes and CI would pass two hours.
      - serious
@@ -130,9 +132,10 @@ block decks named in the last column. A row whose test is not built yet says so.
      - Rows with only a maximum pass large negative errors, such as a lost count of -66.
      - serious
      - ``lost_count_40mcps`` and both droop figures are magnitudes, and each droop figure is the
-       larger of its stage's two held levels. The trip-error figures wait for the model bench,
-       which must print them as magnitudes too.
-     - ``tests/test_levels.py`` (largest magnitude in either order); the ``droop`` deck.
+       larger of its stage's two held levels. The model bench prints its trip errors as
+       magnitudes too.
+     - ``tests/test_levels.py`` (largest magnitude in either order); the ``droop`` deck; the
+       ``model`` bench's ``trip_error_stage*_steps``.
 
 Review after the first circuit
 ------------------------------
@@ -187,7 +190,10 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - serious
      - Model parameters from block benches, the transistor trip by stepping VREF on the whole
        stage.
-     - The model and its bench are not built yet (pending).
+     - ``model`` bench: parameters from six block decks, the transistor trip by a bisection
+       over VREF on the whole stage, errors 0.067 and 0.015 step at tt (met). The planted
+       fault ``we_set_on_steer`` (stage two's WE latch set through STEER) moves stage two's
+       transistor trip by one step and fails ``model_trip_stage2``.
    * - R19
      - A model without the Done latch's window, the reset's release and CLRI's release
        misjudges 13 to 16 % of random frames seed by seed.
@@ -230,7 +236,8 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - A pulse that straddles CLEAR's fall leaves a partial step in stage one.
      - minor
      - Stated in the datasheet.
-     - The datasheet is not written yet.
+     - ``doc/datasheet.rst``, Timing. Only a pulse 2 ns after CLEAR falls was simulated on the
+       current circuit (``function_corners``, met), not a pulse that straddles the fall.
    * - R25
      - Simulation output under ``build/`` was committed.
      - minor

@@ -12,7 +12,9 @@ trimmed as in the count benches, set to the low range, and given 170 pulses, and
 the number of pulses that rose by WE. Seeds 2001 to 2010 were run at tt and ss_cold, and every
 frame is kept. The figures come from ``make random`` (``benches/random_frames.py`` through
 ``signoff run corners/random.toml``) on 2026-12-21, on the extracted stage one with bias and
-stage two as wire-loaded schematics.
+stage two as wire-loaded schematics. The script now also fails when a pulse that rose before WE
+never reached the SPAD pin, as the count benches do. That check came after the recorded run, and
+the frames were not run again with it.
 
 Frames
 ------

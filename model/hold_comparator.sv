@@ -12,11 +12,12 @@ module hold_comparator #(
     parameter real LEAK_SLOPE = 0.0,          // (A/V)
     parameter real OFFSET_LOW = 0.0,          // comparator offset at the low thresholds (V)
     parameter real OFFSET_HIGH = 0.0,         // and at the high thresholds (V)
-    parameter real DECISION_LOW_0MV5 = 60e-9, // decision time from the threshold crossing (s),
-    parameter real DECISION_LOW_1MV25 = 40e-9, // at 0.5, 1.25, 5 and 20 mV of overdrive, low thresholds
+    // decision time from the threshold crossing at 0.5, 1.25, 5 and 20 mV of overdrive (s)
+    parameter real DECISION_LOW_0MV5 = 60e-9,
+    parameter real DECISION_LOW_1MV25 = 40e-9,
     parameter real DECISION_LOW_5MV = 21e-9,
     parameter real DECISION_LOW_20MV = 11e-9,
-    parameter real DECISION_HIGH_0MV5 = 60e-9, // and high thresholds
+    parameter real DECISION_HIGH_0MV5 = 60e-9,
     parameter real DECISION_HIGH_1MV25 = 40e-9,
     parameter real DECISION_HIGH_5MV = 21e-9,
     parameter real DECISION_HIGH_20MV = 11e-9,

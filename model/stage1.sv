@@ -21,13 +21,13 @@ module stage1 #(
     parameter real DECISION_HIGH_5MV = counter_parameters::STAGE1_DECISION_HIGH_5MV,
     parameter real DECISION_HIGH_20MV = counter_parameters::STAGE1_DECISION_HIGH_20MV,
     parameter real T_RECOVER = counter_parameters::STAGE1_T_RECOVER,
-    parameter real T_CLOSE = counter_parameters::STAGE1_T_CLOSE,     // SPAD rise to Done latch closed (s)
-    parameter real T_OPEN = counter_parameters::STAGE1_T_OPEN,      // SPAD fall to Done latch open (s)
-    parameter real T_SET = counter_parameters::STAGE1_T_SET,      // comparator or latch to Done (s)
-    parameter real T_STEER = counter_parameters::STAGE1_T_STEER,     // SPAD to STEER (s)
-    parameter real T_RELEASE = counter_parameters::STAGE1_T_RELEASE,   // steered pulse's fall to reset switch off (s)
+    parameter real T_CLOSE = counter_parameters::STAGE1_T_CLOSE,        // SPAD rise to Done latch closed (s)
+    parameter real T_OPEN = counter_parameters::STAGE1_T_OPEN,          // SPAD fall to Done latch open (s)
+    parameter real T_SET = counter_parameters::STAGE1_T_SET,            // comparator or latch to Done (s)
+    parameter real T_STEER = counter_parameters::STAGE1_T_STEER,        // SPAD to STEER (s)
+    parameter real T_RELEASE = counter_parameters::STAGE1_T_RELEASE,    // steered pulse's fall to reset switch off (s)
     parameter real T_CLRI_SET = counter_parameters::STAGE1_T_CLRI_SET,  // CLEAR rise to CLRI (s)
-    parameter real T_CLRI = counter_parameters::STAGE1_T_CLRI       // CLEAR fall, both comparators low, to CLRI released (s)
+    parameter real T_CLRI = counter_parameters::STAGE1_T_CLRI           // CLEAR fall, both comparators low, to CLRI released (s)
 ) (
     input  logic spad,
     input  logic clear,

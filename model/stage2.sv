@@ -21,7 +21,7 @@ module stage2 #(
     parameter real DECISION_HIGH_5MV = counter_parameters::STAGE2_DECISION_HIGH_5MV,
     parameter real DECISION_HIGH_20MV = counter_parameters::STAGE2_DECISION_HIGH_20MV,
     parameter real T_RECOVER = counter_parameters::STAGE2_T_RECOVER,
-    parameter real T_WE = counter_parameters::STAGE2_T_WE        // comparator to WE (s)
+    parameter real T_WE = counter_parameters::STAGE2_T_WE  // comparator to WE (s)
 ) (
     input  logic steer,
     input  logic clri,

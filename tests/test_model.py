@@ -6,8 +6,8 @@ import pytest
 
 from countbench import blocks
 from countbench.model import (DECISION_CHECKS, DECISION_KNOTS, STAGE1_NAMES, STAGE2_NAMES, TripSearch, comparator_parameters,
-                              decision_time, fit_line, hold_parameters, knot_name, leakage_parameters, overdrive_tag,
-                              parameter_package, switch_parameters, timing_parameters, trip_steps)
+                              decision_time, fit_line, hold_parameters, knot_name, leakage_parameters, output_rose,
+                              overdrive_tag, parameter_package, switch_parameters, timing_parameters, trip_steps)
 from countbench.spice import SpiceError
 
 
@@ -216,3 +216,15 @@ def test_trip_steps_known_answer():
     assert above == pytest.approx(11.5)
     with pytest.raises(ValueError):
         trip_steps(0.2625, 0.275, 0.3, 0.2, 11)
+
+
+def test_output_rose_after_a_time():
+    times = [0.0, 1e-6, 2e-6, 3e-6]
+    assert output_rose(times, [1.8, 0.0, 0.0, 1.8], 1.5e-6, 0.9)
+    assert not output_rose(times, [1.8, 0.0, 0.0, 0.1], 1.5e-6, 0.9)
+
+
+@pytest.mark.parametrize("times, values, after", [([0.0, 1.0], [0.0], 0.5), ([0.0, 1.0], [0.0, 1.0], 2.0), ([0.0], [0.0], 0.0)])
+def test_output_rose_garbled_fails(times, values, after):
+    with pytest.raises(ValueError):
+        output_rose(times, values, after, 0.5)

@@ -51,7 +51,8 @@ value over the corners, or the statistic over 30 mismatch samples.
 | Held voltage droop over 200 us, stage one and two | 0.5 step | 0.020, 0.061 step | ff_hot | extracted stage one, schematic stage two |
 | Supply current at 1 Mcps, IBIAS included | 100 uA | 82.2 uA | tt | extracted stage one |
 | SPAD pulses from CLEAR to stage one's second Done, 20 Mcps | 23 | 23 | every corner | extracted stage one alone |
-| Model trip point against transistors | 0.2 step | not built yet | | |
+| Model trip point against transistors, stage one, low range | 0.2 step | 0.067 step | tt | model bench: block benches, Icarus, extracted stage one |
+| Model trip point against transistors, stage two, low range | 0.2 step | 0.015 step | tt | model bench: block benches, Icarus, schematic stage two |
 
 Stage one's configuration also shows zero DRC errors in the kit's KLayout deck and in Magic's
 rules, and an LVS match of 130 devices and 15 ports. At tt, stage one's step is 25.00 mV and
@@ -67,6 +68,9 @@ ss_cold (limit 50 mV) and hold-node leakage 17.5 pA at ff_hot (limit 80 pA).
 `signoff/pending` lists what is not met or not built yet, with its reason. Only `SIGNOFF PASS`
 on the last line of `signoff run` is signed off, and the channel is not signed off until the
 list is empty. Stage one's own configuration ends `SIGNOFF PASS`.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, timing, electrical
+figures, noise and every row with its source and run.
 
 ## Layout
 
@@ -100,7 +104,8 @@ channel simulates, and `make loads` checks that stage two still carries its HOLD
 You need the tools of this machine: `signoff` (the sign-off command that judges every figure
 against the locked limits), ngspice 45 with its shared library `libngspice.so.0`, the sky130A
 PDK under `$PDK_ROOT`, Magic and netgen (which `signoff` drives), GNU make, and Python 3 with
-NumPy, pytest and the `klayout` module (`$PYTHON_EXE` names the Python that has it).
+NumPy, pytest and the `klayout` module (`$PYTHON_EXE` names the Python that has it), and Icarus
+Verilog 13 (`iverilog`, `vvp`) for the model. The figures need matplotlib.
 
 | Command | What it runs |
 |---|---|
@@ -109,15 +114,19 @@ NumPy, pytest and the `klayout` module (`$PYTHON_EXE` names the Python that has 
 | `make extract` | `signoff extract signoff/stage1.toml stage1`, stage one's extraction |
 | `make loads` | Checks that stage two carries stage one's extracted HOLD load within 8 fF |
 | `make picture` | `doc/stage1_layout.png` from the GDS (`layout/picture.py`) |
-| `make test` | The unit tests, `make loads`, then `signoff run` on both configurations |
+| `make test` | The unit tests, `make model`, `make loads`, then `signoff run` on both configurations |
 | `make slow`, `make fast` | Both count benches at ss_cold or ff_hot |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges |
 | `make random` | Seeded random-arrival frames at 20 Mcps, tt and ss_cold |
 | `make settings` | The count benches' time-step settings against looser ones |
+| `make model` | The model's testbench in Icarus at tt: counts from CLEAR in both ranges, and a reset test |
+| `make model-parameters` | The model bench at every corner (`corners/model.toml`), for the records |
+| `make records` | The model's records: rate, hold time at ff_hot, and the random frames seed by seed |
+| `make figure-data`, `make figures` | The datasheet's figure runs, then the PNG files under `doc/` |
 | `make pending` | The open items |
 
-`.ci/run` installs the Python packages and calls `make test`. The last three targets run
-outside CI, and their results are kept in `doc/`.
+`.ci/run` installs the Python packages and calls `make test`. The targets from `make crossings`
+to `make figures`, except `make model`, run outside CI, and their results are kept in `doc/`.
 
 ## Blocks
 
@@ -159,9 +168,11 @@ and carries an 8 fF estimate on STEER, the wire between the stages.
 | `bias_headroom` | deck | mirror and cascode headroom, IBIAS pin voltage |
 | `reset_leakage` | deck | net leakage of each hold node at ff_hot |
 | `range_change` | deck | WE while RANGE changes before CLEAR, and the count after it |
+| `model` | `benches/model.py` | trim, the model's block benches, the model's trip points in Icarus and each stage's trip on transistors, at every corner; the rows judge tt |
 | `stage1_cycle` | `benches/stage1_cycle.py`, stage one's configuration | trim, then the SPAD pulses from CLEAR to stage one's second Done at 20 Mcps |
 | `random_frames` | `benches/random_frames.py`, outside CI | trim, then ten seeded Poisson frames at 20 Mcps |
 | `step_settings` | `benches/step_settings.py`, outside CI | 40 pulses at 20 Mcps under each time-step setting |
+| `staircase`, `droop`, `comparator_noise` | `corners/figures.toml`, outside CI | the datasheet's staircase and droop data, and the comparator's input noise |
 
 Every bench feeds the channel through the source impedances of the system: SPAD through 200 ohm
 with 0.5 ns edges, CLEAR and RANGE through 1 kohm, each VREF through 5 kohm with 1 pF, IBIAS
@@ -170,6 +181,39 @@ into a sink with 10 Mohm and 0.5 pF, VDD through 1 ohm, and WE into 20 fF.
 A count frame supplies 1.15 times the nominal count and stops at WE. A frame without WE prints
 its figure as nan with the reason. The count scripts under `countbench/` drive ngspice through
 its shared library, one session a bench run, and their tests are under `tests/`.
+
+## Model
+
+The real-number SystemVerilog model under `model/` has one module a stage, `stage1` and
+`stage2`, which both instance `hold_comparator`, and a top `counter` wired as
+`cells/counter.spice` is. A stage's hold node follows
+
+    step = i(V) (t_pulse - t_lost) / C_H(V),   i(V) = I_SWITCH + I_SLOPE V,   C_H(V) = C_HOLD + C_SLOPE V
+
+with the reset level V0 after a reset and a droop of (I_LEAK + LEAK_SLOPE V) / C_H between
+updates. The comparator switches at VREF plus its offset, after a decision time that is
+interpolated between its values at 0.5, 1.25, 5 and 20 mV of overdrive. Stage one adds the Done
+latch's window around a SPAD edge (closed after SPAD rises, open after it falls), the delay from
+the comparator to Done, the reset's release after the steered pulse and CLRI's release after
+CLEAR. Stage two adds the WE latch.
+
+The parameters of one corner sit in a package, `counter_parameters`, which the `model` bench
+(`benches/model.py`) writes from block benches at that corner after the trim: the current
+switch alone through a copy of the steering gate (`benches/model_switch.sp`), the comparator
+alone (`benches/model_offset.sp`, `benches/model_decision.sp`), each stage's hold node for V0
+and its capacitance (`benches/model_hold.sp`) and its leakage (`benches/model_leakage.sp`), and
+the latch and gates on the channel (`benches/model_gates.sp`). `model/parameters_tt.sv` is that
+package at tt, written by the bench and committed. The bench then finds each stage's trip point
+in the model in Icarus (`model/trip_search.sv`) and on transistors by the same route, which uses
+none of the parameters: it lowers VREF1L (stage one) or VREF2L (stage two, fed through a copy of
+stage one's STEER gate) in a bisection until Done or WE first rises within the tripping pulse's
+count, and divides the threshold's distance by the staircase's own step. It prints the difference
+of the two as a magnitude.
+
+`model/counter_tb.sv` (`make model`) checks that the model counts 144 and 576 from CLEAR at 5
+and 20 Mcps, and fails on any unknown output after CLEAR. The model's records, count error
+against rate, count against hold time at ff_hot and the random frames seed by seed, are in
+[doc/model_records.rst](doc/model_records.rst).
 
 ## CPU time
 
@@ -200,3 +244,5 @@ ramps its thresholds four times faster than before.
 - `doc/random_arrivals.rst`: the seeded random-arrival frames, seed by seed, and the decision
   window at each corner.
 - `doc/simulation_settings.rst`: the count benches' time-step settings against looser ones.
+- `doc/datasheet.rst`: the user's datasheet, with its figures drawn by `doc/figures.py`.
+- `doc/model_records.rst`: the model's records.
