@@ -113,5 +113,10 @@ print droop_stage1_steps droop_stage2_steps
 print droop_stage1_top_mv droop_stage1_step_mv droop_stage2_top_mv droop_stage2_step_mv
 print step_stage1_mv step_stage2_mv
 print one_step_stage1_steps one_step_stage2_steps
+
+* write the held levels for the datasheet's figure
+set wr_singlescale
+set wr_vecnames
+wrdata droop_waves.txt v(hold1_top) v(hold2_top) v(hold1_step) v(hold2_step)
 .endc
 .end

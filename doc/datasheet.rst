@@ -1,0 +1,541 @@
+Photon counter channel
+======================
+
+The channel counts the SPAD pulses of one pixel of a SKY130 SPAD line sensor and asserts write
+enable (WE) once 144 pulses (RANGE low) or 576 pulses (RANGE high) have arrived since the last
+CLEAR. It counts charge in two stages. Each stage steers a 5 uA mirror current into a 2 pF MIM
+hold capacitor for the length of a 10 ns pulse, so its held voltage climbs by 25 mV a pulse, and
+an open-loop comparator compares that voltage with a threshold placed half a step below the step
+that must trip it. Stage one trips on its 11th pulse in the low range and on its 23rd in the high
+range. Its Done latch then steers the next pulse into stage two and resets stage one during that
+pulse, so stage two gains one step of the pulse's own width for every 12 (24) pulses. Stage two
+trips on its 12th (24th) step and sets WE, which holds until CLEAR. The count is therefore
+(11 + 1) x 12 = 144 or (23 + 1) x 24 = 576.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 24 44
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - Single supply
+   * - SPAD
+     - input
+     - CMOS
+     - SPAD pulses, active high, 10 ns wide, at least 2 ns low between pulses
+   * - CLEAR
+     - input
+     - CMOS
+     - Frame clear, active high, at least 10 ns
+   * - RANGE
+     - input
+     - CMOS
+     - Low for 144 pulses, high for 576, taken at CLEAR
+   * - IBIAS
+     - current input
+     - 0.3 V to VDD - 0.5 V at the pin
+     - Bias current of about 5 uA, sunk by the system and trimmed
+   * - VREF1L
+     - analog input
+     - 262.5 mV
+     - Stage one's low-range threshold, 10.5 steps
+   * - VREF1H
+     - analog input
+     - 562.5 mV
+     - Stage one's high-range threshold, 22.5 steps
+   * - VREF2L
+     - analog input
+     - 287.5 mV
+     - Stage two's low-range threshold, 11.5 steps
+   * - VREF2H
+     - analog input
+     - 587.5 mV
+     - Stage two's high-range threshold, 23.5 steps
+   * - WE
+     - output
+     - CMOS, 20 fF load
+     - Write enable, asserted when the count is reached and held until CLEAR
+   * - DONE1, HOLD1, HOLD2
+     - output
+     - observation only
+     - Stage one's Done and both hold nodes, for testbenches. Leave them unloaded in use.
+
+Function
+--------
+
+After power-up, apply IBIAS and wait at least 3 us before the first CLEAR. VBP settles with a
+time constant of about 240 ns, and pulses that start 0.5 us after IBIAS is applied see their steps
+drift by 1.5 %. The latches have no defined power-up state, so assert CLEAR before the first
+frame.
+
+A frame runs as follows.
+
+1. CLEAR sets the internal clear (CLRI). CLRI resets both hold capacitors to the reset level V0,
+   clears Done and WE, blocks charging and opens the RANGE latch. After CLEAR falls, CLRI holds
+   until both comparators read low, and then releases.
+2. Each SPAD pulse charges stage one by one step while Done is low.
+3. Stage one's held voltage crosses its threshold halfway through the 11th (23rd) pulse. The
+   comparator rises, but the Done latch stays closed while SPAD is high, so the whole pulse
+   charges stage one. Done rises when SPAD falls.
+4. The next pulse is steered into stage two, which gains one step, while the reset switch returns
+   stage one to V0. When that pulse falls, Done follows stage one's comparator back to low.
+5. Stage two's held voltage crosses its threshold halfway through its 12th (24th) step, which is
+   the last pulse of the count, and its comparator sets WE. WE blocks stage two's steering gate,
+   so later pulses change nothing until the next CLEAR.
+
+Done changes only while SPAD is low, so steering never changes inside a pulse. A pulse that
+arrives while CLRI is high is not counted. Change RANGE before or during CLEAR. The RANGE latch
+is open only while CLRI is high, so a change takes effect at the next CLEAR, and WE stays low when
+RANGE changes with stage two holding 15 steps of the high range (``range_change``, WE under
+0.2 mV at every corner and crossing).
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 48
+
+   * - Parameter
+     - Value
+     - Shown by
+   * - CLEAR width
+     - at least 10 ns
+     - Frame B of ``count_low`` follows a 10 ns CLEAR and counts as frame A at every corner
+   * - SPAD pulse width
+     - 10 ns
+     - The step and the IBIAS trim are set for 10 ns pulses
+   * - SPAD low time between pulses
+     - at least 2 ns
+     - Random frames with gaps from 2.5 ns (see Random arrivals). Periodic frames were run with
+       15 ns low or more.
+   * - First SPAD pulse after CLEAR falls
+     - 2 ns or later
+     - Frame B of ``count_low``, every corner
+   * - Highest periodic rate, exact count
+     - 20 Mcps
+     - Low range at every corner, high range at tt and ss_cold
+   * - Periodic rate goal, exact count
+     - 40 Mcps
+     - Low range at tt only
+
+The benches named here ran in the CI run of 2026-12-21 (see Results). Both stages' steps scale
+with the pulse width, so by hand the count goes roughly as the inverse square of the width. Only
+10 ns pulses were simulated.
+
+Random arrivals
+~~~~~~~~~~~~~~~
+
+In use, SPAD pulses arrive at random. The decision window is the time from the fall of the pulse
+that trips stage one to the rise of Done. A pulse that rises inside it charges stage one once
+more, and the frame counts one more. Seeded Poisson frames at a mean 20 Mcps in the low range,
+with a front end that leaves at least 2.5 ns from a fall to the next rise (0.5 ns of fall and
+2 ns low), gave the figures below on the extracted stage one (``make random``, 2026-12-21,
+recorded in ``doc/random_arrivals.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision window, least to most
+     - Mean count, 10 frames
+     - Mean count error
+   * - tt
+     - 12.37 to 12.74 ns
+     - 146.6
+     - +2.6
+   * - ss_cold
+     - 11.17 to 11.45 ns
+     - 146.3
+     - +2.3
+   * - ff_hot
+     - not simulated
+     - not simulated
+     - not simulated
+
+At a mean rate r and a window w, a low-range frame gains about 12 x (1 - exp(-r (w - 2.5 ns)))
+counts, which is 2.2 at 20 Mcps and 12.5 ns. The bias falls with the rate, because the window
+stays fixed while the gaps grow. Periodic pulses at 20 and 40 Mcps leave 40 and 15 ns from each
+fall to the next rise, beyond the window, so they count exactly. The high range has 24 trips of
+stage one in a frame and was not run with random arrivals. The model's rate record gives the
+bias from 1 kcps to 40 Mcps (see Model).
+
+Pulse across the fall of CLEAR
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A SPAD pulse that is still high when CLRI releases charges stage one for the rest of the pulse
+only, so stage one starts the frame with a partial step. A 10 ns pulse leaves less than one step
+and moves the count by at most one. A longer high time moves it further. In an earlier simulation
+on the schematic, before stage one was drawn, SPAD held high from 20 ns before to 40 ns after a
+10 ns CLEAR gave a count of 141. On the current circuit only a pulse that starts 2 ns after CLEAR
+falls was simulated (frame B of ``count_low``), and it counts exactly at every corner. A pulse
+that straddles the fall of CLEAR was not simulated on the current circuit. If you need the first
+frame exact, hold the SPAD front end off across the fall of CLEAR.
+
+Electrical
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Parameter
+     - Value
+     - Shown by
+   * - Supply voltage
+     - 1.62 to 1.98 V
+     - Counts unchanged at both ends at tt
+   * - Supply current at 1 Mcps, IBIAS included
+     - 82.2 uA at tt
+     - ``supply``, tt only
+   * - IBIAS trim range
+     - 3.5 to 6.5 uA
+     - The trim fails outside it
+   * - IBIAS after trim
+     - 4.963 uA (tt), 5.565 uA (ss), 4.393 uA (ff)
+     - ``count_low`` at each corner
+   * - IBIAS pin voltage at 5 uA
+     - 0.667 V (ss, -40 C) to 1.307 V (ff, 85 C)
+     - ``bias_headroom``, corners and crossings
+   * - Step after trim
+     - 25.00 mV (stage one), 25.09 mV (stage two)
+     - ``count_low`` at tt, 0.36 % apart against a budget of 0.4 %
+   * - Comparator decision, 1.25 mV overdrive
+     - 35.7 ns at worst (ss_cold)
+     - ``comparator_block``
+   * - Comparator recovery from one step above
+     - 5.1 ns at worst
+     - ``comparator_block``
+   * - Net hold-node leakage at 0.575 V, ff_hot
+     - 17.5 pA at worst
+     - ``reset_leakage``
+
+The figures come from the CI run of 2026-12-21 (see Results), and the IBIAS pin range also from
+``make crossings`` on the same day (``doc/crossings.rst``).
+
+Trim
+~~~~
+
+The step depends on IBIAS, on the hold capacitance and on the pulse width, so IBIAS is trimmed.
+At 27 C and 1.8 V, IBIAS is found by a secant search so that the mean of stage one's held
+voltages after 22 and 23 pulses (RANGE high, 20 Mcps) equals 562.5 mV, which centres the tightest
+trip. VREF1H is parked at VDD during the search, so that stage one cannot trip and reset itself.
+The search stops within 20 uV, and it fails when IBIAS leaves 3.5 to 6.5 uA, when it does not
+converge, or when Done rises. The same IBIAS then serves both stages, both ranges, and every
+supply and temperature. The testbenches trim once for each process corner, and every count in
+this datasheet is taken after that trim.
+
+Source impedances
+~~~~~~~~~~~~~~~~~
+
+Every testbench drives the channel through the source impedances below, and the figures hold for
+them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Source or load assumed
+   * - SPAD
+     - 200 ohm, 0.5 ns edges
+   * - CLEAR, RANGE
+     - 1 kohm, 1 ns edges
+   * - VREF1L, VREF1H, VREF2L, VREF2H
+     - 5 kohm, with 1 pF of bus to VSS
+   * - IBIAS
+     - Current sink with 10 Mohm and 0.5 pF in parallel
+   * - VDD
+     - 1 ohm
+   * - WE
+     - 20 fF load
+
+Results
+-------
+
+Each locked row of the channel and of stage one is listed below with its result. "Every corner"
+means tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
+(ff, 1.98 V, 85 C, resistors and capacitors low). Stage one is simulated from its extracted
+layout (Magic, wiring capacitance), and the bias block and stage two from their wire-loaded
+schematics. The runs are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 58 30
+
+   * - Run
+     - Command
+     - Date
+   * - CI
+     - ``signoff run signoff/counter.toml`` and ``signoff run signoff/stage1.toml``, as ``.ci/run``
+       ran them on a clean clone
+     - 2026-12-21
+   * - Trip
+     - ``signoff sim signoff/counter.toml trip --corner tt -j 2``, which gave the CI figures again
+     - 2026-12-21
+   * - Figures
+     - ``signoff run corners/figures.toml --only spec -v -j 2`` (``make figure-data``)
+     - 2026-12-21
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 12 10 12 12 8
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+     - Where
+     - Source
+     - Run
+   * - ``total_count_low``
+     - Total count, low range
+     - 129.6 to 158.4
+     - 144
+     - every corner
+     - extracted layout
+     - CI
+   * - ``total_count_high``
+     - Total count, high range
+     - 518.4 to 633.6
+     - 576
+     - every corner
+     - extracted layout
+     - CI
+   * - ``rate_error_20mcps``
+     - Count at 20 Mcps less count at 5 Mcps, low range
+     - 0
+     - 0
+     - every corner
+     - extracted layout
+     - CI
+   * - ``count_low_supply``
+     - Total count, low range, at 1.62 and 1.98 V
+     - 144
+     - 144
+     - tt
+     - extracted layout
+     - CI
+   * - ``count_high_supply``
+     - Total count, high range, at 1.62 and 1.98 V
+     - 576
+     - 576
+     - tt
+     - extracted layout
+     - CI
+   * - ``count_high_typical``
+     - Total count, high range, 1.8 V
+     - 576
+     - 576
+     - tt
+     - extracted layout
+     - CI
+   * - ``function_typical``
+     - Total count, low range, 1.8 V
+     - 144
+     - 144
+     - tt
+     - extracted layout
+     - CI
+   * - ``function_corners``
+     - Count of a frame right after a 10 ns CLEAR less the first frame's
+     - 0
+     - 0
+     - every corner
+     - extracted layout
+     - CI
+   * - ``trip_sigma_stage1``
+     - Trip point sigma, stage one, high range, untrimmed
+     - at most 0.35 step
+     - 0.186 step
+     - tt, 30 samples
+     - extracted layout
+     - CI, Trip
+   * - ``trip_sigma_stage2``
+     - Trip point sigma, stage two, high range, untrimmed
+     - at most 0.35 step
+     - 0.177 step
+     - tt, 30 samples
+     - schematic
+     - CI, Trip
+   * - ``droop_stage1``
+     - Held voltage droop over 200 us, stage one
+     - at most 0.5 step
+     - 0.020 step
+     - ff_hot
+     - extracted layout
+     - CI, Figures
+   * - ``droop_stage2``
+     - Held voltage droop over 200 us, stage two
+     - at most 0.5 step
+     - 0.061 step
+     - ff_hot
+     - schematic
+     - CI, Figures
+   * - ``supply_current``
+     - Supply current at 1 Mcps, IBIAS included
+     - at most 100 uA
+     - 82.2 uA
+     - tt
+     - extracted layout
+     - CI
+   * - ``lost_count_40mcps`` (stretch)
+     - Count at 40 Mcps less count at 5 Mcps, low range
+     - 0
+     - 0
+     - tt
+     - extracted layout
+     - CI
+   * - ``stage1_second_done``
+     - SPAD pulses from CLEAR to stage one's second Done, low range, 20 Mcps
+     - 23
+     - 23
+     - every corner
+     - extracted layout
+     - CI
+
+Stage two's figures come from its schematic, which carries stage one's extracted hold-node,
+threshold and steering loads. ``stage1_second_done`` simulates stage one alone, with the bias
+block and stage two as its fixture. The two model rows are under Model.
+
+Model
+-----
+
+The real-number model of both stages is held against the transistors on each stage's low-range
+trip point at tt (rows ``model_trip_stage1`` and ``model_trip_stage2``, at most 0.2 step each).
+Those two figures and the model's rate record, the count error against mean rate from 1 kcps to
+40 Mcps, come from the model bench and are filled in here from its run. Until then both rows
+stand in ``signoff/pending``.
+
+Stability and start-up
+----------------------
+
+The channel has no feedback amplifier and no self-biased block. The comparators run open loop,
+and every bias (VBP, VBPC and VBN) is derived from the IBIAS current by mirrors and diodes, so
+the design has no loop that could oscillate and no zero-current state to leave. No stability or
+start-up row applies. A change that adds a feedback amplifier or a self-biased block must add its
+row.
+
+Noise
+-----
+
+Both figures below are estimates. ngspice has no periodic noise analysis and its devices are
+silent in transient, so the noise of this clocked circuit is estimated from the hold node's kT/C
+and from a ``.noise`` analysis of the comparator at a fixed operating point.
+
+The reset switch leaves kT/C of noise on the hold node each time it opens, once in every cycle of
+a stage. The table gives the square root of kT/C, computed by hand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Hold node
+     - Temperature
+     - kT/C noise
+     - In steps of 25 mV
+   * - 2.0 pF
+     - 27 C
+     - 45.5 uV rms
+     - 0.0018
+   * - 2.0 pF
+     - 85 C
+     - 49.7 uV rms
+     - 0.0020
+   * - 1.78 pF (capacitors low)
+     - 85 C
+     - 52.7 uV rms
+     - 0.0021
+
+The comparator's input-referred noise comes from ``benches/comparator_noise.sp``, the wire-loaded
+comparator with its bias block at 5 uA, both inputs at the threshold and the hold-node input
+moved to the comparator's own switching point (1.0 to 1.5 mV below the threshold in these runs).
+The noise is integrated from 10 Hz to 25 MHz. The upper limit is the noise bandwidth of a 20 ns
+window, near the fastest decision, over which the comparator averages its input. The figures come
+from the Figures run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Threshold
+     - Density at 1 kHz
+     - Density at 1 MHz
+     - Total, 10 Hz to 25 MHz
+   * - tt
+     - 262.5 mV
+     - 256 nV/rtHz
+     - 37.5 nV/rtHz
+     - 183 uV rms
+   * - tt
+     - 562.5 mV
+     - 263 nV/rtHz
+     - 38.7 nV/rtHz
+     - 189 uV rms
+   * - ss_cold
+     - 262.5 mV
+     - 228 nV/rtHz
+     - 30.8 nV/rtHz
+     - 150 uV rms
+   * - ss_cold
+     - 562.5 mV
+     - 236 nV/rtHz
+     - 32.7 nV/rtHz
+     - 159 uV rms
+   * - ff_hot
+     - 262.5 mV
+     - 275 nV/rtHz
+     - 42.9 nV/rtHz
+     - 209 uV rms
+   * - ff_hot
+     - 562.5 mV
+     - 279 nV/rtHz
+     - 43.7 nV/rtHz
+     - 213 uV rms
+
+The white floor sets most of the total. Together with kT/C, the worst case is about 220 uV rms
+(0.009 step), far below the trip sigma of 0.18 step from mismatch. The smallest overdrive for
+which the comparator's decision is budgeted, 1.25 mV, is 5.7 times that figure. The noise of the system's
+VREF source is not included. With the testbenches' 5 kohm and 1 pF it would add 9.1 nV/rtHz, or
+about 42 uV rms over the same band. The charge noise of the current switch in each pulse was not
+estimated.
+
+Figures
+-------
+
+``doc/figures.py`` draws the figures below from the runs named in each caption. Run ``make
+figure-data`` to repeat the Figures and Trip runs, and then ``make figures`` to redraw. The script
+fails, naming the missing or garbled file, when a run's data is absent, and it draws no figure
+from it.
+
+.. figure:: staircase.png
+
+   Held voltages of stage one and stage two in one low-range frame at tt, 5 Mcps, after the trim
+   (4.963 uA), up to WE, with VREF1L and VREF2L. Bench ``staircase`` of the Figures run
+   (``signoff run corners/figures.toml --only spec -v -j 2``, 2026-12-21), which counted 144.
+
+.. figure:: trip.png
+
+   Trip points of the 30 mismatch samples of ``trip`` at tt, high range, untrimmed at 5.0 uA, less
+   the nominal 22.5 and 23.5 steps. The untrimmed step is about 25.3 mV, so the samples centre
+   below the nominal trip. Trip run (``signoff sim signoff/counter.toml trip --corner tt -j 2``,
+   2026-12-21). The script checks each sigma against the one that signoff judged.
+
+.. figure:: droop.png
+
+   Change of each stage's held levels at the high-range top and at one step over 200 us of hold
+   at ff_hot, in each stage's own untrimmed step (28.6 mV). Every level rises by about 0.006 step
+   in the first 10 us, and the droop rows read the change from the start of the hold. Bench
+   ``droop`` of the Figures run (``signoff run corners/figures.toml --only spec -v -j 2``,
+   2026-12-21), whose figures equal those of ``signoff sim signoff/counter.toml droop --corner
+   ff_hot`` on the same day.
+
+The figure of count error against mean rate (``rate.png``) is drawn from the model's rate record
+with the transistor frames of ``make random`` beside it. It is not drawn yet, because the record
+does not exist yet.
