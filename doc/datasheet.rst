@@ -172,13 +172,13 @@ Pulse across the fall of CLEAR
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A SPAD pulse that is still high when CLRI releases charges stage one for the rest of the pulse
-only, so stage one starts the frame with a partial step. A 10 ns pulse leaves less than one step
-and moves the count by at most one. A longer high time moves it further. In an earlier simulation
-on the schematic, before stage one was drawn, SPAD held high from 20 ns before to 40 ns after a
-10 ns CLEAR gave a count of 141. On the current circuit only a pulse that starts 2 ns after CLEAR
-falls was simulated (frame B of ``count_low``), and it counts exactly at every corner. A pulse
-that straddles the fall of CLEAR was not simulated on the current circuit. If you need the first
-frame exact, hold the SPAD front end off across the fall of CLEAR.
+only, so stage one starts the frame with a partial step, and the frame counts that much less. A
+10 ns pulse leaves less than one step and moves the count by at most one. A longer high time
+moves it further. With SPAD held high from 20 ns before to 40 ns after a 10 ns CLEAR, stage one
+held 3.91 steps when the pulse ended, and the 10 ns pulses at 20 Mcps that followed counted 140
+to WE at tt (``make straddle``, ``signoff run corners/straddle.toml``, 2026-12-21, on the
+extracted stage one). If you need the first frame exact, hold the SPAD front end off across the
+fall of CLEAR.
 
 Electrical
 ----------

@@ -236,8 +236,10 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - A pulse that straddles CLEAR's fall leaves a partial step in stage one.
      - minor
      - Stated in the datasheet.
-     - ``doc/datasheet.rst``, Timing. Only a pulse 2 ns after CLEAR falls was simulated on the
-       current circuit (``function_corners``, met), not a pulse that straddles the fall.
+     - ``doc/datasheet.rst``, Timing. ``make straddle`` on the extracted stage one at tt: SPAD
+       high from 20 ns before to 40 ns after a 10 ns CLEAR left 3.91 steps in stage one, and the
+       frame then counted 140 pulses. A pulse 2 ns after CLEAR falls counts exactly at every
+       corner (``function_corners``, met).
    * - R25
      - Simulation output under ``build/`` was committed.
      - minor
