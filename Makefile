@@ -73,3 +73,32 @@ random: layout
 settings: layout
 	-signoff run corners/settings.toml --only spec -v | tee build/settings.log
 	@echo "table: build/signoff/settings/spec/table.md"
+
+# Datasheet figures outside CI: their runs, then the PNGs under doc/
+figure-data: layout
+	-signoff run corners/figures.toml --only spec -v -j 2 | tee build/figures.log
+	-signoff sim $(CONFIG) trip --corner tt -j 2 | tee build/figures_trip.log
+	@echo "table: build/signoff/figures/spec/table.md"
+
+figures:
+	$(PYTHON) doc/figures.py
+
+.PHONY: figure-data figures
+
+# Model records outside CI: each corner's model parameters, then the records in Icarus
+model-parameters: layout
+	@mkdir -p build
+	-signoff run corners/model.toml --only spec -v | tee build/model-parameters.log
+
+records: SHELL := /bin/bash
+records:
+	@mkdir -p build/records
+	@status=0; for record in rate hold frames; do \
+		set -o pipefail; $(PYTHON) benches/model_records.py $$record 2>&1 | tee build/records/$$record.log || status=1; \
+	done; exit $$status
+
+.PHONY: model-parameters records
+
+# SPAD held across CLEAR's fall, outside CI
+straddle: layout
+	-signoff run corners/straddle.toml --only spec -v | tee build/straddle.log

@@ -13,7 +13,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from countbench import blocks, channel  # noqa: E402
 from countbench.levels import sample  # noqa: E402
-from countbench.model import (DECISION_CHECKS, DECISION_KNOTS, TripSearch, comparator_parameters, hold_parameters,  # noqa: E402
+from countbench.model import (DECISION_CHECKS, DECISION_KNOTS, TripSearch, comparator_parameters, decision_lag,  # noqa: E402
+                              hold_parameters,
                               leakage_parameters, output_rose, overdrive_tag, parameter_package, switch_parameters,
                               timing_parameters, trip_steps)
 from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
@@ -43,7 +44,8 @@ HOLD_FIGURES = (["v0_stage1_mv", "v0_stage2_mv", "level_seg1_mv", "level_seg6_mv
 LEAK_FIGURES = ["leak_stage%d_%s_pa" % (stage, level) for stage in (1, 2) for level in ("top", "step")]
 GATE_FIGURES = ["clri_release_ns", "latch_close_ns", "latch_open_ns", "done_set_ns", "decision_window_ns", "steer_delay_ns",
                 "steer_width_ns", "reset_release_ns", "done_clear_ns", "we_set_ns", "clri_set_ns", "clri_after_comparator_ns",
-                "clri_after_clear_ns", "we_clear_ns"]
+                "clri_after_clear_ns", "we_clear_ns", "cmp_after_rise_ns", "comp2_after_rise_ns"]
+GATE_THRESHOLD = 12.5e-3
 
 
 def decision_figures():
@@ -73,6 +75,10 @@ def block_parameters(header, cells, workdir, bias):
         worst = max(worst, residual)
         stages[stage] = dict(switch_parameters(switch), **hold_parameters(hold, stage), **leakage_parameters(leakage, stage),
                              **comparator, **timings[stage - 1])
+
+    # the comparator's lag in the stage, from each stage's first step in the gates bench
+    stages[1]["T_LAG"] = decision_lag(gates["cmp_after_rise_ns"] * 1e-9, 0.0, stages[1], GATE_THRESHOLD)
+    stages[2]["T_LAG"] = decision_lag(gates["comp2_after_rise_ns"] * 1e-9, stages[1]["T_STEER"], stages[2], GATE_THRESHOLD)
     return stages, worst, gates
 
 
@@ -191,6 +197,8 @@ def main():
                 print("offset_stage%d_mv = %.5g" % (stage, values["OFFSET_LOW"] * 1e3))
             print("decision_check_error_ns = %.4g" % (residual * 1e9))
             print("decision_window_ns = %.4g" % gates["decision_window_ns"])
+            for stage in (1, 2):
+                print("decision_lag_stage%d_ns = %.4g" % (stage, stages[stage]["T_LAG"] * 1e9))
 
             # each stage's trip point, in the model and on transistors
             for stage in (1, 2):

@@ -64,6 +64,7 @@ meas tran cmp_rise when v(xc.xs1.cmp)=$&half rise=1 from=4.4u
 meas tran done_rise when v(done1)=$&half rise=1 from=4.4u
 let done_set_ns = (done_rise - cmp_rise)*1e9
 let decision_window_ns = (done_rise - spad_fall1)*1e9
+let cmp_after_rise_ns = (cmp_rise - spad_rise1)*1e9
 
 * steered pulse: STEER, reset release and Done's fall, second pulse
 meas tran spad_rise2 when v(spad)=$&half rise=2 from=4.4u
@@ -81,6 +82,7 @@ let done_clear_ns = (done_fall - spad_fall2)*1e9
 meas tran comp2_rise when v(xc.comp2)=$&half rise=1 from=4.4u
 meas tran we_rise when v(we)=$&half rise=1 from=4.4u
 let we_set_ns = (we_rise - comp2_rise)*1e9
+let comp2_after_rise_ns = (comp2_rise - spad_rise2)*1e9
 
 * second CLEAR with stage two's comparator high: CLRI waits for it
 meas tran clri_rise2 when v(xc.clri)=$&half rise=1 from=5.9u
@@ -97,5 +99,6 @@ let we_clear_ns = (we_fall - clri_rise2)*1e9
 print clri_release_ns latch_close_ns latch_open_ns done_set_ns decision_window_ns
 print steer_delay_ns steer_width_ns reset_release_ns done_clear_ns we_set_ns
 print clri_set_ns clri_after_comparator_ns clri_after_clear_ns we_clear_ns
+print cmp_after_rise_ns comp2_after_rise_ns
 .endc
 .end

@@ -106,6 +106,22 @@ def knot_name(knot):
     return text.replace(".", "MV") if "." in text else text + "MV"
 
 
+def decision_lag(measured, start, stage, threshold, width=PULSE_WIDTHS[0]):
+    """Return how much later the comparator rises in the stage than the model predicts from its
+    block figures (s): the comparator's rise after the pulse's start, less the model's crossing of
+    threshold plus offset on a ramp from V0 over the pulse, less its decision time."""
+    first = stage["V0"]
+    current = stage["I_SWITCH"] + stage["I_SLOPE"] * first
+    capacitance = stage["C_HOLD"] + stage["C_SLOPE"] * first
+    last = first + current * (width - stage["T_LOST"]) / capacitance
+    trip = threshold + stage["OFFSET_LOW"]
+    if not first < trip < last:
+        raise ValueError("the threshold %.4g V is not crossed by the first step, %.4g to %.4g V" % (trip, first, last))
+    crossing = start + width * (trip - first) / (last - first)
+    times = [stage["DECISION_LOW_%s" % knot_name(knot)] for knot in DECISION_KNOTS]
+    return measured - (crossing + decision_time(last - trip, DECISION_KNOTS, times))
+
+
 def timing_parameters(figures):
     """Return the latch and gate timings of both stages (s) from the gates bench."""
     stage1 = {
@@ -124,7 +140,7 @@ def timing_parameters(figures):
 
 COMMON_NAMES = (("V0", "C_HOLD", "C_SLOPE", "I_SWITCH", "I_SLOPE", "T_LOST", "I_LEAK", "LEAK_SLOPE", "OFFSET_LOW", "OFFSET_HIGH")
                 + tuple("DECISION_%s_%s" % (side, knot_name(knot)) for side in ("LOW", "HIGH") for knot in DECISION_KNOTS)
-                + ("T_RECOVER",))
+                + ("T_RECOVER", "T_LAG"))
 STAGE1_NAMES = COMMON_NAMES + ("T_CLOSE", "T_OPEN", "T_SET", "T_STEER", "T_RELEASE", "T_CLRI_SET", "T_CLRI")
 STAGE2_NAMES = COMMON_NAMES + ("T_WE",)
 

@@ -21,7 +21,8 @@ module hold_comparator #(
     parameter real DECISION_HIGH_1MV25 = 40e-9,
     parameter real DECISION_HIGH_5MV = 21e-9,
     parameter real DECISION_HIGH_20MV = 11e-9,
-    parameter real T_RECOVER = 5e-9           // output fall after a reset (s)
+    parameter real T_RECOVER = 5e-9,          // output fall after a reset (s)
+    parameter real T_LAG = 0.0                // rise in the stage later than alone (s)
 ) (
     input  logic charge,       // switch steered into HOLD
     input  logic reset,        // reset switch on
@@ -87,17 +88,25 @@ module hold_comparator #(
     join_none
   endtask
 
-  // Droop by the leakage since the last update
+  // Droop by the leakage since the last update. With a leakage that grows with the level, the
+  // node decays towards the level where the leakage is zero, so a long hold cannot overshoot it.
   task automatic droop();
-    held = held - leakage(held) * ($realtime - since) * 1e-9 / capacitance(held);
+    real elapsed, rest;
+    elapsed = ($realtime - since) * 1e-9;
+    if (LEAK_SLOPE > 0.0) begin
+      rest = -I_LEAK / LEAK_SLOPE;
+      held = rest + (held - rest) * $exp(-LEAK_SLOPE * elapsed / capacitance(held));
+    end else
+      held = held - leakage(held) * elapsed / capacitance(held);
     since = $realtime;
   endtask
 
   // Compare after the level moved, crossing at the given time on the last ramp
   task automatic compare(input realtime crossing);
+    real rise;
+    rise = crossing + decision_time(held - threshold()) + 1e9 * T_LAG;
     if (heading !== 1'b1 && held > threshold())
-      decide(1'b1, crossing + decision_time(held - threshold()) > $realtime
-                   ? crossing + decision_time(held - threshold()) - $realtime : 0.0);
+      decide(1'b1, rise > $realtime ? rise - $realtime : 0.0);
     else if (heading !== 1'b0 && held <= threshold())
       decide(1'b0, 1e9 * T_RECOVER);
   endtask

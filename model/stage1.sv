@@ -21,6 +21,7 @@ module stage1 #(
     parameter real DECISION_HIGH_5MV = counter_parameters::STAGE1_DECISION_HIGH_5MV,
     parameter real DECISION_HIGH_20MV = counter_parameters::STAGE1_DECISION_HIGH_20MV,
     parameter real T_RECOVER = counter_parameters::STAGE1_T_RECOVER,
+    parameter real T_LAG = counter_parameters::STAGE1_T_LAG,
     parameter real T_CLOSE = counter_parameters::STAGE1_T_CLOSE,        // SPAD rise to Done latch closed (s)
     parameter real T_OPEN = counter_parameters::STAGE1_T_OPEN,          // SPAD fall to Done latch open (s)
     parameter real T_SET = counter_parameters::STAGE1_T_SET,            // comparator or latch to Done (s)
@@ -79,7 +80,7 @@ module stage1 #(
       .DECISION_LOW_5MV(DECISION_LOW_5MV), .DECISION_LOW_20MV(DECISION_LOW_20MV),
       .DECISION_HIGH_0MV5(DECISION_HIGH_0MV5), .DECISION_HIGH_1MV25(DECISION_HIGH_1MV25),
       .DECISION_HIGH_5MV(DECISION_HIGH_5MV), .DECISION_HIGH_20MV(DECISION_HIGH_20MV),
-      .T_RECOVER(T_RECOVER)
+      .T_RECOVER(T_RECOVER), .T_LAG(T_LAG)
   ) hold_node (
       .charge(charge), .reset(reset), .high_range(high_range), .vref(vref), .cmp(cmp), .hold(hold)
   );

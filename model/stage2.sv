@@ -21,6 +21,7 @@ module stage2 #(
     parameter real DECISION_HIGH_5MV = counter_parameters::STAGE2_DECISION_HIGH_5MV,
     parameter real DECISION_HIGH_20MV = counter_parameters::STAGE2_DECISION_HIGH_20MV,
     parameter real T_RECOVER = counter_parameters::STAGE2_T_RECOVER,
+    parameter real T_LAG = counter_parameters::STAGE2_T_LAG,
     parameter real T_WE = counter_parameters::STAGE2_T_WE  // comparator to WE (s)
 ) (
     input  logic steer,
@@ -56,7 +57,7 @@ module stage2 #(
       .DECISION_LOW_5MV(DECISION_LOW_5MV), .DECISION_LOW_20MV(DECISION_LOW_20MV),
       .DECISION_HIGH_0MV5(DECISION_HIGH_0MV5), .DECISION_HIGH_1MV25(DECISION_HIGH_1MV25),
       .DECISION_HIGH_5MV(DECISION_HIGH_5MV), .DECISION_HIGH_20MV(DECISION_HIGH_20MV),
-      .T_RECOVER(T_RECOVER)
+      .T_RECOVER(T_RECOVER), .T_LAG(T_LAG)
   ) hold_node (
       .charge(charge), .reset(clri), .high_range(high_range), .vref(vref), .cmp(comp), .hold(hold)
   );
