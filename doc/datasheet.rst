@@ -126,6 +126,9 @@ Timing
    * - Periodic rate goal, exact count
      - 40 Mcps
      - Low range at tt only
+   * - Longest frame with an exact count at ff_hot
+     - 3.2 ms (low range), 2.2 ms (high range)
+     - The model's hold record (see Model), periodic pulses at 85 C
 
 The benches named here ran in the CI run of 2026-12-21 (see Results). Both stages' steps scale
 with the pulse width, so by hand the count goes roughly as the inverse square of the width. Only
@@ -408,11 +411,63 @@ block and stage two as its fixture. The two model rows are under Model.
 Model
 -----
 
-The real-number model of both stages is held against the transistors on each stage's low-range
-trip point at tt (rows ``model_trip_stage1`` and ``model_trip_stage2``, at most 0.2 step each).
-Those two figures and the model's rate record, the count error against mean rate from 1 kcps to
-40 Mcps, come from the model bench and are filled in here from its run. Until then both rows
-stand in ``signoff/pending``.
+A real-number SystemVerilog model of both stages (``model/``) carries the records that are too
+long for transistors. Its parameters come from block benches at each corner after the trim: the
+current switch alone, the comparator alone (offset, and decision time at 0.5 to 20 mV of
+overdrive), each stage's hold node (V0, capacitance and leakage) and the latch and gates (the
+Done latch's window around a SPAD edge, the comparator's lag in the stage, the reset's release
+after the steered pulse and CLRI's release after CLEAR). The ``model`` bench compares each
+stage's low-range trip point in the model with the same stage on transistors, found by lowering
+VREF until Done (stage two, WE) first rises within the tripping pulse's count. The figures come
+from ``signoff sim signoff/counter.toml model --corner tt`` on 2026-12-21 and from the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 12 10 12 20
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+     - Where
+     - Source
+   * - ``model_trip_stage1``
+     - Model trip point against transistors, stage one, low range
+     - at most 0.2 step
+     - 0.061 step
+     - tt
+     - model against the extracted layout
+   * - ``model_trip_stage2``
+     - Model trip point against transistors, stage two, low range
+     - at most 0.2 step
+     - 0.017 step
+     - tt
+     - model against the schematic
+
+The same figures lie within 0.08 step at ss_cold and ff_hot (``make model-parameters``,
+2026-12-21). The model's records are in ``doc/model_records.rst`` (``make records``, 2026-12-21).
+Their main results are these.
+
+- Random arrivals. The count error grows with the mean rate from about 1 Mcps on, because a
+  pulse inside the decision window after a stage-one trip is taken by stage one once more. At
+  20 Mcps in the low range the model gives +1.6 counts at tt, +1.2 at ss_cold and +2.2 at
+  ff_hot, with a spread of 1.1 to 1.6, and at 40 Mcps +2.7 to +4.8. The high range, with twice
+  as many trips of stage one a frame, gives about twice that. On the ten transistor frames of
+  ``make random``, the model counts the same in 12 of the 13 frames whose deciding gaps lie at
+  least 1 ns from the measured window.
+- Hold time at ff_hot. Stage two holds its level for a whole frame, so its leakage sets the
+  slowest light at 85 C. With periodic pulses the count stays exact for periods up to 22.4 us in
+  the low range (frames of 3.2 ms) and 3.8 us in the high range (2.2 ms). Beyond that stage two
+  needs one more step and the count gains 12 (24). At tt and ss_cold the model's leakage is a
+  net inflow of 0.1 to 0.2 pA, and frames at a mean 1 kcps end 12 to 48 counts early. No
+  transistor frame of that length was run.
+
+.. figure:: rate.png
+
+   Count error against mean rate from the model's rate record (40 frames a rate, Poisson
+   arrivals with 12.5 ns from rise to rise at least), with the transistor frames of ``make
+   random`` at 20 Mcps. Rate record of ``make records`` on 2026-12-21. The scale is linear within
+   one count and logarithmic beyond.
 
 Stability and start-up
 ----------------------
@@ -537,5 +592,4 @@ from it.
    ff_hot`` on the same day.
 
 The figure of count error against mean rate (``rate.png``) is drawn from the model's rate record
-with the transistor frames of ``make random`` beside it. It is not drawn yet, because the record
-does not exist yet.
+with the transistor frames of ``make random`` beside it, and is shown under Model.

@@ -158,11 +158,14 @@ def rate():
         axes.errorbar([TRANSISTOR_RATE], [errors.mean()], yerr=[errors.std(ddof=1)], marker="D", markersize=6, capsize=3,
                       linestyle="none", markerfacecolor="none", color=COLOURS[corner],
                       label="Transistors, %s, low range, %d frames: %+.1f" % (corner, len(counts), errors.mean()))
+    # Draw the error on a scale linear within one count and logarithmic beyond, so the bias at
+    # high rates stays readable beside the leakage losses at ff_hot.
     axes.set_xscale("log")
+    axes.set_yscale("symlog", linthresh=1.0)
     axes.set_xlabel("Mean SPAD rate (counts/s), Poisson arrivals")
     axes.set_ylabel("Count error, mean and spread (pulses)")
     axes.set_title("Count error against mean rate", fontsize=10)
-    axes.legend(fontsize=6.5, loc="upper left")
+    axes.legend(fontsize=6.5, loc="lower right", ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout(rect=(0, 0.05, 1, 1))
     save(figure, "rate.png", "model rate record %s, %s; transistor frames of make random (signoff run corners/random.toml)" % (os.path.relpath(path, ROOT), run_date(path)))

@@ -102,8 +102,10 @@ count that differs from the file's.
 Model parameters
 ----------------
 
-The packages of these records come from ``make model-parameters`` on 2026-12-21. Each stage's
-trip in the model lay within 0.08 step of the same stage on transistors at every corner.
+The packages of these records come from ``make model-parameters`` on 2026-12-21 (started 06:09
+UTC), on the model and bench of this version, with the comparator's lag in the stage
+(``T_LAG``) and the droop that decays towards its rest level. Each stage's trip in the model lay
+within 0.08 step of the same stage on transistors at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -111,29 +113,27 @@ trip in the model lay within 0.08 step of the same stage on transistors at every
    * - Corner
      - Trip error, stage one
      - Trip error, stage two
+     - Comparator lag in the stage, stage one and two
      - CPU-minutes
    * - tt
      - 0.061 step
      - 0.017 step
-     - 8.2
+     - 3.28 and 1.20 ns
+     - 5.4
    * - ss_cold
      - 0.078 step
      - 0.028 step
-     - 10.9
+     - 2.46 and 1.01 ns
+     - 7.2
    * - ff_hot
      - 0.034 step
      - 0.034 step
-     - 9.5
+     - 4.65 and 1.69 ns
+     - 6.4
 
-The run ended ``SIGNOFF FAIL`` with "a run that judges nothing fails", because both rows of
-``corners/model.toml`` are stretch rows. The bench itself passed at every corner and wrote every
-package.
-
-The records below ran on the model and bench of commit f1a5677, before a stage lag term
-(``T_LAG``) was added to the comparator. The packages of that run carry no ``T_LAG``, so they no
-longer compile with the present sources. A second ``make records`` on the same day failed to
-compile the model for that reason, and the records have not been run on the present model. They
-must be run again, after ``make model-parameters``, before they describe it.
+The lag is how much later the comparator rises in the stage than the comparator alone predicts,
+on each stage's first step in the gates bench. It holds the delay of the gates in front of the
+current switch and the comparator's heavier load and busier bias lines in the stage.
 
 Count error against rate
 ------------------------
@@ -150,31 +150,33 @@ The table gives the mean error of the 40 frames with their standard deviation in
 Where frames did not reach WE within the supplied pulses, it gives their number instead, and
 the rate is left out of ``rate.csv``.
 
-=========  ============  =============  ============  =============  =============  ===============
-Mean rate  tt low        tt high        ss_cold low   ss_cold high   ff_hot low     ff_hot high
-=========  ============  =============  ============  =============  =============  ===============
-1 kcps     +0.00 (0.00)  -24.00 (0.00)  -9.00 (5.26)  -48.00 (0.00)  no WE in 40    no WE in 40
-2.6 kcps   +0.00 (0.00)  +0.00 (0.00)   +0.00 (0.00)  -24.00 (0.00)  no WE in 36    no WE in 40
-6.9 kcps   +0.00 (0.00)  +0.00 (0.00)   +0.00 (0.00)  +0.00 (0.00)   +51.62 (7.32)  no WE in 40
-18 kcps    +0.00 (0.00)  +0.00 (0.00)   +0.00 (0.00)  +0.00 (0.00)   +13.20 (3.65)  +283.20 (18.98)
-47 kcps    +0.00 (0.00)  +0.00 (0.00)   +0.00 (0.00)  +0.00 (0.00)   +3.30 (5.43)   +72.60 (3.79)
-120 kcps   +0.00 (0.00)  +0.03 (0.16)   +0.00 (0.00)  +0.03 (0.16)   +0.00 (0.00)   +24.02 (0.16)
-330 kcps   +0.03 (0.16)  +0.05 (0.22)   +0.00 (0.00)  +0.00 (0.00)   +0.03 (0.16)   +0.07 (0.27)
-860 kcps   +0.05 (0.22)  +0.03 (0.16)   +0.00 (0.00)  +0.03 (0.16)   +0.05 (0.22)   +0.17 (0.45)
-2.3 Mcps   +0.05 (0.22)  +0.23 (0.42)   +0.03 (0.16)  +0.20 (0.41)   +0.10 (0.30)   +0.30 (0.46)
-5.9 Mcps   +0.30 (0.46)  +0.60 (0.87)   +0.20 (0.41)  +0.30 (0.61)   +0.38 (0.54)   +0.82 (0.98)
-15 Mcps    +0.78 (0.73)  +1.70 (1.22)   +0.72 (0.72)  +1.05 (0.88)   +1.18 (0.90)   +2.20 (1.36)
-20 Mcps    +0.97 (0.97)  +1.80 (1.34)   +0.68 (0.80)  +1.05 (1.01)   +1.30 (1.07)   +2.60 (1.41)
-40 Mcps    +2.35 (1.53)  +3.62 (2.14)   +1.40 (1.17)  +2.00 (1.18)   +2.95 (1.57)   +5.00 (2.61)
-=========  ============  =============  ============  =============  =============  ===============
+=========  =============  ===============  =============  ==============  ==============  ===============
+Mean rate  tt low         tt high          ss_cold low    ss_cold high    ff_hot low      ff_hot high
+=========  =============  ===============  =============  ==============  ==============  ===============
+1 kcps     +0.00 (0.00)   -24.00 (0.00)    -9.00 (5.26)   -48.00 (0.00)   no WE in 40     no WE in 40
+2.6 kcps   +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   -24.00 (0.00)   no WE in 29     no WE in 40
+6.9 kcps   +0.03 (0.16)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +50.42 (7.33)   no WE in 40
+18 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +13.20 (3.65)   +278.40 (17.86)
+47 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +3.30 (5.43)    +72.60 (3.79)
+120 kcps   +0.00 (0.00)   +0.03 (0.16)     +0.00 (0.00)   +0.03 (0.16)    +0.00 (0.00)    +24.02 (0.16)
+330 kcps   +0.03 (0.16)   +0.07 (0.27)     +0.03 (0.16)   +0.07 (0.27)    +0.03 (0.16)    +0.10 (0.30)
+860 kcps   +0.05 (0.22)   +0.17 (0.45)     +0.05 (0.22)   +0.15 (0.43)    +0.07 (0.27)    +0.23 (0.48)
+2.3 Mcps   +0.12 (0.33)   +0.38 (0.54)     +0.07 (0.27)   +0.28 (0.45)    +0.17 (0.38)    +0.42 (0.55)
+5.9 Mcps   +0.53 (0.64)   +0.93 (1.00)     +0.35 (0.53)   +0.72 (0.93)    +0.72 (0.93)    +1.38 (1.19)
+15 Mcps    +1.57 (1.08)   +2.70 (1.60)     +1.00 (0.85)   +2.02 (1.37)    +2.02 (1.27)    +3.70 (1.76)
+20 Mcps    +1.62 (1.27)   +3.42 (1.71)     +1.18 (1.11)   +2.20 (1.24)    +2.17 (1.58)    +4.70 (2.02)
+40 Mcps    +3.80 (1.71)   +6.47 (3.12)     +2.73 (1.52)   +4.45 (2.41)    +4.83 (1.58)    +7.85 (2.68)
+=========  =============  ===============  =============  ==============  ==============  ===============
 
-This record was made by ``python3 benches/model_records.py rate``, the first step of
-``make records``, on 2026-12-21.
+This record was made by ``make records`` (``python3 benches/model_records.py rate``) on
+2026-12-21, after the packages above.
 
 From about 1 Mcps up the error grows with the rate, because a pulse that arrives inside the
-decision window after a stage-one trip is taken by stage one once more. The model's window is
-shorter than the transistors' (see the frames below), so at 20 Mcps in the low range the model
-gives +0.97 at tt and +0.68 at ss_cold, against +2.6 and +2.3 in the transistor frames.
+decision window after a stage-one trip is taken by stage one once more. At 20 Mcps in the low
+range the model gives +1.62 at tt and +1.18 at ss_cold over its 40 frames. On the ten seeds of
+``make random`` the model's mean counts are 146.3 at tt and 145.9 at ss_cold, against 146.6 and
+146.3 on transistors (see the frames below), so those ten seeds lie above the average of the
+rate record's seeds.
 
 At ff_hot the hold leakage sets the low end. Stage two holds its level for the whole frame and
 leaks 4.4 pA near 0 V and 17.4 pA at the high-range top, 2.5 to 9.7 mV per ms. At 1 kcps a
@@ -228,21 +230,19 @@ Period   Low    High
 17.8 us  144    648
 23.7 us  156    672
 56.2 us  156    864
-100 us   180    1992
+100 us   180    1848
 133 us   192    no WE
-316 us   432    no WE
+316 us   408    no WE
 422 us   no WE  no WE
 =======  =====  =====
 
-The record was made by ``python3 benches/model_records.py hold`` in ``make records`` on
+The record was made by ``make records`` (``python3 benches/model_records.py hold``) on
 2026-12-21.
 
-Beyond 4 ms some frames count below nominal (327 and 128 in the high range at 4.2 and 5.6 ms, 56
-in the low range at 10 ms). These points are an artifact of the model and are kept in
-``hold.csv`` only as a record. The model moves a held level once per event along a straight
-leakage line, and when stage two waits more than about twice its leakage time constant
-(2 x 76 ms at ff_hot) between steps, each update overshoots and the level swings with growing
-size until the comparator trips.
+The model's droop decays towards the level at which the leakage is zero, so a long hold cannot
+overshoot it. An earlier version moved the level along a straight line at each event, and at
+holds beyond 4 ms it gave counts below nominal that no circuit can give. Those points are gone
+in this run.
 
 The model's leakage at ff_hot droops stage one and stage two by 0.033 and 0.077 step over 200 us
 at the high-range top, against 0.020 and 0.061 step in the channel's droop figures on
@@ -268,33 +268,34 @@ transistors, and a frame with a gap inside that margin is listed apart.
 ====  =======  ===========  =====  ============  ===================  =====  =============
 Seed  Corner   Transistors  Model  Shortest gap  Nearest to boundary  Agree  Inside margin
 ====  =======  ===========  =====  ============  ===================  =====  =============
-2001  tt       148          145    7.04 ns       0.98 ns              no     yes
-2002  tt       147          146    4.32 ns       1.15 ns              no     no
+2001  tt       148          146    7.04 ns       0.98 ns              no     yes
+2002  tt       147          147    4.32 ns       3.25 ns              yes    no
 2003  tt       147          147    2.61 ns       2.84 ns              yes    no
 2004  tt       145          145    5.34 ns       0.38 ns              yes    yes
-2005  tt       148          146    4.84 ns       1.36 ns              no     no
-2006  tt       145          145    4.67 ns       2.86 ns              yes    no
+2005  tt       148          148    4.99 ns       1.36 ns              yes    no
+2006  tt       145          145    9.66 ns       2.86 ns              yes    no
 2007  tt       145          145    4.71 ns       4.10 ns              yes    no
 2008  tt       145          145    6.54 ns       5.62 ns              yes    no
 2009  tt       148          147    2.72 ns       0.89 ns              no     yes
-2010  tt       148          147    4.65 ns       3.32 ns              no     no
-2001  ss_cold  146          144    7.04 ns       0.26 ns              no     yes
-2002  ss_cold  147          145    4.32 ns       0.09 ns              no     yes
+2010  tt       148          148    4.65 ns       3.32 ns              yes    no
+2001  ss_cold  146          145    7.04 ns       0.26 ns              no     yes
+2002  ss_cold  147          146    4.32 ns       0.09 ns              no     yes
 2003  ss_cold  147          147    2.61 ns       4.08 ns              yes    no
 2004  ss_cold  145          145    5.34 ns       1.62 ns              yes    no
-2005  ss_cold  148          146    4.84 ns       0.12 ns              no     yes
+2005  ss_cold  148          147    4.84 ns       0.12 ns              no     yes
 2006  ss_cold  145          145    4.67 ns       1.62 ns              yes    no
 2007  ss_cold  145          145    4.71 ns       5.34 ns              yes    no
-2008  ss_cold  145          144    6.54 ns       4.74 ns              no     no
-2009  ss_cold  147          146    2.72 ns       0.03 ns              no     yes
-2010  ss_cold  148          145    4.65 ns       2.57 ns              no     no
+2008  ss_cold  145          145    6.54 ns       4.74 ns              yes    no
+2009  ss_cold  147          147    2.72 ns       0.03 ns              yes    yes
+2010  ss_cold  148          147    4.65 ns       2.08 ns              no     no
 ====  =======  ===========  =====  ============  ===================  =====  =============
 
-The record was made by ``python3 benches/model_records.py frames`` on 2026-12-21.
+The record was made by ``make records`` (``python3 benches/model_records.py frames``) on
+2026-12-21.
 
-Nine of the 20 frames agree. Seven frames have a deciding gap inside the margin, and one of them
-agrees. Of the 13 frames outside the margin, 8 agree and 5 are misses, which count fewer in the
-model than on transistors:
+Fourteen of the 20 frames agree. Seven frames have a deciding gap inside the margin, and two of
+them agree. Of the 13 frames outside the margin, 12 agree and one is a miss, which counts one
+fewer in the model than on transistors:
 
 .. list-table::
    :header-rows: 1
@@ -304,50 +305,22 @@ model than on transistors:
      - Transistors
      - Model
      - Nearest deciding gap to the boundary
-   * - 2002
-     - tt
-     - 147
-     - 146
-     - 1.15 ns
-   * - 2005
-     - tt
-     - 148
-     - 146
-     - 1.36 ns
-   * - 2010
-     - tt
-     - 148
-     - 147
-     - 3.32 ns
-   * - 2008
-     - ss_cold
-     - 145
-     - 144
-     - 4.74 ns
    * - 2010
      - ss_cold
      - 148
-     - 145
-     - 2.57 ns
+     - 147
+     - 2.08 ns
 
-The misses come from the model's own decision window, from the tripping pulse's fall to DONE1's
-rise on trips with no pulse before it. That window is 8.18 ns at tt and 7.16 ns at ss_cold,
-4.1 to 4.3 ns shorter than on transistors. A pulse that arrives between the two windows is taken
-by stage one on transistors, which adds a count, but is steered to stage two in the model.
-Every disagreement, inside the margin or not, has the model counting fewer. The model takes its
-decision delay from the comparator alone with a step of overdrive, while in the stage the held
-level crosses the threshold during the pulse's ramp. The model bench's gate deck measures the
-stage's own window as 13.04 ns at tt and 11.54 ns at ss_cold, but this version of the model does
-not use that figure. Once a frame counts differently, its later
-trips fall on other pulses, so its deciding gaps in the model can differ from the shortest gaps
-of the transistor run. The mean count of the ten frames is 145.8 at tt and 145.2 at ss_cold in
-the model, against 146.6 and 146.3 on transistors.
+Every disagreement, inside the margin or not, has the model counting fewer. Once a frame counts
+differently, its later trips fall on other pulses, so its deciding gaps in the model can differ
+from the shortest gaps of the transistor run. The mean count of the ten frames is 146.3 at tt
+and 145.9 at ss_cold in the model, against 146.6 and 146.3 on transistors. Before the model
+took the comparator's lag in the stage, its decision window was 4.1 to 4.3 ns shorter than on
+transistors, and five frames outside the margin missed.
 
 What was not run
 ----------------
 
-- The records on the present model, with its stage lag term, because its packages have not
-  been made.
 - The transistor frames at ff_hot, since ``make random`` runs tt and ss_cold only, and any
   transistor frame in the high range.
 - The hold record at tt and ss_cold.
