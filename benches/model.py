@@ -38,7 +38,7 @@ STAGES = {
 }
 
 SWITCH_FIGURES = ["charge_0mv_fc", "charge_150mv_fc", "charge_300mv_fc", "charge_450mv_fc", "charge_600mv_fc", "charge_300mv_20ns_fc"]
-OFFSET_FIGURES = ["offset_stage%d_%s_mv" % (stage, side) for stage in (1, 2) for side in ("low", "high")]
+OFFSET_FIGURES = ["offset_stage%d_%s_mv" % (stage, side) for stage in (1, 2) for side in ("low", "high")] + ["offset_gate_mv"]
 HOLD_FIGURES = (["v0_stage1_mv", "v0_stage2_mv", "level_seg1_mv", "level_seg6_mv"]
                 + ["cap_stage%d_seg%d_ff" % (stage, index) for stage in (1, 2) for index in range(1, 7)])
 LEAK_FIGURES = ["leak_stage%d_%s_pa" % (stage, level) for stage in (1, 2) for level in ("top", "step")]
@@ -52,6 +52,7 @@ def decision_figures():
     names = ["decision_stage%d_%s_%s_ns" % (stage, side, overdrive_tag(overdrive))
              for stage in (1, 2) for side in ("low", "high") for overdrive in DECISION_KNOTS]
     names += ["decision_stage%d_low_%s_ns" % (stage, overdrive_tag(overdrive)) for stage in (1, 2) for overdrive in DECISION_CHECKS]
+    names += ["decision_gate_%s_ns" % overdrive_tag(overdrive) for overdrive in DECISION_KNOTS]
     return names + ["recovery_stage%d_%s_ns" % (stage, side) for stage in (1, 2) for side in ("low", "high")]
 
 
@@ -62,7 +63,8 @@ def block_parameters(header, cells, workdir, bias):
     common = {"ibias": bias}
     switch = blocks.run(deck("model_switch.sp"), header, cells, workdir, SWITCH_FIGURES, [STEER_GATE], common, progress)
     offsets = blocks.run(deck("model_offset.sp"), header, cells, workdir, OFFSET_FIGURES, [], common, progress)
-    decision_parameters = dict(common, offset_l=offsets["offset_stage1_low_mv"] * 1e-3, offset_h=offsets["offset_stage1_high_mv"] * 1e-3)
+    decision_parameters = dict(common, offset_l=offsets["offset_stage1_low_mv"] * 1e-3, offset_h=offsets["offset_stage1_high_mv"] * 1e-3,
+                               offset_g=offsets["offset_gate_mv"] * 1e-3)
     decisions = blocks.run(deck("model_decision.sp"), header, cells, workdir, decision_figures(), [], decision_parameters, progress)
     hold = blocks.run(deck("model_hold.sp"), header, cells, workdir, HOLD_FIGURES, [TOP], common, progress)
     leakage = blocks.run(deck("model_leakage.sp"), header, cells, workdir, LEAK_FIGURES, [TOP], common, progress)
@@ -76,9 +78,12 @@ def block_parameters(header, cells, workdir, bias):
         stages[stage] = dict(switch_parameters(switch), **hold_parameters(hold, stage), **leakage_parameters(leakage, stage),
                              **comparator, **timings[stage - 1])
 
-    # the comparator's lag in the stage, from each stage's first step in the gates bench
-    stages[1]["T_LAG"] = decision_lag(gates["cmp_after_rise_ns"] * 1e-9, 0.0, stages[1], GATE_THRESHOLD)
-    stages[2]["T_LAG"] = decision_lag(gates["comp2_after_rise_ns"] * 1e-9, stages[1]["T_STEER"], stages[2], GATE_THRESHOLD)
+    # the comparator's lag in the stage, from each stage's first step in the gates bench against
+    # the comparator alone at the same threshold
+    alone = [decisions["decision_gate_%s_ns" % overdrive_tag(knot)] * 1e-9 for knot in DECISION_KNOTS]
+    offset = offsets["offset_gate_mv"] * 1e-3
+    stages[1]["T_LAG"] = decision_lag(gates["cmp_after_rise_ns"] * 1e-9, 0.0, stages[1], GATE_THRESHOLD, offset, alone)
+    stages[2]["T_LAG"] = decision_lag(gates["comp2_after_rise_ns"] * 1e-9, stages[1]["T_STEER"], stages[2], GATE_THRESHOLD, offset, alone)
     return stages, worst, gates
 
 

@@ -33,6 +33,12 @@ EIN3 inp3 inm3 diff 0 1
 XCMP3 vdd 0 vbp vbn inp3 inm3 out3 comparator_loaded
 COUT3 out3 0 5f
 
+* threshold 12.5 mV, where the gates bench trips both stages
+VREF4 inm4 0 0.0125
+EIN4 inp4 inm4 diff 0 1
+XCMP4 vdd 0 vbp vbn inp4 inm4 out4 comparator_loaded
+COUT4 out4 0 5f
+
 .control
 set num_threads=1
 dc VDIFF -15m 15m 0.01m
@@ -43,10 +49,12 @@ meas dc cross0 find v(diff) when v(out0)=$&half
 meas dc cross1 find v(diff) when v(out1)=$&half
 meas dc cross2 find v(diff) when v(out2)=$&half
 meas dc cross3 find v(diff) when v(out3)=$&half
+meas dc cross4 find v(diff) when v(out4)=$&half
 let offset_stage1_low_mv = cross0*1e3
 let offset_stage2_low_mv = cross1*1e3
 let offset_stage1_high_mv = cross2*1e3
 let offset_stage2_high_mv = cross3*1e3
-print offset_stage1_low_mv offset_stage2_low_mv offset_stage1_high_mv offset_stage2_high_mv
+let offset_gate_mv = cross4*1e3
+print offset_stage1_low_mv offset_stage2_low_mv offset_stage1_high_mv offset_stage2_high_mv offset_gate_mv
 .endc
 .end

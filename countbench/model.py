@@ -106,19 +106,18 @@ def knot_name(knot):
     return text.replace(".", "MV") if "." in text else text + "MV"
 
 
-def decision_lag(measured, start, stage, threshold, width=PULSE_WIDTHS[0]):
-    """Return how much later the comparator rises in the stage than the model predicts from its
-    block figures (s): the comparator's rise after the pulse's start, less the model's crossing of
-    threshold plus offset on a ramp from V0 over the pulse, less its decision time."""
+def decision_lag(measured, start, stage, threshold, offset, times, width=PULSE_WIDTHS[0]):
+    """Return how much later the comparator rises in the stage than alone (s): its rise after the
+    pulse's start, less the crossing of threshold plus offset on the model's ramp from V0 over the
+    pulse, less the comparator's decision time alone at that threshold (times at the knots)."""
     first = stage["V0"]
     current = stage["I_SWITCH"] + stage["I_SLOPE"] * first
     capacitance = stage["C_HOLD"] + stage["C_SLOPE"] * first
     last = first + current * (width - stage["T_LOST"]) / capacitance
-    trip = threshold + stage["OFFSET_LOW"]
+    trip = threshold + offset
     if not first < trip < last:
         raise ValueError("the threshold %.4g V is not crossed by the first step, %.4g to %.4g V" % (trip, first, last))
     crossing = start + width * (trip - first) / (last - first)
-    times = [stage["DECISION_LOW_%s" % knot_name(knot)] for knot in DECISION_KNOTS]
     return measured - (crossing + decision_time(last - trip, DECISION_KNOTS, times))
 
 

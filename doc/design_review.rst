@@ -162,8 +162,10 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
        model's rate record will give the bias from 1 kcps to 40 Mcps.
      - ``make random`` on the extracted stage one, 10 seeded frames a corner: counts 145 to
        148, a mean of 146.6 at tt and 146.3 at ss_cold, with a decision window of 12.4 to
-       12.7 ns at tt and 11.2 to 11.5 ns at ss_cold (``doc/random_arrivals.rst``). The model's
-       record is not built yet.
+       12.7 ns at tt and 11.2 to 11.5 ns at ss_cold (``doc/random_arrivals.rst``). ``make
+       records``: the model's count error from 1 kcps to 40 Mcps at every corner in both
+       ranges, +1.6 at tt and +1.2 at ss_cold at 20 Mcps in the low range
+       (``doc/model_records.rst``), stated in the datasheet.
    * - R16
      - The high-range count job took 12 to 15 CPU-minutes against 8, and CI 108 of its 120
        CPU-minutes before extraction, the stage-one configuration and the faults.
@@ -200,8 +202,11 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - serious
      - The three timings join the model; frames must agree where every deciding gap lies 1 ns
        from the measured boundary.
-     - Not built yet. ``make random`` prints each frame's seed, count and shortest gap after a
-       trip for that comparison.
+     - ``make records``, frames record: of the 13 frames whose deciding gaps lie at least 1 ns
+       from the measured window, 12 count the same in the model and one (seed 2010 at ss_cold,
+       148 against 147) is a recorded miss; seven frames inside the margin are listed apart
+       (``doc/model_records.rst``). The model carries the latch window, the reset's and CLRI's
+       release and the comparator's lag in the stage from the gates bench.
    * - R20
      - Magic allows no via2 under the capm and no other met3 near it, so a current switch under
        the MIM must bring HOLD out among the logic wires.

@@ -230,25 +230,26 @@ def test_output_rose_garbled_fails(times, values, after):
         output_rose(times, values, after, 0.5)
 
 
-def flat_stage(offset=0.0):
-    stage = {"V0": 0.0, "I_SWITCH": 5e-6, "I_SLOPE": 0.0, "T_LOST": 0.0, "C_HOLD": 2e-12, "C_SLOPE": 0.0, "OFFSET_LOW": offset}
-    stage.update({"DECISION_LOW_%s" % knot_name(knot): law(knot) for knot in DECISION_KNOTS})
-    return stage
+def flat_stage():
+    return {"V0": 0.0, "I_SWITCH": 5e-6, "I_SLOPE": 0.0, "T_LOST": 0.0, "C_HOLD": 2e-12, "C_SLOPE": 0.0}
+
+
+ALONE = [law(knot) for knot in DECISION_KNOTS]
 
 
 @pytest.mark.parametrize("lag", [2e-9, -0.5e-9])
 def test_decision_lag_known_answer(lag):
     # a 25 mV step crosses 12.5 mV halfway through the 10 ns pulse and ends 12.5 mV above it
     measured = 1e-9 + 5e-9 + law(12.5e-3) + lag
-    assert decision_lag(measured, 1e-9, flat_stage(), 12.5e-3) == pytest.approx(lag, abs=1e-15)
+    assert decision_lag(measured, 1e-9, flat_stage(), 12.5e-3, 0.0, ALONE) == pytest.approx(lag, abs=1e-15)
 
 
 def test_decision_lag_with_offset():
     # an offset of -2.5 mV moves the crossing 1 ns earlier and the overdrive to 15 mV
     measured = 4e-9 + law(15e-3)
-    assert decision_lag(measured, 0.0, flat_stage(-2.5e-3), 12.5e-3) == pytest.approx(0.0, abs=1e-15)
+    assert decision_lag(measured, 0.0, flat_stage(), 12.5e-3, -2.5e-3, ALONE) == pytest.approx(0.0, abs=1e-15)
 
 
 def test_decision_lag_without_crossing_fails():
     with pytest.raises(ValueError):
-        decision_lag(20e-9, 0.0, flat_stage(), 30e-3)
+        decision_lag(20e-9, 0.0, flat_stage(), 30e-3, 0.0, ALONE)
