@@ -113,7 +113,8 @@ def model_trip(workdir, package, stage, report):
 
 
 def stage2_lines(header, cells, vdd, bias, vref, pulses, title):
-    """Return a deck of stage two alone: STEER through a copy of stage one's gate, CLRI from a source."""
+    """Return a deck of stage two alone: STEER through a copy of stage one's SPAD buffer and STEER
+    gate, CLRI from a source."""
     train = channel.Train(channel.FIRST_PULSE, PERIOD, pulses)
     lines = [title, ".include %s" % header, ".include %s" % cells, ".include %s" % STEER_GATE, channel.OPTIONS,
              "Vdd vdd_src 0 pwl(0 0 %g %g)" % (channel.SUPPLY_RAMP, vdd), "Rdd vdd_src vdd 1",
@@ -123,7 +124,7 @@ def stage2_lines(header, cells, vdd, bias, vref, pulses, title):
                                                            vdd, channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH + 1e-9),
              "Vrng rng 0 0"]
     lines += train.source("Vsp", "sp_src", "0", vdd)
-    lines += ["Rsp sp_src sp 200", "XGATE sp steer vdd 0 steer_gate"]
+    lines += ["Rsp sp_src sp 200", "XGATE sp steer vdd 0 spad_steer_gate"]
     for name, level in (("vref2l", vref), ("vref2h", channel.THRESHOLDS["vref2h"])):
         lines += ["V%s %s_src 0 pwl(0 0 %g %.9g)" % (name, name, channel.SUPPLY_RAMP, level),
                   "R%s %s_src %s 5k" % (name, name, name), "C%s %s 0 1p" % (name, name)]

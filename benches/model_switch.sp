@@ -10,14 +10,14 @@ RP10 p10 in10 200
 VP20 p20 0 PULSE(0 {vdd} 3.99975u 0.5n 0.5n 19.5n 1 1)
 RP20 p20 in20 200
 
-* one steering path a held level: STEER gate, STEER wire, driver, switch, HOLD forced
+* one steering path a held level: SPAD buffer, STEER gate, STEER wire, driver, switch, HOLD forced
 * Each path has a bias block of its own, so that no path sees another's kick on VBP.
 .subckt charge_path IN HOLD VDD VSS
 IBIAS ibias VSS PWL(0 0 1u 0 1.5u {ibias})
 RBIAS ibias VSS 10meg
 CBIAS ibias VSS 0.5p
 XBIAS VDD VSS ibias VBP VBPC VBN bias
-XGATE IN PULSE VDD VSS steer_gate
+XGATE IN PULSE VDD VSS spad_steer_gate
 CWT PULSE VSS 8f  $ stage one's extracted PULSE1, the STEER wire estimate of stage two
 XSTEER VDD VSS PULSE VDD VDD CHARGE CHARGEB steer_driver_loaded
 CWC CHARGE VSS 3.1f  $ stage one's extracted CHARGE
