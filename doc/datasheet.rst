@@ -127,7 +127,7 @@ Timing
      - 40 Mcps
      - Low range at tt only
    * - Longest frame with an exact count at ff_hot
-     - 3.2 ms (low range), 2.2 ms (high range)
+     - 3.0 ms (low range), 1.9 ms (high range)
      - The model's hold record (see Model), periodic pulses at 85 C
 
 The benches named here ran in the CI run of 2026-12-21 (see Results). Both stages' steps scale
@@ -419,7 +419,8 @@ Done latch's window around a SPAD edge, the comparator's lag in the stage, the r
 after the steered pulse and CLRI's release after CLEAR). The ``model`` bench compares each
 stage's low-range trip point in the model with the same stage on transistors, found by lowering
 VREF until Done (stage two, WE) first rises within the tripping pulse's count. The figures come
-from ``signoff sim signoff/counter.toml model --corner tt`` on 2026-12-21 and from the CI run.
+from ``make model-parameters`` (``signoff run corners/model.toml``) on 2026-12-21, whose tt run
+is the same bench as the CI run's.
 
 .. list-table::
    :header-rows: 1
@@ -434,30 +435,30 @@ from ``signoff sim signoff/counter.toml model --corner tt`` on 2026-12-21 and fr
    * - ``model_trip_stage1``
      - Model trip point against transistors, stage one, low range
      - at most 0.2 step
-     - 0.061 step
+     - 0.022 step
      - tt
      - model against the extracted layout
    * - ``model_trip_stage2``
      - Model trip point against transistors, stage two, low range
      - at most 0.2 step
-     - 0.017 step
+     - 0.023 step
      - tt
      - model against the schematic
 
-The same figures lie within 0.08 step at ss_cold and ff_hot (``make model-parameters``,
+The same figures lie within 0.06 step at ss_cold and ff_hot (``make model-parameters``,
 2026-12-21). The model's records are in ``doc/model_records.rst`` (``make records``, 2026-12-21).
 Their main results are these.
 
 - Random arrivals. The count error grows with the mean rate from about 1 Mcps on, because a
   pulse inside the decision window after a stage-one trip is taken by stage one once more. At
-  20 Mcps in the low range the model gives +1.6 counts at tt, +1.2 at ss_cold and +2.2 at
-  ff_hot, with a spread of 1.1 to 1.6, and at 40 Mcps +2.7 to +4.8. The high range, with twice
-  as many trips of stage one a frame, gives about twice that. On the ten transistor frames of
-  ``make random``, the model counts the same in 12 of the 13 frames whose deciding gaps lie at
-  least 1 ns from the measured window.
+  20 Mcps in the low range the model gives +1.9 counts at tt, +1.5 at ss_cold and +2.4 at
+  ff_hot, with a spread of 1.1 to 1.7. The high range, with twice as many trips of stage one a
+  frame, gives about twice that. On the ten transistor frames of ``make random`` at tt and
+  ss_cold, the model counts the same in all 14 frames whose deciding gaps lie at least 1 ns from
+  the measured window, and in 19 of the 20.
 - Hold time at ff_hot. Stage two holds its level for a whole frame, so its leakage sets the
-  slowest light at 85 C. With periodic pulses the count stays exact for periods up to 22.4 us in
-  the low range (frames of 3.2 ms) and 3.8 us in the high range (2.2 ms). Beyond that stage two
+  slowest light at 85 C. With periodic pulses the count stays exact for periods up to 20.9 us in
+  the low range (frames of 3.0 ms) and 3.2 us in the high range (1.9 ms). Beyond that stage two
   needs one more step and the count gains 12 (24). At tt and ss_cold the model's leakage is a
   net inflow of 0.1 to 0.2 pA, and frames at a mean 1 kcps end 12 to 48 counts early. No
   transistor frame of that length was run.

@@ -143,3 +143,23 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
     1.25 mV. Each comparator in the bench now has its own bias block, and the model holds the
     decision times at 0.5, 1.25, 5 and 20 mV with power-law segments between them. The model
     bench prints the segments' error at 2.5 and 12.5 mV.
+
+22. The first records of the model missed five of the 13 transistor frames whose deciding gaps
+    lay more than 1 ns from the measured decision window, all by counting fewer. The model's
+    window from the tripping pulse's fall to Done was 8.2 ns at tt and 7.2 ns at ss_cold,
+    against 12.5 and 11.3 ns on transistors. The model took its decision time from the
+    comparator alone, with its ramp starting at the SPAD pin's edge. In the stage the ramp starts
+    about 0.6 ns later, behind the SPAD buffer and the steering gates, and the comparator rises
+    later still under its heavier load. The gates bench now measures each comparator's rise on
+    the stage's first step, and the model bench takes the difference from the comparator alone
+    at the same threshold and overdrive as the comparator's lag in the stage (3.3 ns in stage
+    one and 1.3 ns in stage two at tt). The switch bench and stage two's trip route also drive
+    the switch through a copy of stage one's SPAD buffer, which narrows the pulse by 0.3 % and
+    brought the model's stage-one step to within 0.3 % of the transistors'. All 14 frames outside
+    the margin then counted the same in the model (``make records``).
+
+23. The model's droop moved a held level along a straight line at each event. When stage two
+    waited longer than about twice its leakage time constant between steps (150 ms at ff_hot),
+    each update overshot the level at which the leakage is zero, and the hold record gave counts
+    below nominal, 327 of 576 at 4.2 ms for example. The droop now decays exponentially towards
+    that level.

@@ -85,8 +85,9 @@ block decks named in the last column. A row whose test is not built yet says so.
      - serious
      - The model bench measures each stage's hold capacitance and V0 on its own netlist and
        divides the switch's charge by that capacitance.
-     - ``model`` bench at tt: hold nodes of 2.021 and 2.024 pF, model trip errors of 0.067 and
-       0.015 step (rows ``model_trip_stage1`` and ``model_trip_stage2``, met).
+     - ``model`` bench at tt: hold nodes of 2.021 and 2.024 pF, model trip errors of 0.022 and
+       0.023 step (rows ``model_trip_stage1`` and ``model_trip_stage2``, met), within 0.06 step
+       at ss_cold and ff_hot (``make model-parameters``).
    * - R11
      - A count point of 1,150 pulses costs 15 to 33 CPU minutes and CI would pass two hours.
      - serious
@@ -164,7 +165,7 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
        148, a mean of 146.6 at tt and 146.3 at ss_cold, with a decision window of 12.4 to
        12.7 ns at tt and 11.2 to 11.5 ns at ss_cold (``doc/random_arrivals.rst``). ``make
        records``: the model's count error from 1 kcps to 40 Mcps at every corner in both
-       ranges, +1.6 at tt and +1.2 at ss_cold at 20 Mcps in the low range
+       ranges, +1.9 at tt and +1.5 at ss_cold at 20 Mcps in the low range
        (``doc/model_records.rst``), stated in the datasheet.
    * - R16
      - The high-range count job took 12 to 15 CPU-minutes against 8, and CI 108 of its 120
@@ -193,7 +194,7 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - Model parameters from block benches, the transistor trip by stepping VREF on the whole
        stage.
      - ``model`` bench: parameters from six block decks, the transistor trip by a bisection
-       over VREF on the whole stage, errors 0.067 and 0.015 step at tt (met). The planted
+       over VREF on the whole stage, errors 0.022 and 0.023 step at tt (met). The planted
        fault ``we_set_on_steer`` (stage two's WE latch set through STEER) moves stage two's
        transistor trip by one step and fails ``model_trip_stage2``.
    * - R19
@@ -202,11 +203,11 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - serious
      - The three timings join the model; frames must agree where every deciding gap lies 1 ns
        from the measured boundary.
-     - ``make records``, frames record: of the 13 frames whose deciding gaps lie at least 1 ns
-       from the measured window, 12 count the same in the model and one (seed 2010 at ss_cold,
-       148 against 147) is a recorded miss; seven frames inside the margin are listed apart
-       (``doc/model_records.rst``). The model carries the latch window, the reset's and CLRI's
-       release and the comparator's lag in the stage from the gates bench.
+     - ``make records``, frames record at tt and ss_cold: all 14 frames whose deciding gaps lie
+       at least 1 ns from the measured window count the same in the model; of the six inside
+       the margin, listed apart, one differs (``doc/model_records.rst``). The model carries the
+       latch window, the reset's and CLRI's release and the comparator's lag in the stage from
+       the gates bench.
    * - R20
      - Magic allows no via2 under the capm and no other met3 near it, so a current switch under
        the MIM must bring HOLD out among the logic wires.

@@ -102,10 +102,11 @@ count that differs from the file's.
 Model parameters
 ----------------
 
-The packages of these records come from ``make model-parameters`` on 2026-12-21 (started 06:09
+The packages of these records come from ``make model-parameters`` on 2026-12-21 (started 06:37
 UTC), on the model and bench of this version, with the comparator's lag in the stage
-(``T_LAG``) and the droop that decays towards its rest level. Each stage's trip in the model lay
-within 0.08 step of the same stage on transistors at every corner.
+(``T_LAG``), the switch driven through a copy of stage one's SPAD buffer, and the droop that
+decays towards its rest level. Each stage's trip in the model lay within 0.06 step of the same
+stage on transistors at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -116,20 +117,20 @@ within 0.08 step of the same stage on transistors at every corner.
      - Comparator lag in the stage, stage one and two
      - CPU-minutes
    * - tt
-     - 0.061 step
-     - 0.017 step
-     - 3.28 and 1.20 ns
-     - 5.4
+     - 0.022 step
+     - 0.023 step
+     - 3.29 and 1.26 ns
+     - 6.3
    * - ss_cold
-     - 0.078 step
-     - 0.028 step
-     - 2.46 and 1.01 ns
-     - 7.2
+     - 0.011 step
+     - 0.056 step
+     - 2.45 and 1.01 ns
+     - 9.0
    * - ff_hot
-     - 0.034 step
-     - 0.034 step
-     - 4.65 and 1.69 ns
-     - 6.4
+     - 0.000 step
+     - 0.045 step
+     - 4.72 and 1.77 ns
+     - 9.4
 
 The lag is how much later the comparator rises in the stage than the comparator alone predicts,
 on each stage's first step in the gates bench. It holds the delay of the gates in front of the
@@ -153,19 +154,19 @@ the rate is left out of ``rate.csv``.
 =========  =============  ===============  =============  ==============  ==============  ===============
 Mean rate  tt low         tt high          ss_cold low    ss_cold high    ff_hot low      ff_hot high
 =========  =============  ===============  =============  ==============  ==============  ===============
-1 kcps     +0.00 (0.00)   -24.00 (0.00)    -9.00 (5.26)   -48.00 (0.00)   no WE in 40     no WE in 40
-2.6 kcps   +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   -24.00 (0.00)   no WE in 29     no WE in 40
-6.9 kcps   +0.03 (0.16)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +50.42 (7.33)   no WE in 40
-18 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +13.20 (3.65)   +278.40 (17.86)
-47 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +3.30 (5.43)    +72.60 (3.79)
+1 kcps     +0.00 (0.00)   -24.00 (0.00)    -0.60 (2.65)   -48.00 (0.00)   no WE in 40     no WE in 40
+2.6 kcps   +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   -24.00 (0.00)   no WE in 30     no WE in 40
+6.9 kcps   +0.03 (0.16)   +0.00 (0.00)     +0.03 (0.16)   +0.00 (0.00)    +51.62 (7.32)   no WE in 40
+18 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +13.50 (4.02)   +283.20 (18.98)
+47 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +7.20 (5.95)    +75.00 (8.04)
 120 kcps   +0.00 (0.00)   +0.03 (0.16)     +0.00 (0.00)   +0.03 (0.16)    +0.00 (0.00)    +24.02 (0.16)
-330 kcps   +0.03 (0.16)   +0.07 (0.27)     +0.03 (0.16)   +0.07 (0.27)    +0.03 (0.16)    +0.10 (0.30)
-860 kcps   +0.05 (0.22)   +0.17 (0.45)     +0.05 (0.22)   +0.15 (0.43)    +0.07 (0.27)    +0.23 (0.48)
-2.3 Mcps   +0.12 (0.33)   +0.38 (0.54)     +0.07 (0.27)   +0.28 (0.45)    +0.17 (0.38)    +0.42 (0.55)
-5.9 Mcps   +0.53 (0.64)   +0.93 (1.00)     +0.35 (0.53)   +0.72 (0.93)    +0.72 (0.93)    +1.38 (1.19)
-15 Mcps    +1.57 (1.08)   +2.70 (1.60)     +1.00 (0.85)   +2.02 (1.37)    +2.02 (1.27)    +3.70 (1.76)
-20 Mcps    +1.62 (1.27)   +3.42 (1.71)     +1.18 (1.11)   +2.20 (1.24)    +2.17 (1.58)    +4.70 (2.02)
-40 Mcps    +3.80 (1.71)   +6.47 (3.12)     +2.73 (1.52)   +4.45 (2.41)    +4.83 (1.58)    +7.85 (2.68)
+330 kcps   +0.03 (0.16)   +0.10 (0.30)     +0.03 (0.16)   +0.10 (0.30)    +0.03 (0.16)    +0.12 (0.33)
+860 kcps   +0.07 (0.27)   +0.23 (0.48)     +0.05 (0.22)   +0.23 (0.48)    +0.07 (0.27)    +0.23 (0.48)
+2.3 Mcps   +0.15 (0.36)   +0.40 (0.55)     +0.10 (0.30)   +0.40 (0.55)    +0.17 (0.38)    +0.60 (0.67)
+5.9 Mcps   +0.57 (0.64)   +1.35 (1.17)     +0.45 (0.60)   +1.35 (1.17)    +0.75 (0.95)    +1.60 (1.19)
+15 Mcps    +1.77 (1.23)   +3.17 (1.68)     +1.50 (1.11)   +3.15 (1.66)    +2.08 (1.25)    +4.40 (1.82)
+20 Mcps    +1.93 (1.46)   +4.12 (1.96)     +1.48 (1.13)   +4.08 (2.04)    +2.40 (1.71)    +5.00 (1.92)
+40 Mcps    +4.20 (1.76)   +7.45 (2.82)     +3.75 (1.66)   +7.55 (2.81)    +4.95 (1.63)    +9.00 (2.73)
 =========  =============  ===============  =============  ==============  ==============  ===============
 
 This record was made by ``make records`` (``python3 benches/model_records.py rate``) on
@@ -173,10 +174,9 @@ This record was made by ``make records`` (``python3 benches/model_records.py rat
 
 From about 1 Mcps up the error grows with the rate, because a pulse that arrives inside the
 decision window after a stage-one trip is taken by stage one once more. At 20 Mcps in the low
-range the model gives +1.62 at tt and +1.18 at ss_cold over its 40 frames. On the ten seeds of
-``make random`` the model's mean counts are 146.3 at tt and 145.9 at ss_cold, against 146.6 and
-146.3 on transistors (see the frames below), so those ten seeds lie above the average of the
-rate record's seeds.
+range the model gives +1.93 at tt and +1.48 at ss_cold over its 40 frames. On the ten seeds of
+``make random`` the model's mean counts are 146.4 at tt and 146.3 at ss_cold, against 146.6 and
+146.3 on transistors (see the frames below).
 
 At ff_hot the hold leakage sets the low end. Stage two holds its level for the whole frame and
 leaks 4.4 pA near 0 V and 17.4 pA at the high-range top, 2.5 to 9.7 mV per ms. At 1 kcps a
@@ -204,21 +204,21 @@ exactly and the first that did not. Each frame is supplied five times the nomina
      - First period that is off
      - Count there
    * - Low
-     - 22.39 us (44.7 kcps)
-     - 3.22 ms
-     - 22.65 us (44.2 kcps)
+     - 20.89 us (47.9 kcps)
+     - 3.01 ms
+     - 21.13 us (47.3 kcps)
      - 156
    * - High
-     - 3.80 us (263 kcps)
-     - 2.19 ms
-     - 3.85 us (260 kcps)
+     - 3.24 us (309 kcps)
+     - 1.86 ms
+     - 3.27 us (305 kcps)
      - 600
 
-The first count lost is a whole stage-one cycle, 12 pulses in the low range and 24 in the high
+The first error is a whole stage-one cycle more, 12 pulses in the low range and 24 in the high
 range. Stage two trips half a step below its last step, and it holds its level through the whole
 frame, so once its droop over the frame passes half a step it needs one more step. Stage one
 holds its level for one cycle only and loses nothing at these periods. The count stays exact
-for frames of up to about 3.2 ms in the low range and 2.2 ms in the high range at ff_hot.
+for frames of up to about 3.0 ms in the low range and 1.9 ms in the high range at ff_hot.
 
 =======  =====  =====
 Period   Low    High
@@ -230,7 +230,7 @@ Period   Low    High
 17.8 us  144    648
 23.7 us  156    672
 56.2 us  156    864
-100 us   180    1848
+100 us   180    1872
 133 us   192    no WE
 316 us   408    no WE
 422 us   no WE  no WE
@@ -272,51 +272,38 @@ Seed  Corner   Transistors  Model  Shortest gap  Nearest to boundary  Agree  Ins
 2002  tt       147          147    4.32 ns       3.25 ns              yes    no
 2003  tt       147          147    2.61 ns       2.84 ns              yes    no
 2004  tt       145          145    5.34 ns       0.38 ns              yes    yes
-2005  tt       148          148    4.99 ns       1.36 ns              yes    no
+2005  tt       148          148    2.51 ns       1.36 ns              yes    no
 2006  tt       145          145    9.66 ns       2.86 ns              yes    no
 2007  tt       145          145    4.71 ns       4.10 ns              yes    no
 2008  tt       145          145    6.54 ns       5.62 ns              yes    no
-2009  tt       148          147    2.72 ns       0.89 ns              no     yes
+2009  tt       148          148    2.72 ns       0.89 ns              yes    yes
 2010  tt       148          148    4.65 ns       3.32 ns              yes    no
-2001  ss_cold  146          145    7.04 ns       0.26 ns              no     yes
-2002  ss_cold  147          146    4.32 ns       0.09 ns              no     yes
+2001  ss_cold  146          146    7.04 ns       0.26 ns              yes    yes
+2002  ss_cold  147          147    4.32 ns       2.01 ns              yes    no
 2003  ss_cold  147          147    2.61 ns       4.08 ns              yes    no
 2004  ss_cold  145          145    5.34 ns       1.62 ns              yes    no
-2005  ss_cold  148          147    4.84 ns       0.12 ns              no     yes
-2006  ss_cold  145          145    4.67 ns       1.62 ns              yes    no
+2005  ss_cold  148          148    4.99 ns       0.12 ns              yes    yes
+2006  ss_cold  145          145    9.66 ns       1.62 ns              yes    no
 2007  ss_cold  145          145    4.71 ns       5.34 ns              yes    no
 2008  ss_cold  145          145    6.54 ns       4.74 ns              yes    no
 2009  ss_cold  147          147    2.72 ns       0.03 ns              yes    yes
-2010  ss_cold  148          147    4.65 ns       2.08 ns              no     no
+2010  ss_cold  148          148    4.65 ns       2.08 ns              yes    no
 ====  =======  ===========  =====  ============  ===================  =====  =============
 
 The record was made by ``make records`` (``python3 benches/model_records.py frames``) on
 2026-12-21.
 
-Fourteen of the 20 frames agree. Seven frames have a deciding gap inside the margin, and two of
-them agree. Of the 13 frames outside the margin, 12 agree and one is a miss, which counts one
-fewer in the model than on transistors:
+Nineteen of the 20 frames agree, and all 14 frames whose deciding gaps lie at least 1 ns from
+the boundary count the same in the model as on transistors. Of the six frames with a gap inside
+the margin, one differs: seed 2001 at tt counts 148 on transistors and 146 in the model, with a
+deciding gap 0.98 ns from the boundary. The model's own decision window, from the tripping
+pulse's fall to DONE1's rise on trips with no pulse before it, is 12.34 ns at tt and 11.51 ns
+at ss_cold, against 12.52 and 11.28 ns on transistors. The mean count of the ten frames is
+146.4 at tt and 146.3 at ss_cold in the model, against 146.6 and 146.3 on transistors.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Seed
-     - Corner
-     - Transistors
-     - Model
-     - Nearest deciding gap to the boundary
-   * - 2010
-     - ss_cold
-     - 148
-     - 147
-     - 2.08 ns
-
-Every disagreement, inside the margin or not, has the model counting fewer. Once a frame counts
-differently, its later trips fall on other pulses, so its deciding gaps in the model can differ
-from the shortest gaps of the transistor run. The mean count of the ten frames is 146.3 at tt
-and 145.9 at ss_cold in the model, against 146.6 and 146.3 on transistors. Before the model
-took the comparator's lag in the stage, its decision window was 4.1 to 4.3 ns shorter than on
-transistors, and five frames outside the margin missed.
+An earlier model, without the comparator's lag in the stage and with the switch driven without
+the SPAD buffer, had a window 4.1 to 4.3 ns shorter than the transistors', and five frames
+outside the margin counted fewer.
 
 What was not run
 ----------------

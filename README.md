@@ -51,8 +51,8 @@ value over the corners, or the statistic over 30 mismatch samples.
 | Held voltage droop over 200 us, stage one and two | 0.5 step | 0.020, 0.061 step | ff_hot | extracted stage one, schematic stage two |
 | Supply current at 1 Mcps, IBIAS included | 100 uA | 82.2 uA | tt | extracted stage one |
 | SPAD pulses from CLEAR to stage one's second Done, 20 Mcps | 23 | 23 | every corner | extracted stage one alone |
-| Model trip point against transistors, stage one, low range | 0.2 step | 0.067 step | tt | model bench: block benches, Icarus, extracted stage one |
-| Model trip point against transistors, stage two, low range | 0.2 step | 0.015 step | tt | model bench: block benches, Icarus, schematic stage two |
+| Model trip point against transistors, stage one, low range | 0.2 step | 0.022 step | tt | model bench: block benches, Icarus, extracted stage one |
+| Model trip point against transistors, stage two, low range | 0.2 step | 0.023 step | tt | model bench: block benches, Icarus, schematic stage two |
 
 Stage one's configuration also shows zero DRC errors in the kit's KLayout deck and in Magic's
 rules, and an LVS match of 130 devices and 15 ports. At tt, stage one's step is 25.00 mV and
@@ -199,14 +199,15 @@ CLEAR. Stage two adds the WE latch.
 
 The parameters of one corner sit in a package, `counter_parameters`, which the `model` bench
 (`benches/model.py`) writes from block benches at that corner after the trim: the current
-switch alone through a copy of the steering gate (`benches/model_switch.sp`), the comparator
+switch alone through a copy of stage one's SPAD buffer and steering gate (`benches/model_switch.sp`), the comparator
 alone (`benches/model_offset.sp`, `benches/model_decision.sp`), each stage's hold node for V0
 and its capacitance (`benches/model_hold.sp`) and its leakage (`benches/model_leakage.sp`), and
-the latch and gates on the channel (`benches/model_gates.sp`). `model/parameters_tt.sv` is that
+the latch and gates on the channel (`benches/model_gates.sp`), which also give the comparator's
+lag in the stage over the comparator alone. `model/parameters_tt.sv` is that
 package at tt, written by the bench and committed. The bench then finds each stage's trip point
 in the model in Icarus (`model/trip_search.sv`) and on transistors by the same route, which uses
 none of the parameters: it lowers VREF1L (stage one) or VREF2L (stage two, fed through a copy of
-stage one's STEER gate) in a bisection until Done or WE first rises within the tripping pulse's
+stage one's SPAD buffer and STEER gate) in a bisection until Done or WE first rises within the tripping pulse's
 count, and divides the threshold's distance by the staircase's own step. It prints the difference
 of the two as a magnitude.
 
