@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block parameters, the model in Icarus, and each stage's trip on transistors."""
 
-import argparse
-import math
 import os
 import resource
 import shutil
@@ -14,9 +12,8 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from countbench import blocks, channel  # noqa: E402
 from countbench.levels import sample  # noqa: E402
 from countbench.model import (DECISION_CHECKS, DECISION_KNOTS, TripSearch, comparator_parameters, decision_lag,  # noqa: E402
-                              hold_parameters,
-                              leakage_parameters, output_rose, overdrive_tag, parameter_package, switch_parameters,
-                              timing_parameters, trip_steps)
+                              hold_parameters, leakage_parameters, output_rose, overdrive_tag, parameter_package,
+                              switch_parameters, timing_parameters, trip_steps)
 from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
@@ -170,9 +167,6 @@ class TransistorStage:
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--keep-parameters", help="copy the model's parameter package here")
-    arguments = parser.parse_args()
     environment = signoff_environment("model")
     if environment is None:
         return 2
@@ -194,8 +188,6 @@ def main():
             package = os.path.join(workdir, "parameters_%s.sv" % corner)
             with open(package, "w") as target:
                 target.write(parameter_package(corner, stages[1], stages[2], "benches/model.py"))
-            if arguments.keep_parameters:
-                shutil.copyfile(package, arguments.keep_parameters)
             for stage in (1, 2):
                 values = stages[stage]
                 print("step_stage%d_mv = %.5g" % (stage, 1e3 * values["I_SWITCH"] * (10e-9 - values["T_LOST"]) / values["C_HOLD"]))

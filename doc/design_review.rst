@@ -175,7 +175,8 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
        both netlists); the 50 ns largest step kept; the high range's 20 Mcps frame split into
        ``count_high_rate``.
      - ``doc/simulation_settings.rst``; each count job prints ``cpu_minutes``. In the last
-       clean-clone run the jobs took 8.3 to 11.3 CPU-minutes and CI 165 in 31 minutes, over the
+       clean-clone run ``count_low`` and ``count_high`` took 8.5 and 8.1 CPU-minutes at tt, every
+       other job under 8, and CI 122.6 in 23 minutes, over the
        budget (open in ``signoff/pending`` with these figures).
    * - R17
      - Taking the wire loads out of the drawn cells for LVS would take them out of stage two and
@@ -196,7 +197,8 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - ``model`` bench: parameters from six block decks, the transistor trip by a bisection
        over VREF on the whole stage, errors 0.022 and 0.023 step at tt (met). The planted
        fault ``we_set_on_steer`` (stage two's WE latch set through STEER) moves stage two's
-       transistor trip by one step and fails ``model_trip_stage2``.
+       transistor trip by one step, to a trip error of 0.93 step, and fails
+       ``model_trip_stage2`` (``faults``, passed).
    * - R19
      - A model without the Done latch's window, the reset's release and CLRI's release
        misjudges 13 to 16 % of random frames seed by seed.

@@ -65,9 +65,11 @@ loads come from stage one's extraction: comparator decision 21.9 ns at 5 mV and 
 threshold 5.1 ns (limit 6 ns), first stage 12.4 uA, main mirror VSD 237 mV above saturation at
 ss_cold (limit 50 mV) and hold-node leakage 17.5 pA at ff_hot (limit 80 pA).
 
-`signoff/pending` lists what is not met or not built yet, with its reason. Only `SIGNOFF PASS`
-on the last line of `signoff run` is signed off, and the channel is not signed off until the
-list is empty. Stage one's own configuration ends `SIGNOFF PASS`.
+`signoff/pending` lists what is not met yet, with its reason. Only `SIGNOFF PASS` on the last
+line of `signoff run` is signed off. In the last clean-clone run both configurations, the channel
+and stage one, ended `SIGNOFF PASS`. The one open item is the project's CPU budget, which
+`signoff` does not judge: two count jobs at tt take 8.1 and 8.5 CPU-minutes against 8, and CI
+122.6 against 120 (see CPU time).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, timing, electrical
 figures, noise and every row with its source and run.
@@ -123,10 +125,11 @@ Verilog 13 (`iverilog`, `vvp`) for the model. The figures need matplotlib.
 | `make model-parameters` | The model bench at every corner (`corners/model.toml`), for the records |
 | `make records` | The model's records: rate, hold time at ff_hot, and the random frames seed by seed |
 | `make figure-data`, `make figures` | The datasheet's figure runs, then the PNG files under `doc/` |
+| `make straddle` | A SPAD pulse held across CLEAR's fall, then a low-range frame, at tt |
 | `make pending` | The open items |
 
 `.ci/run` installs the Python packages and calls `make test`. The targets from `make crossings`
-to `make figures`, except `make model`, run outside CI, and their results are kept in `doc/`.
+to `make straddle`, except `make model`, run outside CI, and their results are kept in `doc/`.
 
 ## Blocks
 
@@ -218,22 +221,27 @@ against rate, count against hold time at ff_hot and the random frames seed by se
 
 ## CPU time
 
-Each count job prints `cpu_minutes`. In the last clean-clone run of `.ci/run` on 2026-12-21,
-with up to eight jobs at once on eight cores, the jobs took:
+Each command bench prints `cpu_minutes`. In the last clean-clone run of `.ci/run` on 2026-12-21,
+with nothing beside the clone, an empty HOME and up to eight jobs at once on eight cores, the jobs
+took:
 
 | Job | tt | tt 1.62 V | tt 1.98 V | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `count_low` | 10.6 | 8.3 | 8.7 | 8.5 | 8.6 |
-| `count_high` | 9.5 | 10.1 | 11.3 | 9.7 | 9.6 |
-| `count_high_rate` | 10.8 | | | 10.9 | |
+| `count_low` | 8.5 | 6.7 | 7.4 | 7.1 | 7.2 |
+| `count_high` | 8.1 | 5.9 | 6.3 | 7.8 | 7.8 |
+| `count_high_rate` | 4.9 | | | 4.9 | |
+| `model` | 4.2 | | | | |
+| `stage1_cycle` | 1.2 | | | 1.2 | 1.4 |
 
-That run took 165 CPU-minutes and 31 minutes, and an earlier clean-clone run of the same day
-took 162 CPU-minutes and 29 minutes, with the jobs at 7.0 to 11.6 CPU-minutes. The budget is
-8 CPU-minutes a job and 120 for all of CI. A pulse costs about 100 time points at the accuracy
-that the step needs, and no looser setting held every level within 0.01 step on both netlists
-(`doc/simulation_settings.rst`), so the budget stays an open item in `signoff/pending` with these
-figures. The high range's 20 Mcps frame already runs as a job of its own, and the trip deck
-ramps its thresholds four times faster than before.
+The model bench runs at tt only, where its rows are set, and once more at tt under its planted
+fault (4.0 CPU-minutes). The whole of `.ci/run` took 23 minutes and 122.6 CPU-minutes. The
+budget is 8 CPU-minutes a job and 120 for all of CI, so `count_low` and `count_high` at tt and the
+total stay an open item in `signoff/pending` with these figures. Two earlier clean-clone runs of the
+same day, before the model was built, took 162 and 165 CPU-minutes with the jobs at 7.0 to 11.6,
+on the same circuits. A pulse costs about 100 time points at the accuracy that the step needs, and no
+looser setting held every level within 0.01 step on both netlists
+(`doc/simulation_settings.rst`). The high range's 20 Mcps frame runs as a job of its own, and the
+trip deck ramps its thresholds four times faster than it first did.
 
 ## Documents
 
