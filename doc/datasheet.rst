@@ -160,16 +160,18 @@ recorded in ``doc/random_arrivals.rst``).
      - 146.3
      - +2.3
    * - ff_hot
-     - not simulated
-     - not simulated
-     - not simulated
+     - not simulated on transistors
+     - not simulated on transistors
+     - +2.4 in the model (40 frames)
 
 At a mean rate r and a window w, a low-range frame gains about 12 x (1 - exp(-r (w - 2.5 ns)))
 counts, which is 2.2 at 20 Mcps and 12.5 ns. The bias falls with the rate, because the window
 stays fixed while the gaps grow. Periodic pulses at 20 and 40 Mcps leave 40 and 15 ns from each
 fall to the next rise, beyond the window, so they count exactly. The high range has 24 trips of
-stage one in a frame and was not run with random arrivals. The model's rate record gives the
-bias from 1 kcps to 40 Mcps (see Model).
+stage one in a frame and was not run with random arrivals on transistors. The model's rate
+record (see Model) gives the bias from 1 kcps to 40 Mcps in both ranges: +1.9, +1.5 and +2.4 at
+20 Mcps in the low range at tt, ss_cold and ff_hot over 40 frames of other seeds. On the ten
+seeds above the model counts a mean of 146.4 at tt and 146.3 at ss_cold.
 
 Pulse across the fall of CLEAR
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -557,8 +559,8 @@ from the Figures run.
 
 The white floor sets most of the total. Together with kT/C, the worst case is about 220 uV rms
 (0.009 step), far below the trip sigma of 0.18 step from mismatch. The smallest overdrive for
-which the comparator's decision is budgeted, 1.25 mV, is 5.7 times that figure. The noise of the system's
-VREF source is not included. With the testbenches' 5 kohm and 1 pF it would add 9.1 nV/rtHz, or
+which the comparator's decision is budgeted, 1.25 mV, is 5.7 times that figure. The noise of
+the system's VREF source is not included. With the testbenches' 5 kohm and 1 pF it would add 9.1 nV/rtHz, or
 about 42 uV rms over the same band. The charge noise of the current switch in each pulse was not
 estimated.
 
