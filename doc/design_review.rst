@@ -175,8 +175,8 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
        both netlists); the 50 ns largest step kept; the high range's 20 Mcps frame split into
        ``count_high_rate``.
      - ``doc/simulation_settings.rst``; each count job prints ``cpu_minutes``. In the last
-       clean-clone run ``count_low`` and ``count_high`` took 8.5 and 8.1 CPU-minutes at tt, every
-       other job under 8, and CI 122.6 in 23 minutes, over the
+       clean-clone run (commit 21e89e0) ``count_low`` took 8.0 CPU-minutes at tt, every other
+       job under 8, and CI 125.7 in 25 minutes (122.6 and 8.5 in the run before it), over the
        budget (open in ``signoff/pending`` with these figures).
    * - R17
      - Taking the wire loads out of the drawn cells for LVS would take them out of stage two and

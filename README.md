@@ -66,10 +66,10 @@ threshold 5.1 ns (limit 6 ns), first stage 12.4 uA, main mirror VSD 237 mV above
 ss_cold (limit 50 mV) and hold-node leakage 17.5 pA at ff_hot (limit 80 pA).
 
 `signoff/pending` lists what is not met yet, with its reason. Only `SIGNOFF PASS` on the last
-line of `signoff run` is signed off. In the last clean-clone run both configurations, the channel
-and stage one, ended `SIGNOFF PASS`. The one open item is the project's CPU budget, which
-`signoff` does not judge: two count jobs at tt take 8.1 and 8.5 CPU-minutes against 8, and CI
-122.6 against 120 (see CPU time).
+line of `signoff run` is signed off. In the clean-clone runs of `.ci/run` on commits 46037e9 and
+21e89e0 both configurations, the channel and stage one, ended `SIGNOFF PASS`. The one open item is the project's CPU budget, which
+`signoff` does not judge: `count_low` at tt takes 8.0 to 8.5 CPU-minutes against 8, and CI
+122.6 to 125.7 against 120 (see CPU time).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, timing, electrical
 figures, noise and every row with its source and run.
@@ -221,27 +221,28 @@ against rate, count against hold time at ff_hot and the random frames seed by se
 
 ## CPU time
 
-Each command bench prints `cpu_minutes`. In the last clean-clone run of `.ci/run` on 2026-12-21,
-with nothing beside the clone, an empty HOME and up to eight jobs at once on eight cores, the jobs
-took:
+Each command bench prints `cpu_minutes`. In the clean-clone run of `.ci/run` on commit 21e89e0
+(2026-12-21), with nothing beside the clone, an empty HOME and up to eight jobs at once on eight
+cores, the jobs took:
 
 | Job | tt | tt 1.62 V | tt 1.98 V | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| `count_low` | 8.5 | 6.7 | 7.4 | 7.1 | 7.2 |
-| `count_high` | 8.1 | 5.9 | 6.3 | 7.8 | 7.8 |
-| `count_high_rate` | 4.9 | | | 4.9 | |
-| `model` | 4.2 | | | | |
-| `stage1_cycle` | 1.2 | | | 1.2 | 1.4 |
+| `count_low` | 8.0 | 6.6 | 6.6 | 6.6 | 6.6 |
+| `count_high` | 7.3 | 6.4 | 7.0 | 7.4 | 7.1 |
+| `count_high_rate` | 6.0 | | | 6.1 | |
+| `model` | 5.2 | | | | |
+| `stage1_cycle` | 0.9 | | | 0.9 | 1.1 |
 
 The model bench runs at tt only, where its rows are set, and once more at tt under its planted
-fault (4.0 CPU-minutes). The whole of `.ci/run` took 23 minutes and 122.6 CPU-minutes. The
-budget is 8 CPU-minutes a job and 120 for all of CI, so `count_low` and `count_high` at tt and the
-total stay an open item in `signoff/pending` with these figures. Two earlier clean-clone runs of the
-same day, before the model was built, took 162 and 165 CPU-minutes with the jobs at 7.0 to 11.6,
-on the same circuits. A pulse costs about 100 time points at the accuracy that the step needs, and no
-looser setting held every level within 0.01 step on both netlists
-(`doc/simulation_settings.rst`). The high range's 20 Mcps frame runs as a job of its own, and the
-trip deck ramps its thresholds four times faster than it first did.
+fault. The whole of `.ci/run` took 25 minutes and 125.7 CPU-minutes. The run before it, on
+commit 46037e9 with the same circuits and benches, took 122.6 CPU-minutes, with `count_low` at
+8.5 and `count_high` at 8.1 at tt. The budget is 8 CPU-minutes a job and 120 for all of CI, so
+`count_low` at tt and the total stay an open item in `signoff/pending` with these figures. Two
+earlier clean-clone runs of the same day, before the model was built, took 162 and 165
+CPU-minutes with the jobs at 7.0 to 11.6, on the same circuits. A pulse costs about 100 time
+points at the accuracy that the step needs, and no looser setting held every level within
+0.01 step on both netlists (`doc/simulation_settings.rst`). The high range's 20 Mcps frame runs
+as a job of its own, and the trip deck ramps its thresholds four times faster than it first did.
 
 ## Documents
 
