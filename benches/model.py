@@ -111,15 +111,15 @@ def model_trip(workdir, package, stage, report):
 
 def stage2_lines(header, cells, vdd, bias, vref, pulses, title):
     """Return a deck of stage two alone: STEER through a copy of stage one's SPAD buffer and STEER
-    gate, CLRI from a source."""
+    gate, CLRI and RANGE from sources through 1 kohm, as the channel's logic inputs are fed."""
     train = channel.Train(channel.FIRST_PULSE, PERIOD, pulses)
     lines = [title, ".include %s" % header, ".include %s" % cells, ".include %s" % STEER_GATE, channel.OPTIONS,
              "Vdd vdd_src 0 pwl(0 0 %g %g)" % (channel.SUPPLY_RAMP, vdd), "Rdd vdd_src vdd 1",
              "Ib ib 0 pwl(0 0 %g 0 %g %.9g)" % (channel.BIAS_RAMP[0], channel.BIAS_RAMP[1], bias),
              "Rib ib 0 10meg", "Cib ib 0 0.5p", "XBIAS vdd 0 ib vbp vbpc vbn bias",
-             "Vclri clri 0 pwl(0 0 %g %g %.9g %g %.9g 0)" % (channel.SUPPLY_RAMP, vdd, channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH,
-                                                           vdd, channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH + 1e-9),
-             "Vrng rng 0 0"]
+             "Vclri clri_src 0 pwl(0 0 %g %g %.9g %g %.9g 0)" % (channel.SUPPLY_RAMP, vdd, channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH,
+                                                               vdd, channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH + channel.CLEAR_EDGE),
+             "Rclri clri_src clri 1k", "Vrng rng_src 0 0", "Rrng rng_src rng 1k"]
     lines += train.source("Vsp", "sp_src", "0", vdd)
     lines += ["Rsp sp_src sp 200", "XGATE sp steer vdd 0 spad_steer_gate"]
     for name, level in (("vref2l", vref), ("vref2h", channel.THRESHOLDS["vref2h"])):

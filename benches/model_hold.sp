@@ -10,7 +10,8 @@ RBIAS ibias 0 10meg
 CBIAS ibias 0 0.5p
 
 * SPAD low, RANGE low, CLEAR from power-up to 4.1 us
-VSPAD spad 0 0
+VSPAD spad_src 0 0
+RSPAD spad_src spad 200
 VRANGE range_src 0 0
 RRANGE range_src range 1k
 VCLEAR clear_src 0 PWL(0 0 1u {vdd} 4.1u {vdd} 4.101u 0)

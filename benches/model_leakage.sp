@@ -10,7 +10,8 @@ RBIAS ibias 0 10meg
 CBIAS ibias 0 0.5p
 
 * SPAD low, RANGE high, CLEAR from power-up to 2.5 us
-VSPAD spad 0 0
+VSPAD spad_src 0 0
+RSPAD spad_src spad 200
 VRANGE range_src 0 PWL(0 0 1u {vdd})
 RRANGE range_src range 1k
 VCLEAR clear_src 0 PWL(0 0 1u {vdd} 2.5u {vdd} 2.501u 0)

@@ -11,6 +11,8 @@ VP20 p20 0 PULSE(0 {vdd} 3.99975u 0.5n 0.5n 19.5n 1 1)
 RP20 p20 in20 200
 
 * one steering path a held level: SPAD buffer, STEER gate, STEER wire, driver, switch, HOLD forced
+* HOLD is held by a voltage source, whose current is the charge that the switch delivers at that
+* level; the hold capacitance comes from the stage's own netlist in the hold bench.
 * Each path has a bias block of its own, so that no path sees another's kick on VBP.
 .subckt charge_path IN HOLD VDD VSS
 IBIAS ibias VSS PWL(0 0 1u 0 1.5u {ibias})

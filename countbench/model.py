@@ -9,6 +9,8 @@ SWITCH_LEVELS = (0.0, 0.15, 0.3, 0.45, 0.6)
 DECISION_KNOTS = (0.5e-3, 1.25e-3, 5e-3, 20e-3)
 DECISION_CHECKS = (2.5e-3, 12.5e-3)
 HOLD_SEGMENTS = 6
+# 5 uA for 200 ns climbs 0.5 V on 2 pF; a node held by its reset switch barely moves
+MINIMUM_CLIMB = 0.3
 
 
 def fit_line(xs, ys):
@@ -47,6 +49,8 @@ def hold_parameters(figures, stage):
     capacitances = [figures["cap_stage%d_seg%d_ff" % (stage, index)] * 1e-15 for index in range(1, HOLD_SEGMENTS + 1)]
     if min(capacitances) <= 0:
         raise ValueError("stage %d: a hold-node segment gave no positive capacitance" % stage)
+    if high - low < MINIMUM_CLIMB:
+        raise ValueError("stage %d: the injection moved HOLD by %.3g V only, so its reset never released" % (stage, high - low))
     intercept, slope, _ = fit_line(levels, capacitances)
     return {"V0": figures["v0_stage%d_mv" % stage] * 1e-3, "C_HOLD": intercept, "C_SLOPE": slope}
 

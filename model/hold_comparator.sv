@@ -104,10 +104,10 @@ module hold_comparator #(
   // Compare after the level moved, crossing at the given time on the last ramp
   task automatic compare(input realtime crossing);
     real rise;
-    rise = crossing + decision_time(held - threshold()) + 1e9 * T_LAG;
-    if (heading !== 1'b1 && held > threshold())
+    if (heading !== 1'b1 && held > threshold()) begin
+      rise = crossing + decision_time(held - threshold()) + 1e9 * T_LAG;
       decide(1'b1, rise > $realtime ? rise - $realtime : 0.0);
-    else if (heading !== 1'b0 && held <= threshold())
+    end else if (heading !== 1'b0 && held <= threshold())
       decide(1'b0, 1e9 * T_RECOVER);
   endtask
 

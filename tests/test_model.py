@@ -88,6 +88,13 @@ def test_hold_known_answer():
     assert parameters["C_SLOPE"] == pytest.approx(8e-15)
 
 
+def test_hold_with_reset_stuck_on_fails():
+    figures = hold_figures(1, 0, 2e-12, 0)
+    figures["level_seg6_mv"] = figures["level_seg1_mv"] + 2.0
+    with pytest.raises(ValueError):
+        hold_parameters(figures, 1)
+
+
 def test_hold_negative_capacitance_fails():
     figures = hold_figures(1, 0, 2e-12, 0)
     figures["cap_stage1_seg3_ff"] = -5.0
