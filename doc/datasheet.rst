@@ -169,7 +169,7 @@ counts, which is 2.2 at 20 Mcps and 12.5 ns. The bias falls with the rate, becau
 stays fixed while the gaps grow. Periodic pulses at 20 and 40 Mcps leave 40 and 15 ns from each
 fall to the next rise, beyond the window, so they count exactly. The high range has 24 trips of
 stage one in a frame and was not run with random arrivals on transistors. The model's rate
-record (see Model) gives the bias from 1 kcps to 40 Mcps in both ranges: +1.9, +1.5 and +2.4 at
+record (see Model) gives the bias from 1 kcps to 40 Mcps in both ranges: +1.9, +1.6 and +2.4 at
 20 Mcps in the low range at tt, ss_cold and ff_hot over 40 frames of other seeds. On the ten
 seeds above the model counts a mean of 146.4 at tt and 146.3 at ss_cold.
 
@@ -453,7 +453,7 @@ Their main results are these.
 
 - Random arrivals. The count error grows with the mean rate from about 1 Mcps on, because a
   pulse inside the decision window after a stage-one trip is taken by stage one once more. At
-  20 Mcps in the low range the model gives +1.9 counts at tt, +1.5 at ss_cold and +2.4 at
+  20 Mcps in the low range the model gives +1.9 counts at tt, +1.6 at ss_cold and +2.4 at
   ff_hot, with a spread of 1.1 to 1.7. The high range, with twice as many trips of stage one a
   frame, gives about twice that. On the ten transistor frames of ``make random`` at tt and
   ss_cold, the model counts the same in all 14 frames whose deciding gaps lie at least 1 ns from

@@ -165,7 +165,7 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
        148, a mean of 146.6 at tt and 146.3 at ss_cold, with a decision window of 12.4 to
        12.7 ns at tt and 11.2 to 11.5 ns at ss_cold (``doc/random_arrivals.rst``). ``make
        records``: the model's count error from 1 kcps to 40 Mcps at every corner in both
-       ranges, +1.9 at tt and +1.5 at ss_cold at 20 Mcps in the low range
+       ranges, +1.9 at tt and +1.6 at ss_cold at 20 Mcps in the low range
        (``doc/model_records.rst``), stated in the datasheet.
    * - R16
      - The high-range count job took 12 to 15 CPU-minutes against 8, and CI 108 of its 120

@@ -102,7 +102,7 @@ count that differs from the file's.
 Model parameters
 ----------------
 
-The packages of these records come from ``make model-parameters`` on 2026-12-21 (started 06:37
+The packages of these records come from ``make model-parameters`` on 2026-12-21 (started 08:20
 UTC), on the model and bench of this version, with the comparator's lag in the stage
 (``T_LAG``), the switch driven through a copy of stage one's SPAD buffer, and the droop that
 decays towards its rest level. Each stage's trip in the model lay within 0.06 step of the same
@@ -119,18 +119,18 @@ stage on transistors at every corner.
    * - tt
      - 0.022 step
      - 0.023 step
-     - 3.29 and 1.26 ns
-     - 6.3
+     - 3.30 and 1.26 ns
+     - 5.7
    * - ss_cold
      - 0.011 step
      - 0.056 step
-     - 2.45 and 1.01 ns
-     - 9.0
+     - 2.45 and 1.02 ns
+     - 8.4
    * - ff_hot
      - 0.000 step
      - 0.045 step
      - 4.72 and 1.77 ns
-     - 9.4
+     - 7.4
 
 The lag is how much later the comparator rises in the stage than the comparator alone predicts,
 on each stage's first step in the gates bench. It holds the delay of the gates in front of the
@@ -165,7 +165,7 @@ Mean rate  tt low         tt high          ss_cold low    ss_cold high    ff_hot
 2.3 Mcps   +0.15 (0.36)   +0.40 (0.55)     +0.10 (0.30)   +0.40 (0.55)    +0.17 (0.38)    +0.60 (0.67)
 5.9 Mcps   +0.57 (0.64)   +1.35 (1.17)     +0.45 (0.60)   +1.35 (1.17)    +0.75 (0.95)    +1.60 (1.19)
 15 Mcps    +1.77 (1.23)   +3.17 (1.68)     +1.50 (1.11)   +3.15 (1.66)    +2.08 (1.25)    +4.40 (1.82)
-20 Mcps    +1.93 (1.46)   +4.12 (1.96)     +1.48 (1.13)   +4.08 (2.04)    +2.40 (1.71)    +5.00 (1.92)
+20 Mcps    +1.93 (1.46)   +4.12 (1.96)     +1.55 (1.26)   +4.08 (2.04)    +2.40 (1.71)    +5.00 (1.92)
 40 Mcps    +4.20 (1.76)   +7.45 (2.82)     +3.75 (1.66)   +7.55 (2.81)    +4.95 (1.63)    +9.00 (2.73)
 =========  =============  ===============  =============  ==============  ==============  ===============
 
@@ -174,7 +174,7 @@ This record was made by ``make records`` (``python3 benches/model_records.py rat
 
 From about 1 Mcps up the error grows with the rate, because a pulse that arrives inside the
 decision window after a stage-one trip is taken by stage one once more. At 20 Mcps in the low
-range the model gives +1.93 at tt and +1.48 at ss_cold over its 40 frames. On the ten seeds of
+range the model gives +1.93 at tt and +1.55 at ss_cold over its 40 frames. On the ten seeds of
 ``make random`` the model's mean counts are 146.4 at tt and 146.3 at ss_cold, against 146.6 and
 146.3 on transistors (see the frames below).
 
