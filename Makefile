@@ -1,12 +1,22 @@
 # Photon counter channel
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/counter.toml
-STAGE1 := signoff/stage1.toml
-GDS := build/gds/stage1.gds
-EXTRACTED := build/extracted/stage1.spice
+CHANNEL := signoff/channel.toml
+GDS := build/gds/counter.gds
+EXTRACTED := build/extracted/counter.spice
 
-.PHONY: all typical test unit model layout extract loads picture signoff slow fast pending crossings random settings clean
+# configurations of the sign-off, the longest first, and the cores each may take; counter
+# takes every core, because the other four end within its first third
+CONFIGS := counter channel stage2 stage1 bias
+CORES_counter := 8
+CORES_channel := 2
+CORES_stage2 := 2
+CORES_stage1 := 1
+CORES_bias := 1
+
+.PHONY: all typical test unit model layout lef extract loads picture signoff slow fast pending crossings random settings clean
 
 # typical low-range count, the main function
 all: typical
@@ -16,7 +26,7 @@ typical: layout
 
 MODEL := model/parameters_tt.sv model/hold_comparator.sv model/stage1.sv model/stage2.sv model/counter.sv
 
-# unit tests, the model's testbench, the drawn stage one and its loads, then the whole sign-off
+# unit tests, the model's testbench, the drawn channel and its loads, then the whole sign-off
 test: unit model loads signoff
 
 unit:
@@ -28,24 +38,42 @@ model:
 	iverilog -g2012 -Wall -o build/model/counter_tb $(MODEL) model/counter_tb.sv
 	vvp -n build/model/counter_tb
 
+# the drawn blocks, the channel macro and two macros side by side
 layout:
 	$(PYTHON_EXE) layout/stage1.py
+	$(PYTHON_EXE) layout/stage2.py
+	$(PYTHON_EXE) layout/bias.py
+	$(PYTHON_EXE) layout/channel.py
+	$(PYTHON_EXE) layout/pair.py
+
+# the macro's LEF abstract, written by Magic from its GDS
+lef: layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null
 
 extract: layout
-	signoff extract $(STAGE1) stage1
+	signoff extract $(CHANNEL) counter
 
-# stage two's copy of the extracted hold-node load
+# twin nets of the two stages in the macro's extraction
 loads: extract
-	$(PYTHON) layout/extracted_loads.py $(EXTRACTED) --check cells/stage2.spice
+	$(PYTHON) layout/extracted_loads.py $(EXTRACTED)
 
 picture: layout
-	$(PYTHON_EXE) layout/picture.py $(GDS) doc/stage1_layout.png
+	$(PYTHON_EXE) layout/picture.py build/gds/stage1.gds doc/stage1_layout.png
+	$(PYTHON_EXE) layout/picture.py $(GDS) doc/channel_layout.png --width 500 --height 860
 
-signoff: layout
+# every configuration side by side; each one's verdict is printed as it ends, then every log
+signoff: layout lef
 	@echo "Open items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
-	signoff run $(STAGE1)
-	signoff run $(CONFIG)
+	@mkdir -p build/logs && rm -f build/logs/signoff-*.status
+	@$(foreach config,$(CONFIGS),echo "started: signoff run signoff/$(config).toml -j $(CORES_$(config))"; \
+		(signoff run signoff/$(config).toml -j $(CORES_$(config)) > build/logs/signoff-$(config).log 2>&1; \
+		echo $$? > build/logs/signoff-$(config).status) & ) \
+	left="$(CONFIGS)"; while [ -n "$$left" ]; do sleep 20; still=""; for config in $$left; do \
+		if [ -f build/logs/signoff-$$config.status ]; then echo "ended: $$config, $$(tail -n 1 build/logs/signoff-$$config.log)"; \
+		else still="$$still $$config"; fi; done; left="$$still"; done; \
+	status=0; for config in $(CONFIGS); do echo; echo "=== signoff run signoff/$$config.toml"; cat build/logs/signoff-$$config.log; \
+		[ "$$(cat build/logs/signoff-$$config.status)" = 0 ] || status=1; done; exit $$status
 
 slow: layout
 	signoff sim $(CONFIG) count_low --corner ss_cold
@@ -102,3 +130,9 @@ records:
 # SPAD held across CLEAR's fall, outside CI
 straddle: layout
 	-signoff run corners/straddle.toml --only spec -v | tee build/straddle.log
+
+# VREF sources' ground 1.25 mV below and above the channel's VSS, outside CI
+vref-ground: layout
+	-signoff run corners/vref_ground.toml --only spec -v -j 2 | tee build/vref_ground.log
+
+.PHONY: straddle vref-ground

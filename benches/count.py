@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from countbench import channel  # noqa: E402
 from countbench.frames import Frame, difference, supplied_pulses  # noqa: E402
-from countbench.levels import largest_magnitude  # noqa: E402
+from countbench.levels import largest_magnitude, step_difference  # noqa: E402
 from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
@@ -129,6 +129,7 @@ def main():
             print_figure("%s_step_mv" % stage, step * 1e3)
             print_figure("%s_overdrive_steps" % stage, overdrive)
             print_figure("%s_margin_steps" % stage, margin)
+        print_figure("step_difference_pct", step_difference(margins["stage1"][1], margins["stage2"][1]))
 
     usage = resource.getrusage(resource.RUSAGE_SELF)
     print_figure("cpu_minutes", (usage.ru_utime + usage.ru_stime) / 60)

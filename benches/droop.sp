@@ -1,59 +1,45 @@
 * Hold droop bench, high range
-.include cells/bias.spice
-.include cells/current_switch.spice
-.include cells/comparator.spice
-.include cells/range_select.spice
-.include cells/steer_driver.spice
-.include cells/reset_driver.spice
-.include cells/loaded/current_switch_loaded.spice
-.include cells/loaded/comparator_loaded.spice
-.include cells/loaded/range_select_loaded.spice
-.include cells/loaded/steer_driver_loaded.spice
-.include cells/loaded/reset_driver_loaded.spice
-.include cells/stage1.spice
-.include cells/stage2.spice
-.include benches/steer_gate.spice
 
 * supply
 VSUP vsup 0 PWL(0 0 1u {vdd})
 RSUP vsup vdd 1
 
-* bias current sink, enabled after the supply ramp
-IBIAS ibias 0 PWL(0 0 1u 0 1.5u 5u)
-RBIAS ibias 0 10meg
-CBIAS ibias 0 0.5p
-XBIAS vdd 0 ibias vbp vbpc vbn bias
+* bias current sinks, enabled after the supply ramp, one a channel
+IBIAST ibias_top 0 PWL(0 0 1u 0 1.5u 5u)
+RBIAST ibias_top 0 10meg
+CBIAST ibias_top 0 0.5p
+IBIASS ibias_step 0 PWL(0 0 1u 0 1.5u 5u)
+RBIASS ibias_step 0 10meg
+CBIASS ibias_step 0 0.5p
 
 * RANGE high, one CLEAR after the bias has settled
 * Give RANGE a corner at the start of the hold, so that the start sample is exact.
-VRANGE range_src 0 PWL(0 0 1u {vdd} 5.85u {vdd})
+VRANGE range_src 0 PWL(0 0 1u {vdd} 7.5u {vdd})
 RRANGE range_src range 1k
 VCLEAR clear_src 0 PWL(0 0 4u 0 4.001u {vdd} 4.1u {vdd} 4.101u 0)
 RCLEAR clear_src clear 1k
 
-* 22 pulses into the top stage one and one into the other, at 20 Mcps
-VSPADT spad_top_src 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 22)
+* SPAD of the top channel at 20 Mcps: 23 pulses fill stage two, then 22 fill stage one
+* With VREF1H 50 mV below V0, stage one's comparator stays high, Done stays
+* set, and every pulse is steered into stage two. VREF1H is lowered only
+* after CLRI has released.
+VFILLT fill_top 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 23)
+VCOUNTT spad_top_src fill_top PULSE(0 {vdd} 6.19975u 0.5n 0.5n 9.5n 50n 22)
 RSPADT spad_top_src spad_top 200
-VSPADS spad_step_src 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 1)
+
+* SPAD of the one-step channel: one pulse for stage two, then one for stage one
+VFILLS fill_step 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 1)
+VCOUNTS spad_step_src fill_step PULSE(0 {vdd} 6.19975u 0.5n 0.5n 9.5n 50n 1)
 RSPADS spad_step_src spad_step 200
 
-* 23 pulses into the top stage two, through a copy of stage one's STEER gate
-VPULSET pulse_top_src 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 23)
-RPULSET pulse_top_src pulse_top 200
-XGATET pulse_top steer_top vdd 0 steer_gate
-
-* one pulse into the other stage two, through the same gate
-VPULSES pulse_step_src 0 PULSE(0 {vdd} 4.49975u 0.5n 0.5n 9.5n 50n 1)
-RPULSES pulse_step_src pulse_step 200
-XGATES pulse_step steer_step vdd 0 steer_gate
-
-* thresholds
-* Hold VREF1H and VREF2H at 0.7 V, above both tops, because the untrimmed
-* ff step of about 28 mV trips stage one at its 20th pulse and resets it.
+* thresholds, shared by both channels
+* Both high thresholds stay at 0.7 V, above both tops, VREF1H apart from its
+* dip while stage two fills, because the untrimmed ff step of about 28 mV
+* trips stage one at its 20th pulse and resets it.
 V1L r1l 0 PWL(0 0 1u 0.2625)
 R1L r1l vref1l 5k
 C1L vref1l 0 1p
-V1H r1h 0 PWL(0 0 1u 0.7)
+V1H r1h 0 PWL(0 0 1u 0.7 4.3u 0.7 4.35u -0.05 5.8u -0.05 5.85u 0.7)
 R1H r1h vref1h 5k
 C1H vref1h 0 1p
 V2L r2l 0 PWL(0 0 1u 0.2875)
@@ -63,13 +49,10 @@ V2H r2h 0 PWL(0 0 1u 0.7)
 R2H r2h vref2h 5k
 C2H vref2h 0 1p
 
-* top pair and one-step pair
-* Leave stage one's STEER without a second stage two, because it stays low.
-XS1T vdd 0 vbp vbpc vbn spad_top clear range vref1l vref1h comp_top steer1_top clri_top done_top hold1_top stage1
-XS2T vdd 0 vbp vbpc vbn steer_top clri_top range vref2l vref2h comp_top we_top hold2_top stage2
+* top channel and one-step channel
+XT vdd 0 ibias_top spad_top clear range vref1l vref1h vref2l vref2h we_top done_top hold1_top hold2_top counter
 CWET we_top 0 20f
-XS1S vdd 0 vbp vbpc vbn spad_step clear range vref1l vref1h comp_step steer1_step clri_step done_step hold1_step stage1
-XS2S vdd 0 vbp vbpc vbn steer_step clri_step range vref2l vref2h comp_step we_step hold2_step stage2
+XS vdd 0 ibias_step spad_step clear range vref1l vref1h vref2l vref2h we_step done_step hold1_step hold2_step counter
 CWES we_step 0 20f
 
 .save v(hold1_top) v(hold2_top) v(hold1_step) v(hold2_step)
@@ -79,21 +62,21 @@ CWES we_step 0 20f
 
 .control
 set num_threads=1
-tran 0.1n 205.85u 0 2u
+tran 0.1n 207.5u 0 2u
 
 * levels before charging, then at both ends of the hold
-meas tran v0_1 find v(hold1_top) at=4.49u
 meas tran v0_2 find v(hold2_top) at=4.49u
-meas tran v0_1s find v(hold1_step) at=4.49u
 meas tran v0_2s find v(hold2_step) at=4.49u
-meas tran top1_start find v(hold1_top) at=5.85u
-meas tran top2_start find v(hold2_top) at=5.85u
-meas tran bottom1_start find v(hold1_step) at=5.85u
-meas tran bottom2_start find v(hold2_step) at=5.85u
-meas tran top1_end find v(hold1_top) at=205.85u
-meas tran top2_end find v(hold2_top) at=205.85u
-meas tran bottom1_end find v(hold1_step) at=205.85u
-meas tran bottom2_end find v(hold2_step) at=205.85u
+meas tran v0_1 find v(hold1_top) at=6.19u
+meas tran v0_1s find v(hold1_step) at=6.19u
+meas tran top1_start find v(hold1_top) at=7.5u
+meas tran top2_start find v(hold2_top) at=7.5u
+meas tran bottom1_start find v(hold1_step) at=7.5u
+meas tran bottom2_start find v(hold2_step) at=7.5u
+meas tran top1_end find v(hold1_top) at=207.5u
+meas tran top2_end find v(hold2_top) at=207.5u
+meas tran bottom1_end find v(hold1_step) at=207.5u
+meas tran bottom2_end find v(hold2_step) at=207.5u
 
 * droop in steps, the larger magnitude of the two levels
 let step1 = (top1_start - v0_1)/22

@@ -21,7 +21,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = [os.path.join(ROOT, "model", name) for name in ("hold_comparator.sv", "stage1.sv", "stage2.sv", "counter.sv")]
 TRIP_BENCH = os.path.join(ROOT, "model", "trip_search.sv")
 STEER_GATE = os.path.join(ROOT, "benches", "steer_gate.spice")
-TOP = os.path.join(ROOT, "cells", "counter.spice")
 
 # trip route: low range, pulses at 10 Mcps, then time for the slowest decision
 PERIOD = 100e-9
@@ -29,6 +28,9 @@ SETTLE = 1e-6
 STEP = 25e-3
 BRACKET = (-1.5 * STEP, 1.5 * STEP)
 ITERATIONS = 9
+# stage one's threshold while it steers every pulse into stage two: 50 mV below V0, so its
+# comparator stays high and Done stays set, lowered only after CLRI has released
+FILL_THRESHOLD = [(channel.SUPPLY_RAMP, 0.7), (4.3e-6, 0.7), (4.35e-6, -0.05)]
 STAGES = {
     1: {"pulses": 11, "nominal": channel.THRESHOLDS["vref1l"]},
     2: {"pulses": 12, "nominal": channel.THRESHOLDS["vref2l"]},
@@ -63,9 +65,10 @@ def block_parameters(header, cells, workdir, bias):
     decision_parameters = dict(common, offset_l=offsets["offset_stage1_low_mv"] * 1e-3, offset_h=offsets["offset_stage1_high_mv"] * 1e-3,
                                offset_g=offsets["offset_gate_mv"] * 1e-3)
     decisions = blocks.run(deck("model_decision.sp"), header, cells, workdir, decision_figures(), [], decision_parameters, progress)
-    hold = blocks.run(deck("model_hold.sp"), header, cells, workdir, HOLD_FIGURES, [TOP], common, progress)
-    leakage = blocks.run(deck("model_leakage.sp"), header, cells, workdir, LEAK_FIGURES, [TOP], common, progress)
-    gates = blocks.run(deck("model_gates.sp"), header, cells, workdir, GATE_FIGURES, [TOP], common, progress)
+    top = channel.wiring(cells)
+    hold = blocks.run(deck("model_hold.sp"), header, cells, workdir, HOLD_FIGURES, top, common, progress)
+    leakage = blocks.run(deck("model_leakage.sp"), header, cells, workdir, LEAK_FIGURES, top, common, progress)
+    gates = blocks.run(deck("model_gates.sp"), header, cells, workdir, GATE_FIGURES, top, common, progress)
 
     timings = timing_parameters(gates)
     stages, worst = {}, 0.0
@@ -109,26 +112,6 @@ def model_trip(workdir, package, stage, report):
     return figures["boundary"], figures["first_level"], figures["last_level"]
 
 
-def stage2_lines(header, cells, vdd, bias, vref, pulses, title):
-    """Return a deck of stage two alone: STEER through a copy of stage one's SPAD buffer and STEER
-    gate, CLRI and RANGE from sources through 1 kohm, as the channel's logic inputs are fed."""
-    train = channel.Train(channel.FIRST_PULSE, PERIOD, pulses)
-    lines = [title, ".include %s" % header, ".include %s" % cells, ".include %s" % STEER_GATE, channel.OPTIONS,
-             "Vdd vdd_src 0 pwl(0 0 %g %g)" % (channel.SUPPLY_RAMP, vdd), "Rdd vdd_src vdd 1",
-             "Ib ib 0 pwl(0 0 %g 0 %g %.9g)" % (channel.BIAS_RAMP[0], channel.BIAS_RAMP[1], bias),
-             "Rib ib 0 10meg", "Cib ib 0 0.5p", "XBIAS vdd 0 ib vbp vbpc vbn bias",
-             "Vclri clri_src 0 pwl(0 0 %g %g %.9g %g %.9g 0)" % (channel.SUPPLY_RAMP, vdd, channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH,
-                                                               vdd, channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH + channel.CLEAR_EDGE),
-             "Rclri clri_src clri 1k", "Vrng rng_src 0 0", "Rrng rng_src rng 1k"]
-    lines += train.source("Vsp", "sp_src", "0", vdd)
-    lines += ["Rsp sp_src sp 200", "XGATE sp steer vdd 0 spad_steer_gate"]
-    for name, level in (("vref2l", vref), ("vref2h", channel.THRESHOLDS["vref2h"])):
-        lines += ["V%s %s_src 0 pwl(0 0 %g %.9g)" % (name, name, channel.SUPPLY_RAMP, level),
-                  "R%s %s_src %s 5k" % (name, name, name), "C%s %s 0 1p" % (name, name)]
-    lines += ["XS2 vdd 0 vbp vbpc vbn steer clri rng vref2l vref2h comp we hold stage2", "Cwe we 0 20f", ".end"]
-    return lines, train
-
-
 class TransistorStage:
     """One stage on transistors: does it trip within its first pulses at a given threshold?"""
 
@@ -139,15 +122,16 @@ class TransistorStage:
         self.levels = None
 
     def tripped(self, vref):
+        # Stage two counts through the channel's own SPAD path, with every pulse steered into it.
         if self.stage == 1:
-            train = channel.Train(channel.FIRST_PULSE, PERIOD, self.pulses)
-            lines = channel.netlist(self.header, self.cells, self.vdd, self.bias, 0, channel.THRESHOLDS["vref1h"], [train], [],
-                                    "stage one trip at %.4f mV" % (vref * 1e3), thresholds={"vref1l": vref})
+            spad_pulses, thresholds = self.pulses, {"vref1l": vref}
             saved, hold, output = ("v(hold1)", "v(done1)", "v(sp)"), "v(hold1)", "v(done1)"
         else:
-            lines, train = stage2_lines(self.header, self.cells, self.vdd, self.bias, vref, self.pulses,
-                                        "stage two trip at %.4f mV" % (vref * 1e3))
-            saved, hold, output = ("v(hold)", "v(we)", "v(sp)"), "v(hold)", "v(we)"
+            spad_pulses, thresholds = self.pulses, {"vref1l": FILL_THRESHOLD, "vref2l": vref}
+            saved, hold, output = ("v(hold2)", "v(we)", "v(sp)"), "v(hold2)", "v(we)"
+        train = channel.Train(channel.FIRST_PULSE, PERIOD, spad_pulses)
+        lines = channel.netlist(self.header, self.cells, self.vdd, self.bias, 0, channel.THRESHOLDS["vref1h"], [train], [],
+                                "stage %d trip at %.4f mV" % (self.stage, vref * 1e3), thresholds=thresholds)
         stop = train.end() + SETTLE
         self.session.command("destroy all")
         if self.session.loaded:
@@ -157,7 +141,7 @@ class TransistorStage:
         self.session.command("save time %s" % " ".join(saved))
         self.session.command("tran 0.1n %.12g 0 %g" % (stop, channel.MAX_STEP))
         time = self.session.vector("time")
-        rises = [train.first_rise + index * PERIOD for index in range(self.pulses)]
+        rises = [train.first_rise + index * PERIOD for index in range(spad_pulses)]
         pulse_levels = sample(time, self.session.vector("v(sp)"), [rise + 5e-9 for rise in rises])
         if min(pulse_levels) < 0.8 * self.vdd:
             raise SpiceError("stage %d: a pulse never reached the input" % self.stage)

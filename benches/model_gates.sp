@@ -37,7 +37,7 @@ XC vdd 0 ibias spad clear range vref1l vref1h vref2l vref2h we done1 hold1 hold2
 CWE we 0 20f
 
 .save v(vdd) v(spad) v(clear) v(done1) v(we) v(hold1) v(xc.clri) v(xc.steer) v(xc.comp2)
-.save v(xc.xs1.lo) v(xc.xs1.cmp) v(xc.xs1.rsg)
+.save v(xc.xs1_lo) v(xc.xs1_cmp) v(xc.xs1_rsg)
 .options method=gear
 
 .control
@@ -54,13 +54,13 @@ let clri_release_ns = (clri_fall - clear_fall)*1e9
 * Done latch closed by a SPAD rise and opened by its fall, first pulse
 meas tran spad_rise1 when v(spad)=$&half rise=1 from=4.4u
 meas tran spad_fall1 when v(spad)=$&half fall=1 from=4.4u
-meas tran latch_closed when v(xc.xs1.lo)=$&half fall=1 from=4.4u
-meas tran latch_open when v(xc.xs1.lo)=$&half rise=1 from=4.4u
+meas tran latch_closed when v(xc.xs1_lo)=$&half fall=1 from=4.4u
+meas tran latch_open when v(xc.xs1_lo)=$&half rise=1 from=4.4u
 let latch_close_ns = (latch_closed - spad_rise1)*1e9
 let latch_open_ns = (latch_open - spad_fall1)*1e9
 
 * Done after the comparator, first pulse
-meas tran cmp_rise when v(xc.xs1.cmp)=$&half rise=1 from=4.4u
+meas tran cmp_rise when v(xc.xs1_cmp)=$&half rise=1 from=4.4u
 meas tran done_rise when v(done1)=$&half rise=1 from=4.4u
 let done_set_ns = (done_rise - cmp_rise)*1e9
 let decision_window_ns = (done_rise - spad_fall1)*1e9
@@ -71,7 +71,7 @@ meas tran spad_rise2 when v(spad)=$&half rise=2 from=4.4u
 meas tran spad_fall2 when v(spad)=$&half fall=2 from=4.4u
 meas tran steer_rise when v(xc.steer)=$&half rise=1 from=4.4u
 meas tran steer_fall when v(xc.steer)=$&half fall=1 from=4.4u
-meas tran reset_fall when v(xc.xs1.rsg)=$&half fall=1 from=spad_fall2
+meas tran reset_fall when v(xc.xs1_rsg)=$&half fall=1 from=spad_fall2
 meas tran done_fall when v(done1)=$&half fall=1 from=4.4u
 let steer_delay_ns = (steer_rise - spad_rise2)*1e9
 let steer_width_ns = (steer_fall - steer_rise)*1e9

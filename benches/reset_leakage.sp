@@ -1,17 +1,4 @@
 * Hold node leakage bench
-.include cells/bias.spice
-.include cells/current_switch.spice
-.include cells/comparator.spice
-.include cells/range_select.spice
-.include cells/steer_driver.spice
-.include cells/reset_driver.spice
-.include cells/loaded/current_switch_loaded.spice
-.include cells/loaded/comparator_loaded.spice
-.include cells/loaded/range_select_loaded.spice
-.include cells/loaded/steer_driver_loaded.spice
-.include cells/loaded/reset_driver_loaded.spice
-.include cells/stage1.spice
-.include cells/stage2.spice
 
 * supply
 VSUP vsup 0 PWL(0 0 1u {vdd})
@@ -21,7 +8,6 @@ RSUP vsup vdd 1
 IBIAS ibias 0 PWL(0 0 1u 0 1.5u 5u)
 RBIAS ibias 0 10meg
 CBIAS ibias 0 0.5p
-XBIAS vdd 0 ibias vbp vbpc vbn bias
 
 * SPAD low, RANGE high, one CLEAR at the start
 VSPAD spad_src 0 0
@@ -45,9 +31,8 @@ V2H r2h 0 PWL(0 0 1u 0.5875)
 R2H r2h vref2h 5k
 C2H vref2h 0 1p
 
-* stages wired as in the channel
-XS1 vdd 0 vbp vbpc vbn spad clear range vref1l vref1h comp2 steer clri done1 hold1 stage1
-XS2 vdd 0 vbp vbpc vbn steer clri range vref2l vref2h comp2 we hold2 stage2
+* the channel, its hold nodes forced through its observation pins
+XC vdd 0 ibias spad clear range vref1l vref1h vref2l vref2h we done1 hold1 hold2 counter
 CWE we 0 20f
 
 * hold nodes forced once the internal clear has released, top then one step

@@ -16,9 +16,10 @@ from countbench.trim import TrimError  # noqa: E402
 PERIOD = 50e-9
 SUPPLIED = 30
 
-# bias and stage two stay schematic here, as stage one's fixture and load
-FIXTURE = ["cells/bias.spice", "cells/stage2.spice"] + [
-    "cells/loaded/%s_loaded.spice" % name for name in ("comparator", "current_switch", "range_select", "steer_driver", "reset_driver")]
+# bias and stage two stay schematic here, as stage one's fixture and load, with stage two's own
+# children, since the sign-off netlist holds only stage one's extraction
+FIXTURE = ["cells/%s.spice" % name for name in ("bias", "stage2", "comparator", "current_switch", "range_select", "steer_driver",
+                                                 "reset_driver")]
 
 
 def main():

@@ -1,5 +1,4 @@
 * Supply current bench, low range at 1 Mcps
-.include cells/counter.spice
 
 * supply
 VSUP vsup 0 PWL(0 0 1u {vdd})

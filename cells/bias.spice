@@ -21,9 +21,4 @@ XRPC DC VBPC sky130_fd_pr__res_generic_po w=0.5 l=2  $ same strap as the referen
 XCBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 1.7 pF, holds VBP against switch feedthrough
 XCBC VDD VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.9 pF
 XCBN VSS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.9 pF
-
-* wire loads
-CWBP VBP VSS 20f
-CWBC VBPC VSS 15f
-CWBN VBN VSS 15f
 .ends bias

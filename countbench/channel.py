@@ -56,15 +56,23 @@ def clear_source(starts, vdd):
     return "Vclr clr_src 0 pwl(%s)" % " ".join("%.12g %g" % point for point in points)
 
 
-def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title, extra=(), thresholds=None):
+def wiring(cells):
+    """Return the counter's wiring to include, or none where the sign-off netlist holds the drawn
+    counter itself."""
+    with open(cells) as netlist_file:
+        drawn = any(line.lower().startswith(".subckt counter ") for line in netlist_file)
+    return [] if drawn else [TOP]
+
+
+def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title, extra=(), thresholds=None, vref_ground=0.0):
     """Return the bench's lines: static sources through their source impedances around the counter.
 
-    extra names more cell files, for blocks that the sign-off netlist does not hold, and thresholds
-    gives other levels to any of the four VREF pins."""
+    extra names more cell files, for blocks that the sign-off netlist does not hold, thresholds
+    gives other levels to any of the four VREF pins (a level, or (time, level) points after power-up), and vref_ground puts the VREF sources' ground
+    that many volts above the channel's VSS."""
     lines = [title, ".include %s" % header, ".include %s" % cells]
-    lines += [".include %s" % path for path in extra]
+    lines += [".include %s" % path for path in list(extra) + wiring(cells)]
     lines += [
-        ".include %s" % TOP,
         OPTIONS,
         "Vdd vdd_src 0 pwl(0 0 %g %g)" % (SUPPLY_RAMP, vdd),
         "Rdd vdd_src vdd 1",
@@ -86,9 +94,17 @@ def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title, extra
 
     levels = dict(THRESHOLDS, vref1h=vref1h)
     levels.update(thresholds or {})
+    # The sources' own ground is drawn only where it is moved, so every other bench keeps the
+    # netlist whose time-step settings were checked.
+    ground = "0"
+    if vref_ground:
+        ground = "refgnd"
+        lines.append("Vrefgnd refgnd 0 %.9g" % vref_ground)
     for name in ("vref1l", "vref1h", "vref2l", "vref2h"):
+        level = levels[name]
+        points = [(0.0, 0.0)] + (list(level) if isinstance(level, (list, tuple)) else [(SUPPLY_RAMP, level)])
         lines += [
-            "V%s %s_src 0 pwl(0 0 %g %g)" % (name, name, SUPPLY_RAMP, levels[name]),
+            "V%s %s_src %s pwl(%s)" % (name, name, ground, " ".join("%.12g %.9g" % point for point in points)),
             "R%s %s_src %s 5k" % (name, name, name),
             "C%s %s 0 1p" % (name, name),
         ]
@@ -185,12 +201,14 @@ def trim(session, header, cells, report=progress, extra=()):
 class Bench:
     """Frames on a trimmed channel at the corner's supply and temperature."""
 
-    def __init__(self, session, header, cells, vdd, temperature, bias, rng, extra=()):
+    def __init__(self, session, header, cells, vdd, temperature, bias, rng, extra=(), vref_ground=0.0):
         self.session, self.header, self.cells, self.extra = session, header, cells, extra
         self.vdd, self.temperature, self.bias, self.rng = vdd, temperature, bias, rng
+        self.vref_ground = vref_ground
 
     def lines(self, trains, clears, title):
-        return netlist(self.header, self.cells, self.vdd, self.bias, self.rng, 0.5625, trains, clears, title, self.extra)
+        return netlist(self.header, self.cells, self.vdd, self.bias, self.rng, 0.5625, trains, clears, title, self.extra,
+                       vref_ground=self.vref_ground)
 
     def alone(self, frame):
         """Run one frame from a settled start and stop at its WE."""

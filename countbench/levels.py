@@ -71,3 +71,12 @@ def largest_magnitude(values):
     if not values or any(math.isnan(value) for value in values):
         return math.nan
     return max(abs(value) for value in values)
+
+
+def step_difference(first, second):
+    """Return how far the second stage's step lies from the first's, in percent of the first, as a magnitude."""
+    if math.isnan(first) or math.isnan(second):
+        return math.nan
+    if first <= 0 or second <= 0:
+        raise ValueError("steps must be positive")
+    return abs(second - first) / first * 100.0

@@ -163,3 +163,48 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
     each update overshot the level at which the leakage is zero, and the hold record gave counts
     below nominal, 327 of 576 at 4.2 ms for example. The droop now decays exponentially towards
     that level.
+
+24. The first trip deck on the extracted stage one filled stage two by setting VREF1H half a
+    step above V0, so that stage one tripped on every pulse and steered the next. In 2 of 30
+    samples at tt the fill stopped short. In sample 17 stage one's RANGE latch flipped to the
+    low range in a quiet 3.4 ns time step, with nothing switching, and in sample 30 stage one's
+    comparator offset was larger than the 10 mV of overdrive, so it needed two pulses a trip.
+    The same sample 17 kept its latch with ``reltol`` of 1e-4, with steps of at most 2 ns, or
+    without the settings of the sign-off's ``.spiceinit``, so the flip was numerical. The deck now
+    holds VREF1H 50 mV below V0 while stage two fills, so stage one's comparator stays high,
+    Done stays set and every pulse is steered, whatever the offset, and it runs at ``reltol`` of
+    1e-4. VREF1H is lowered only after CLRI has released, because CLRI waits for both
+    comparators to read low. The droop and RANGE-change decks and the model bench's stage-two
+    trip route fill stage two the same way.
+
+25. The RANGE-change deck on the extracted stage one read 76 mV of stage two after 15 steps.
+    Stage one's internal clear latch rose for 2 ns as its comparator fell after the 12th
+    steered pulse, and reset stage two. With ``trtol`` of 1 in place of 2, as in the count
+    benches, the latch held and stage two kept 380 mV, so the flip was numerical. The deck now
+    runs at ``trtol`` of 1.
+
+26. The bias block's first layout shorted VDD to VBP in LVS. The strap from XCBP's middle column
+    up to the VDD rail ran through the gate contact pad, which sits over that column on a
+    two-finger device with its gate above. Only the outer columns are now strapped up, and the
+    middle column is tied down to a VDD tap between the rows.
+
+27. XMPN drawn as three fingers of 5.335 um put its contacts 0.165 um apart (licon.2, mcon.2),
+    because ``contacts_along`` rounds each centre to the 5 nm grid and the rounding alternates
+    when the spare length is an odd number of grid steps. The fingers are now 5.33 um, which
+    puts the contacts on the grid, and 15.99 um in all lies within LVS's 1 % of 16 um.
+
+28. In the bias block XMPC's gate came within 0.085 um of XMPN's gate and its contact pad within
+    0.18 um of XCBP's gates (poly.2), and the implants of rows 0.1 to 0.3 um apart broke
+    psdm.1. The decoupling row was raised 0.15 um, and psdm and lvtn are filled across the gaps.
+
+29. The reference device's well was tapped only at its top rail, more than 15 um from the lower
+    half of XCBC and the replica, which failed latch-up reach (LU.3). The well now runs down to
+    the bottom edge and has a second n-tap strip there.
+
+30. XMPN's gate contacts lay 0.2 um from the bottom p-tap, against 0.235 um (licon.9 with
+    psdm.5a). The p-tap is now kept only under the NMOS column, where latch-up needs it, and its
+    end was moved clear of XMPN's psdm (psdm.1), which also let the PMOS row move down.
+
+31. The macro's first DRC found met3 closer than 0.3 um in both gaps beside the bias block,
+    where the VBN jog passed the via pads of VBP 0.6 um away. The three bias lines now run
+    0.85 um apart in each gap.

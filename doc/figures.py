@@ -27,7 +27,7 @@ TRIP_RUN = "build/signoff/counter.sim.trip/spec"
 RATE_RECORD = "build/records/rate.csv"
 VREF1L, VREF2L = 0.2625, 0.2875
 # the droop deck's measures start here, after the last pulse has settled
-HOLD_START = 5.85e-6
+HOLD_START = 7.5e-6
 NOMINAL_LOW = 144
 # seeded random-arrival frames at a mean 20 Mcps, low range, from the random-arrival record
 TRANSISTOR_COUNTS = {

@@ -6,11 +6,11 @@ import klayout.db as db
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44), "met5": (72, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "polyres": (66, 13),
 }
-LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
-PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16), "met5": (72, 16)}
 
 # contacted source and drain: licon, its gate spacing on both sides
 CONTACT = 0.17
@@ -22,8 +22,9 @@ VIAS = {
     ("met1", "met2"): ("via1", 0.15, 0.32, 0.32),
     ("met2", "met3"): ("via2", 0.2, 0.37, 0.5),
     ("met3", "met4"): ("via3", 0.2, 0.5, 0.5),
+    ("met4", "met5"): ("via4", 0.8, 1.18, 1.6),
 }
-STACK = ["li", "met1", "met2", "met3", "met4"]
+STACK = ["li", "met1", "met2", "met3", "met4", "met5"]
 
 
 class Layout:
@@ -153,6 +154,19 @@ def gate_pad(layout, x, y, cell=None):
     layout.box("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165, cell)
     layout.square("mcon", x, y, 0.17, cell)
     layout.square("met1", x, y, 0.33, cell)
+
+
+def resistor(layout, x, y, w, l, cell=None):
+    """Draw a vertical generic poly resistor, body w by l from its lower left corner, under the
+    resistor marker, with a contacted head at each end; return the heads' centres, lower first."""
+    head = 0.5
+    layout.box("poly", x, y - head, x + w, y + l + head, cell)
+    layout.box("polyres", x, y, x + w, y + l, cell)
+    centre = grid(x + w / 2)
+    heads = [(centre, grid(y - head / 2)), (centre, grid(y + l + head / 2))]
+    for point in heads:
+        gate_pad(layout, *point, cell)
+    return heads
 
 
 class Mos(Row):

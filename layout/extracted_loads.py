@@ -1,13 +1,20 @@
 #!/usr/bin/env python3
-"""Wire loads of stage one's extraction against stage two's copies"""
+"""Wire loads of the two stages in the channel's extraction"""
 
 import argparse
 import os
 import re
 import sys
 
-# stage two's nets that carry stage one's extracted load, and the largest difference allowed
-COPIED = {"HOLD": 8.0}
+# twin nets of the two stages in the macro's flat extraction, and the largest difference in fF:
+# the hold nodes set the step, the steering nets the pulse width that reaches each current switch
+PAIRS = [
+    ("HOLD1", "HOLD2", 8.0),
+    ("xs1_xsteer_dn", "xs2_xsteer_dn", 2.0),
+    ("xs1_charge", "xs2_charge", 2.0),
+    ("xs1_chargeb", "xs2_chargeb", 2.0),
+    ("xs1_pulse1", "xs2_pulse2", 2.0),
+]
 VALUE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([a-z]*)$", re.IGNORECASE)
 SCALE = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3}
 
@@ -37,43 +44,40 @@ def net_loads(netlist):
     return loads
 
 
-def copied_load(netlist, net):
-    """Return the fF of the wire-load capacitor that a schematic puts on a net to VSS."""
-    found = [farads(fields[3]) for fields in (line.split() for line in netlist.splitlines())
-             if len(fields) >= 4 and fields[0].startswith("CW") and fields[1] == net and fields[2] == "VSS"]
-    if len(found) != 1:
-        raise ValueError("expected one wire-load capacitor on %s, found %d" % (net, len(found)))
-    return found[0]
+def compare(loads, pairs):
+    """Return (report lines, failed pairs) for twin nets whose loads must agree within their bound."""
+    lines, failed = [], []
+    for first, second, allowed in pairs:
+        for net in (first, second):
+            if net.lower() not in loads:
+                raise ValueError("net %s is not in the extraction" % net)
+        difference = loads[second.lower()] - loads[first.lower()]
+        lines.append("%s %.2f fF, %s %.2f fF, %+.2f fF (at most %g)" % (first, loads[first.lower()], second, loads[second.lower()], difference, allowed))
+        if abs(difference) > allowed:
+            failed.append((first, second))
+    return lines, failed
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("extraction", help="stage one's extracted netlist")
-    parser.add_argument("--check", metavar="SCHEMATIC", help="stage two's schematic, whose copies must match")
+    parser.add_argument("extraction", help="the channel macro's flat extracted netlist")
     parser.add_argument("--nets", nargs="*", default=[], help="more nets to print")
     arguments = parser.parse_args()
     try:
         with open(arguments.extraction) as extraction:
             loads = net_loads(extraction.read())
-        for net in list(COPIED) + arguments.nets:
+        for net in arguments.nets:
             if net.lower() not in loads:
                 raise ValueError("net %s is not in %s" % (net, arguments.extraction))
             print("%s = %.2f fF" % (net, loads[net.lower()]))
-        failures = []
-        if arguments.check:
-            with open(arguments.check) as schematic:
-                text = schematic.read()
-            for net, allowed in COPIED.items():
-                copy = copied_load(text, net)
-                difference = copy - loads[net.lower()]
-                print("%s: stage two carries %.2f fF, %+.2f fF from the extraction (at most %g)" % (net, copy, difference, allowed))
-                if abs(difference) > allowed:
-                    failures.append(net)
+        lines, failed = compare(loads, PAIRS)
     except (OSError, ValueError) as failure:
         print("extracted_loads: %s" % failure)
         return 2
-    if failures:
-        print("extracted_loads: stage two's copy is stale on %s; copy the extracted load" % ", ".join(failures))
+    for line in lines:
+        print(line)
+    if failed:
+        print("extracted_loads: the stages differ on %s" % ", ".join("%s/%s" % pair for pair in failed))
         return 1
     return 0
 

@@ -1,4 +1,6 @@
-"""Stage one logic"""
+"""Logic rows of both stages"""
+
+from dataclasses import dataclass, field
 
 from devices import contacts_along, gate_pad, grid, tap, via, wire
 
@@ -59,10 +61,44 @@ UPPER_TRACKS = {
 }
 
 # Ports on the channels' edges; VREFH and VREFL leave from the mux's N columns to the bottom edge
-LEFT = {"CLEAR": LOWER, "RANGE": LOWER, "COMP2": LOWER, "CLRI": LOWER, "SPAD": UPPER, "STEER": UPPER, "DONE": UPPER}
-RIGHT = {"VREF": LOWER, "CMP": UPPER, "CLRIB": UPPER, "PULSE1": UPPER, "UN": UPPER}
+LEFT = {"CLEAR": "lower", "RANGE": "lower", "COMP2": "lower", "CLRI": "lower", "SPAD": "upper", "STEER": "upper", "DONE": "upper"}
+RIGHT = {"VREF": "lower", "CMP": "upper", "CLRIB": "upper", "PULSE1": "upper", "UN": "upper"}
 # Crossing nets join their two tracks at the left end
 CROSSING = {"CMP": 0.75, "CLRIB": 1.25}
+
+
+@dataclass(frozen=True)
+class Plan:
+    """The tables of one logic part.
+
+    left and right name the unit, "lower" or "upper", whose channel a port leaves at that edge.
+    crossing gives the column, from the part's left edge, where a net's two tracks are joined.
+    bottom lists nets that leave from a lower N column to the bottom edge, and ties lists gate nets
+    whose P gates are strapped to VDD. frame, from frame(), sets the rows' heights and width,
+    from the plan's own cells when None, and width fixes the part's width with both rows against
+    its right edge.
+    """
+
+    lower: list
+    upper: list
+    lower_tracks: dict
+    upper_tracks: dict
+    left: dict
+    right: dict
+    crossing: dict = field(default_factory=dict)
+    bottom: tuple = ()
+    ties: tuple = ()
+    frame: tuple = None
+    width: float = None
+
+
+STAGE1 = Plan(LOWER, UPPER, LOWER_TRACKS, UPPER_TRACKS, LEFT, RIGHT, CROSSING, bottom=("VREFH", "VREFL"))
+
+
+def frame(plan):
+    """Return the widest P and N devices and the highest track of each unit, lower unit first."""
+    return (max(cell[2] for cell in plan.lower), max(cell[3] for cell in plan.lower), max(plan.lower_tracks.values()),
+            max(cell[2] for cell in plan.upper), max(cell[3] for cell in plan.upper), max(plan.upper_tracks.values()))
 
 
 def place(cells, x):
@@ -79,11 +115,16 @@ def last(strips):
     return max(x + (len(nets) - 1) * SLOT for _, x, _, nets in strips)
 
 
-def rows():
-    """Return both units' strips and the part's width, with the lower unit against the right edge."""
-    upper = place(UPPER, FIRST)
-    width = grid(last(upper) + MARGIN)
-    lower = place(LOWER, grid(width - MARGIN - last(place(LOWER, 0))))
+def rows(plan=STAGE1):
+    """Return both units' strips and the part's width, with the lower unit against the right edge,
+    and the upper unit too when the plan fixes the width."""
+    if plan.width is None:
+        upper = place(plan.upper, FIRST)
+        width = grid(last(upper) + MARGIN)
+    else:
+        width = plan.width
+        upper = place(plan.upper, grid(width - MARGIN - last(place(plan.upper, 0))))
+    lower = place(plan.lower, grid(width - MARGIN - last(place(plan.lower, 0))))
     return lower, upper, width
 
 
@@ -135,42 +176,43 @@ def channel(layout, found, table, bottom, extra):
     return heights
 
 
-def draw(layout, x, y):
-    """Draw the logic from its lower left corner at (x, y); return its box and ports."""
-    lower, upper, width = rows()
+def draw(layout, x, y, plan=STAGE1):
+    """Draw the logic of a plan from its lower left corner at (x, y); return its box and ports."""
+    lower, upper, width = rows(plan)
     right = grid(x + width)
+    lower_p_width, lower_n_width, lower_count, upper_p_width, upper_n_width, upper_count = plan.frame or frame(plan)
 
     # heights from the bottom: rails, channel-side diffusion edges and first tracks
     vss_low = grid(y + EDGE + RAIL / 2)
-    lower_n = grid(vss_low + 0.17 + TAP_GAP + max(cell[3] for cell in LOWER))
+    lower_n = grid(vss_low + 0.17 + TAP_GAP + lower_n_width)
     lower_tracks = grid(lower_n + CLEARANCE)
-    lower_p = grid(lower_tracks + max(LOWER_TRACKS.values()) * PITCH + CLEARANCE)
-    vdd = grid(lower_p + max(cell[2] for cell in LOWER) + TAP_GAP + 0.17)
-    upper_p = grid(vdd + 0.17 + TAP_GAP + max(cell[2] for cell in UPPER))
+    lower_p = grid(lower_tracks + lower_count * PITCH + CLEARANCE)
+    vdd = grid(lower_p + lower_p_width + TAP_GAP + 0.17)
+    upper_p = grid(vdd + 0.17 + TAP_GAP + upper_p_width)
     upper_tracks = grid(upper_p + CLEARANCE)
-    upper_n = grid(upper_tracks + max(UPPER_TRACKS.values()) * PITCH + CLEARANCE)
-    vss_high = grid(upper_n + max(cell[3] for cell in UPPER) + TAP_GAP + 0.17)
+    upper_n = grid(upper_tracks + upper_count * PITCH + CLEARANCE)
+    vss_high = grid(upper_n + upper_n_width + TAP_GAP + 0.17)
     top = grid(vss_high + RAIL / 2 + EDGE)
 
-    # units: cells, strips, P and N channel-side edges, P row's channel side, VSS rail, tracks
+    # units: name, strips, P and N channel-side edges, P row's channel side, VSS rail, tracks
     units = [
-        (LOWER, lower, lower_p, lower_n, -1, vss_low, LOWER_TRACKS, lower_tracks),
-        (UPPER, upper, upper_p, upper_n, 1, vss_high, UPPER_TRACKS, upper_tracks),
+        ("lower", lower, lower_p, lower_n, -1, vss_low, plan.lower_tracks, lower_tracks),
+        ("upper", upper, upper_p, upper_n, 1, vss_high, plan.upper_tracks, upper_tracks),
     ]
     ports, heights, terminals, p_ends = {}, [], [], []
-    for cells, strips, p_edge, n_edge, side, vss, table, bottom in units:
+    for unit, strips, p_edge, n_edge, side, vss, table, bottom in units:
         for p_row, edge, row_side, rail in ((True, p_edge, side, vdd), (False, n_edge, -side, vss)):
             row = [(grid(x + left), w, nets) for is_p, left, w, nets in strips if is_p == p_row]
             ends = [(left, left + (len(nets) - 1) * SLOT) for left, w, nets in row]
             if p_row:
                 p_ends += ends
 
-            # devices, sources strapped to the rail
+            # devices, sources and tied gates strapped to the rail
             found = []
             for left, w, nets in row:
                 found += strip(layout, left, edge, row_side, w, nets)
             for net, column, height in found:
-                if net in RAILS:
+                if net in RAILS or (p_row and net in plan.ties):
                     wire(layout, "met1", [(column, height), (column, rail)], STRAP)
             terminals.append([terminal for terminal in found if terminal[0] not in RAILS])
 
@@ -179,16 +221,16 @@ def draw(layout, x, y):
             layout.box("psdm" if p_row else "nsdm", ends[0][0] - 0.25, low, ends[-1][1] + 0.25, high)
 
         # channel, with its port pads and the crossing nets' ends
-        edges = {net: grid(x + 0.16) for net, home in LEFT.items() if home is cells}
-        edges.update({net: grid(right - 0.16) for net, home in RIGHT.items() if home is cells})
+        edges = {net: grid(x + 0.16) for net, home in plan.left.items() if home == unit}
+        edges.update({net: grid(right - 0.16) for net, home in plan.right.items() if home == unit})
         extra = {net: {column} for net, column in edges.items()}
-        for net, column in CROSSING.items():
+        for net, column in plan.crossing.items():
             extra.setdefault(net, set()).add(grid(x + column))
         heights.append(channel(layout, terminals[-2] + terminals[-1], table, bottom, extra))
         ports.update({net: (column, heights[-1][net], "met2") for net, column in edges.items()})
 
     # crossing nets
-    for net, column in CROSSING.items():
+    for net, column in plan.crossing.items():
         wire(layout, "met1", [(x + column, heights[0][net]), (x + column, heights[1][net])], 0.2)
 
     # VSS rails, joined at the right end
@@ -198,8 +240,9 @@ def draw(layout, x, y):
     wire(layout, "met1", [(right - 0.75, vss_low), (right - 0.75, vss_high)], 0.3)
 
     # VDD rail on met2 across the crossing nets, and the well
-    vdd_left = x + FIRST - 0.2
-    vdd_right = vdd_left + tap_length(width - FIRST - MARGIN + 0.45)
+    first = min(left for _, left, _, _ in lower + upper)
+    vdd_left = x + first - 0.2
+    vdd_right = vdd_left + tap_length(width - first - MARGIN + 0.45)
     tap(layout, vdd_left, vdd - 0.17, vdd_right - vdd_left, "ntap")
     layout.box("met1", vdd_left, vdd - RAIL / 2, vdd_right, vdd + RAIL / 2)
     layout.box("met2", x + EDGE, vdd - RAIL / 2, right - EDGE, vdd + RAIL / 2)
@@ -209,9 +252,9 @@ def draw(layout, x, y):
     right_well = max([end for _, end in p_ends] + [vdd_right]) + 0.31
     layout.box("nwell", left_well, lower_p - 0.18, right_well, upper_p + 0.18)
 
-    # reference inputs from the mux's N columns down to the bottom edge
+    # bottom-edge nets from their first lower N column down to the edge
     for net, column, height in terminals[1]:
-        if net in ("VREFH", "VREFL"):
+        if net in plan.bottom and net not in ports and height < lower_n:
             via(layout, column, height, "met1", "met2")
             wire(layout, "met2", [(column, height), (column, y + 0.16)], DROP)
             via(layout, column, y + 0.16, "met1", "met2")

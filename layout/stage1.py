@@ -36,10 +36,28 @@ VSS_TAB_X = -2.4
 SIGNAL = 0.2
 SUPPLY = 0.5
 
+# box edges, where the channel joins its nets
+BOTTOM = -2.75
+TOP = 48.4
+PAD = 0.16
 
-def main():
-    layout = Layout("stage1")
+# left-margin tracks: x, and whether each runs to the bottom and to the top edge
+MARGIN_TRACKS = {
+    "RANGE": (-0.9, True, True),
+    "SPAD": (-1.4, True, False),
+    "CLEAR": (-1.9, True, False),
+    "STEER": (-2.9, False, True),
+    "CLRI": (-3.4, False, True),
+    "COMP2": (-3.9, False, True),
+}
+# where the tracks pass under the logic's VDD wire on met2
+HOP = (14.3, 15.86)
+VBN_X = 61.8
 
+
+def draw(layout):
+    """Draw stage one into the layout's top cell; return its ports as {net: (x, y, layer)}, with
+    the pads that the channel joins on the box's bottom and top edges."""
     # parts
     parts = {
         "logic": logic.draw(layout, *LOGIC_AT)["ports"],
@@ -108,15 +126,82 @@ def main():
     route = VSS_SPINE_X - 1.5
     wire(layout, "met3", [comparator_vbp, (route, comparator_vbp[1]), (route, hold_vbp[1] + 1.0), (hold_vbp[0], hold_vbp[1] + 1.0), hold_vbp], SIGNAL * 2)
 
-    # ports
-    for net in ("SPAD", "CLEAR", "RANGE", "VREFL", "VREFH", "COMP2", "STEER", "CLRI", "DONE"):
-        label(layout, "met2", *at(logic_ports, net), net)
-    label(layout, "met2", *at(comparator_ports, "VBN"), "VBN")
-    label(layout, "met2", *at(hold_ports, "VBPC"), "VBPC")
-    label(layout, "met2", *hold_vbp, "VBP")
-    label(layout, "met1", *comparator_vdd, "VDD")
-    label(layout, "met1", *hold_vss, "VSS")
-    label(layout, "met4", TRUNK_X, 22.0, "HOLD")
+    # supply spines up to the top edge, for the channel's stripes
+    wire(layout, "met3", [(VSS_SPINE_X, hold_vss[1]), (VSS_SPINE_X, TOP - SUPPLY / 2)], SUPPLY)
+    wire(layout, "met3", [(VDD_SPINE_X, hold_vdd[1]), (VDD_SPINE_X, TOP - SUPPLY / 2)], SUPPLY)
+
+    # edge pads for the channel, then the label points
+    ports = edges(layout, logic_ports, comparator_ports, hold_ports)
+    ports.update({
+        "DONE": (*at(logic_ports, "DONE"), "met2"),
+        "VDD": (*comparator_vdd, "met1"),
+        "VSS": (*hold_vss, "met1"),
+        "HOLD": (TRUNK_X, 22.0, "met4"),
+    })
+    return ports
+
+
+def edges(layout, logic_ports, comparator_ports, hold_ports):
+    """Bring the channel's nets to met2 pads on the box's edges; return them as ports, the bottom
+    edge's as NET@bottom and the top edge's as NET@top, and each net's own name on one of them."""
+    ports = {}
+
+    def pad(net, x, y):
+        layout.square("met2", x, y, 0.32)
+        edge = "bottom" if y < 0 else "top"
+        ports["%s@%s" % (net, edge)] = (x, y, "met2")
+        ports.setdefault(net, (x, y, "met2"))
+
+    # logic ports to their left-margin tracks, on met1 stubs that pass under the other tracks
+    for net, (x, low, high) in MARGIN_TRACKS.items():
+        port_x, port_y = logic_ports[net][0], logic_ports[net][1]
+        via(layout, port_x, port_y, "met1", "met2")
+        wire(layout, "met1", [(port_x, port_y), (x, port_y)], SIGNAL)
+        via(layout, x, port_y, "met1", "met2")
+        start = BOTTOM + PAD if low else port_y
+        end = TOP - PAD if high else port_y
+        track(layout, x, start, end)
+        if low:
+            pad(net, x, BOTTOM + PAD)
+        if high:
+            pad(net, x, TOP - PAD)
+
+    # thresholds straight down under the plate
+    for net in ("VREFL", "VREFH"):
+        x, y = logic_ports[net][0], logic_ports[net][1]
+        wire(layout, "met2", [(x, y), (x, BOTTOM + PAD)], SIGNAL)
+        pad(net, x, BOTTOM + PAD)
+
+    # VBN up the right margin, VBP and VBPC straight up from the hold part
+    vbn = comparator_ports["VBN"]
+    wire(layout, "met2", [(vbn[0], vbn[1]), (VBN_X, vbn[1]), (VBN_X, TOP - PAD)], SIGNAL)
+    pad("VBN", VBN_X, TOP - PAD)
+    for net in ("VBP", "VBPC"):
+        x, y = hold_ports[net][0], hold_ports[net][1]
+        wire(layout, "met2", [(x, y), (x, TOP - PAD)], SIGNAL)
+        pad(net, x, TOP - PAD)
+    return ports
+
+
+def track(layout, x, start, end):
+    """Run a met2 track up the left margin, hopping under VDD's met2 wire on met1."""
+    low, high = min(start, end), max(start, end)
+    if low < HOP[0] < high:
+        wire(layout, "met2", [(x, low), (x, HOP[0])], SIGNAL)
+        via(layout, x, HOP[0], "met1", "met2")
+        wire(layout, "met1", [(x, HOP[0]), (x, HOP[1])], SIGNAL)
+        via(layout, x, HOP[1], "met1", "met2")
+        wire(layout, "met2", [(x, HOP[1]), (x, high)], SIGNAL)
+    else:
+        wire(layout, "met2", [(x, low), (x, high)], SIGNAL)
+
+
+def main():
+    layout = Layout("stage1")
+    ports = draw(layout)
+    for net in ("SPAD", "CLEAR", "RANGE", "VREFL", "VREFH", "COMP2", "STEER", "CLRI", "DONE", "VBN", "VBPC", "VBP", "VDD", "VSS", "HOLD"):
+        x, y, layer = ports[net]
+        label(layout, layer, x, y, net)
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     layout.write(GDS)

@@ -9,7 +9,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "layout"))
 
-from extracted_loads import copied_load, farads, net_loads  # noqa: E402
+from extracted_loads import compare, farads, net_loads  # noqa: E402
 
 EXTRACTION = """* stage1, extracted by Magic
 .subckt stage1 VDD VSS HOLD
@@ -47,26 +47,45 @@ def test_garbled_values_fail():
         net_loads("* no capacitors\n")
 
 
-def test_copied_load_reads_one_capacitor():
-    assert copied_load("CWH HOLD VSS 11.0f\nCWR VREF VSS 10f\n", "HOLD") == pytest.approx(11.0)
+PAIRED = """* counter, extracted by Magic
+.subckt counter VDD VSS HOLD1 HOLD2
+C0 HOLD1 VSS 10f
+C1 HOLD2 VSS %s
+C2 xs1_cmp HOLD1 1f
+.ends counter
+"""
+
+
+def test_compare_passes_within_the_bound_and_fails_beyond_both_ways():
+    pairs = [("HOLD1", "HOLD2", 8.0)]
+    assert compare(net_loads(PAIRED % "18f"), pairs)[1] == []
+    assert compare(net_loads(PAIRED % "4f"), pairs)[1] == []
+    assert compare(net_loads(PAIRED % "19.5f"), pairs)[1] == [("HOLD1", "HOLD2")]
+    assert compare(net_loads(PAIRED % "2.5f"), pairs)[1] == [("HOLD1", "HOLD2")]
+
+
+def test_compare_reports_the_difference_with_its_sign():
+    lines, _ = compare(net_loads(PAIRED % "12f"), [("HOLD1", "HOLD2", 8.0)])
+    assert "HOLD1 11.00 fF, HOLD2 12.00 fF, +1.00 fF" in lines[0]
+    lines, _ = compare(net_loads(PAIRED % "12f"), [("HOLD2", "HOLD1", 8.0)])
+    assert "-1.00 fF" in lines[0]
+
+
+def test_compare_fails_on_a_missing_net():
     with pytest.raises(ValueError):
-        copied_load("CWR VREF VSS 10f\n", "HOLD")
+        compare(net_loads(PAIRED % "12f"), [("HOLD1", "HOLD3", 8.0)])
 
 
-def run_check(tmp_path, copy):
-    extraction = tmp_path / "stage1.spice"
-    extraction.write_text(EXTRACTION)
-    schematic = tmp_path / "stage2.spice"
-    schematic.write_text("CWH HOLD VSS %s\n" % copy)
-    return subprocess.run([sys.executable, os.path.join(ROOT, "layout", "extracted_loads.py"), str(extraction), "--check", str(schematic)],
+def run_check(tmp_path, value):
+    extraction = tmp_path / "counter.spice"
+    extraction.write_text((PAIRED % value).replace("C2 xs1_cmp HOLD1 1f\n", ""))
+    return subprocess.run([sys.executable, os.path.join(ROOT, "layout", "extracted_loads.py"), str(extraction)],
                           capture_output=True, text=True)
 
 
-def test_check_passes_within_8_ff_and_fails_beyond_both_ways(tmp_path):
-    assert run_check(tmp_path, "17f").returncode == 0
-    assert run_check(tmp_path, "3f").returncode == 0
-    assert run_check(tmp_path, "18.5f").returncode == 1
-    assert run_check(tmp_path, "1.5f").returncode == 1
+def test_command_fails_when_a_twin_net_is_missing(tmp_path):
+    # the test netlist holds only the hold nodes, so the steering pairs are missing
+    assert run_check(tmp_path, "10f").returncode == 2
 
 
 def test_check_fails_on_a_missing_extraction(tmp_path):

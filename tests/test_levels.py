@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from countbench.levels import largest_magnitude, sample, step_levels, trip_margins, trip_point
+from countbench.levels import largest_magnitude, sample, step_difference, step_levels, trip_margins, trip_point
 
 
 def staircase(v0, step, steps):
@@ -77,3 +77,23 @@ def test_sample_interpolates_and_refuses_times_outside_the_run():
         sample(times, values, [2.5])
     with pytest.raises(ValueError):
         sample(times, values[:2], [0.5])
+
+
+def test_step_difference_of_known_steps():
+    assert step_difference(0.025, 0.02509) == pytest.approx(0.36)
+    assert step_difference(0.025, 0.0251) == pytest.approx(0.4)
+
+
+def test_step_difference_is_a_magnitude_either_way():
+    # unequal steps in both orders give the same figure, and a twice-too-large step shows as 100 %
+    assert step_difference(0.025, 0.0249) == pytest.approx(0.4)
+    assert step_difference(0.0249, 0.025) == pytest.approx(100 * 0.0001 / 0.0249)
+    assert step_difference(0.025, 0.05) == pytest.approx(100.0)
+
+
+def test_step_difference_refuses_a_missing_or_bad_step():
+    assert math.isnan(step_difference(math.nan, 0.025))
+    with pytest.raises(ValueError):
+        step_difference(0.0, 0.025)
+    with pytest.raises(ValueError):
+        step_difference(0.025, -0.025)
