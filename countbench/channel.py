@@ -24,7 +24,10 @@ CLEAR_AFTER_RISE = 60e-9
 SETTLED_GAP = 200e-9
 MAX_STEP = 20e-9
 SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)", "v(sp)")
-OPTIONS = ".options klu method=gear trtol=1"
+# abstol 1e-10: at the default 1 pA, the macro's extraction could take about 55 Newton iterations a
+# time point from power-up on, and a frame did not end within an hour; the count, steps and
+# margins of count_low at tt moved by under 0.001 step with it
+OPTIONS = ".options klu method=gear trtol=1 abstol=1e-10"
 
 
 class Train:

@@ -3,9 +3,9 @@ Crossings
 
 The three sign-off corners pair slow transistors with cold, low supply and high passives, and
 fast transistors with hot, high supply and low passives. The specification's ranges also allow
-the crossings below, so each block's shortest bench was run once at each of them, on the drawn
-and extracted stage one, with ``make crossings`` (``signoff run corners/crossings.toml --only
-spec``). The configuration holds the same limits as the channel's rows.
+the crossings below, so each block's shortest bench was run once at each of them with ``make
+crossings`` (``signoff run corners/crossings.toml --only spec``). The configuration holds the
+same limits as the channel's rows.
 
 .. list-table::
    :header-rows: 1
@@ -39,10 +39,14 @@ spec``). The configuration holds the same limits as the channel's rows.
 Results
 -------
 
-Every figure comes from run 2 of ``make crossings`` on 2026-12-21, on the final circuits. Stage
-one is its extraction, and the bias, comparator and current switch blocks are their wire-loaded
-views. Run 1, made before stage two took its extracted latch loads, gave the same figures to
-0.1 % apart from the WE levels of the range bench, which are all under 0.2 mV in both runs.
+Every figure comes from ``signoff run corners/crossings.toml --only spec -v -j 2``, the command
+line of ``make crossings`` with two jobs, run on 2026-12-21 (log ``build/crossings.log``, 346 s).
+The channel's benches, ``reset_leakage``, ``range_change`` and ``channel_frame``, simulate the
+flat extraction of the drawn channel macro (``build/gds/counter.gds``, extracted by Magic with
+its wiring capacitance). The block benches ``bias_headroom`` and ``comparator_block`` simulate the
+bias block's schematic and the wire-loaded views of the comparator and the current switch, as
+before. ``channel_frame`` (``benches/channel_frame.py``) replaces the stage-one cycle of the
+earlier record, which ran on stage one's extraction alone.
 
 .. list-table::
    :header-rows: 1
@@ -115,42 +119,56 @@ views. Run 1, made before stage two took its extracted latch loads, gave the sam
      - 493.8
    * - ``reset_leakage`` stage one at 0.575 V (pA)
      - -80 to 80
-     - -0.20
+     - -0.19
      - 7.52
-     - -0.20
-     - 7.47
+     - -0.19
+     - 7.48
    * - ``reset_leakage`` stage two at 0.575 V (pA)
      - -80 to 80
-     - -0.22
-     - 17.6
-     - -0.22
-     - 17.5
+     - -0.19
+     - 7.52
+     - -0.19
+     - 7.48
    * - ``range_change`` highest WE before CLEAR (mV)
      - at most 200
-     - 0.04
-     - 0.09
-     - 0.04
-     - 0.14
+     - 0.002
+     - 0.05
+     - 0.002
+     - 0.08
    * - ``range_change`` held level after 15 steps (mV)
      - 300 to 500
      - 340
      - 424
-     - 427
+     - 428
      - 339
-   * - ``stage1_cycle`` pulses to the second Done
-     - 23
-     - 23
-     - 23
-     - 23
-     - 23
+   * - ``channel_frame`` pulses from CLEAR to WE, 20 Mcps
+     - 144
+     - 144
+     - 144
+     - 144
+     - 144
 
-Every block works at every crossing and every row is met. The comparator is slowest at the slow
-crossings, where it decides at 1.25 mV of overdrive in 35.7 ns against 40 ns. The cascode's
-headroom is smallest fast and hot at 1.62 V (71 mV), where the cascode's threshold is lowest.
+Every block works at every crossing and all 17 rows are met. The comparator is slowest at the
+slow crossings, where it decides at 1.25 mV of overdrive in 35.7 ns against 40 ns. The
+cascode's headroom is smallest fast and hot at 1.62 V (71 mV), where the cascode's threshold is
+lowest. The one-step rows of ``reset_leakage`` (HOLD at 0.025 V) read -0.050 to 1.14 pA for
+stage one and -0.043 to 1.14 pA for stage two.
 
-The range bench also counts the untrimmed stage two's steps to WE after the CLEAR. In run 1
-that count read 13, 11, 11 and 13 steps at the four crossings. The bench runs at 5.0 uA without a trim, so
-its step is 25 mV at the typical corner only, and the count follows the untrimmed step
-elsewhere. The channel's configuration holds that row at the typical corner alone, and the
-crossings configuration leaves it out. The trimmed counts of stage one (``stage1_cycle``) are
-exact at every crossing.
+``channel_frame`` trims IBIAS at 1.8 V and 27 C of each crossing's process and passives, to
+5.534 uA at slow_cold, 4.394 uA at fast_hot_low_supply, 4.385 uA at slow_passives_low and
+5.548 uA at fast_passives_high, so the trim follows the hold capacitor more than the process.
+It then counts exactly 144 at every crossing on the whole macro.
+
+Stage two's leakage at the fast crossings fell from 17.6 and 17.5 pA in the earlier record to
+7.52 and 7.48 pA, the same as stage one's. Stage two is now its extraction, whose reset switch
+and HOLD-leg cascode are drawn as two fingers around HOLD, and that drain carries about half the
+junction area and perimeter of the schematic's single finger. The block benches and the range
+bench moved by less than 0.05 step or its equivalent. The highest WE before CLEAR fell from 0.04
+to 0.14 mV to 0.002 to 0.08 mV, and all of these are far below the 200 mV limit.
+
+The range bench also counts the untrimmed stage two's steps to WE after the CLEAR. That count
+read 13, 11, 11 and 13 steps at the four crossings, as in the earlier record. The bench runs at
+5.0 uA without a trim, so its step is 25 mV at the typical corner only, and the count follows
+the untrimmed step elsewhere. The channel's configuration holds that row at the typical corner
+alone, and the crossings configuration leaves it out. The trimmed count of the whole channel
+(``channel_frame``) is exact at every crossing.

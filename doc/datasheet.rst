@@ -68,6 +68,86 @@ Pins
      - observation only
      - Stage one's Done and both hold nodes, for testbenches. Leave them unloaded in use.
 
+Layout
+------
+
+.. figure:: channel_layout.png
+
+   The channel macro as drawn by ``layout/channel.py``, drawn from its GDS by ``make picture``:
+   stage one at the top, mirrored, the bias block in the middle and stage two at the bottom.
+
+The channel is one drawn macro, ``counter``, placed side by side once per pixel. It is 70.50 um
+wide, which is the sensor's pitch, and 138.41 um tall, and it covers 9757.6 um2
+(``counter.area_um2`` of ``signoff run signoff/channel.toml``). The column is mirror-symmetric
+about the bias block, so both main mirror devices sit next to the bias reference. Positions below
+are measured from the macro's lower left corner, along the edge for an edge pin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 26 36
+
+   * - Pin
+     - Edge
+     - Layer
+     - Track
+   * - VDD
+     - top and bottom
+     - met5, 1.6 um stripe
+     - x 69.00 um, full height
+   * - VSS
+     - top and bottom
+     - met5, 1.6 um stripe
+     - x 64.70 um, full height
+   * - SPAD
+     - top
+     - met2
+     - x 3.60 um
+   * - WE
+     - bottom
+     - met2
+     - x 23.30 um
+   * - IBIAS
+     - bottom
+     - met4
+     - x 0.60 um
+   * - CLEAR
+     - left and right
+     - met3
+     - y 137.41 um
+   * - RANGE
+     - left and right
+     - met3
+     - y 136.60 um
+   * - VREF1L
+     - left and right
+     - met3
+     - y 135.81 um
+   * - VREF1H
+     - left and right
+     - met3
+     - y 135.00 um
+   * - VREF2H
+     - left and right
+     - met3
+     - y 1.80 um
+   * - VREF2L
+     - left and right
+     - met3
+     - y 1.00 um
+   * - DONE1, HOLD1, HOLD2
+     - inside, labelled only
+     - met2, met4, met4
+     - observation nets; leave them unconnected
+
+CLEAR, RANGE and the four VREF pins are buses that run on one track from the left edge to the
+right edge, so neighbouring macros join them by abutment. VDD and VSS stop short of the left and
+right edges. Each channel must take its supply from the sensor's rails at the ends of its own
+stripes, never through its neighbours. The LEF abstract is written by Magic from the GDS (``make
+lef``). Two macros at the pitch, with their buses joined, pass DRC and LVS as the cell
+``counter_pair`` of ``signoff/channel.toml``. The pitch misses the aim of 40 um, because both
+stages keep stage one's floor plan, with the MIM beside the comparator and the hold-node
+switches.
+
 Function
 --------
 
@@ -198,6 +278,12 @@ Electrical
    * - Supply voltage
      - 1.62 to 1.98 V
      - Counts unchanged at both ends at tt
+   * - Supply connection
+     - Each channel from the rails at its own stripes' ends, never chained through neighbours
+     - The two-channel cell's LVS, whose supplies join only outside the cell
+   * - VREF sources' ground against each channel's VSS
+     - Within 1.25 mV (0.05 step), either sign
+     - VREF_GROUND_COUNTS
    * - Supply current at 1 Mcps, IBIAS included
      - 82.2 uA at tt
      - ``supply``, tt only

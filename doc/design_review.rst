@@ -253,3 +253,43 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - minor
      - Removed; ``build/`` stays ignored.
      - ``git ls-files build`` lists nothing.
+
+Review of the channel macro
+---------------------------
+
+The plan for drawing the whole channel as one macro and for its light range was reviewed in the
+same way. The two cases below bear on the macro and are built. The cases of the light range (R27
+to R29 and R31) belong to work not yet done, and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R26
+     - 128 channels whose VDD and VSS are chained through abutment lift the middle channel's VSS
+       by about 59 mV, and the thresholds, referred to the VREF sources' ground, move by 2.4
+       steps against a stage that resets to its local VSS.
+     - fatal
+     - VDD and VSS are full-height met5 stripes, pinned at the top and bottom edges only, so each
+       channel takes its supply from the sensor's rails at its own stripes' ends. The datasheet
+       bounds the VREF sources' ground at 1.25 mV from each channel's VSS.
+     - DRC and LVS of the two-channel cell in ``signoff/channel.toml``, in which the two channels'
+       supplies join only through the rails outside the cell (``joined``); the LEF's pins; the
+       counts of ``make vref-ground`` in ``doc/vref_ground.rst``.
+   * - R30
+     - Stacking the comparator over the hold-node switches for a 40 um pitch makes STEER run about
+       70 um further than PULSE1, near 0.35 % of pulse width, and only HOLD was to be compared
+       between the two stages' layouts.
+     - serious
+     - STEER ends at a copy of PULSE1's gate placed next to stage two's driver, whose output takes
+       PULSE1's route. ``make loads`` compares HOLD and the pairs of R21 in the macro's
+       extraction, and the project row ``step_match`` holds the two measured steps within 0.4 %
+       at every corner. The macro keeps stage one's floor plan, so its pitch is 70.5 um.
+     - ``make loads`` on the macro: HOLD 11.03 and 11.03 fF, DN 2.30 and 2.30 fF, CHARGE 3.12
+       and 3.12 fF, CHARGEB 2.59 and 2.59 fF, PULSE1 8.02 and PULSE2 7.99 fF. ``step_match``:
+       see Results in the datasheet.

@@ -76,30 +76,71 @@ figures, noise and every row with its source and run.
 
 ## Layout
 
-![Stage one, drawn](doc/stage1_layout.png)
+![The channel macro, drawn](doc/channel_layout.png)
 
-Stage one is drawn by `layout/stage1.py`, a klayout.db script that `make layout` runs to write
-`build/gds/stage1.gds`. The GDS is never committed, and CI builds it before the sign-off. The
-picture comes from that GDS through `make picture` (`layout/picture.py`). Stage one covers
-3514.9 um2 (`stage1.area_um2` of `signoff run signoff/stage1.toml`), with 380 fF of extracted
-wiring.
+The channel is delivered as one drawn macro, `counter`, which a line sensor places side by side,
+once per pixel. `layout/channel.py` places the three drawn blocks in one column and writes
+`build/gds/counter.gds`: stage one at the top, mirrored, the bias block in the middle, and stage
+two at the bottom as drawn. The column is mirror-symmetric about the bias block, so both main
+mirror devices sit next to the bias reference and VBP, VBPC and VBN stay short. The GDS is never
+committed, and CI builds it before the sign-off. The picture comes from that GDS through
+`make picture` (`layout/picture.py`).
 
-The 31.2 um MIM lies over the logic, which uses li to metal 2 only, and its metal 3 bottom plate
-on VSS screens the logic from HOLD. The comparator and, above it, the current switch, the reset
-switch and their drivers stand along the plate's right edge. HOLD leaves the top plate through a
-via3 array and runs on metal 4 to the comparator's input pair, the HOLD-leg cascode and the
-reset switch. Where the logic's PULSE1, CLRIB and UN wires pass under that run, a VSS strip of
-metal 3 lies between. VDD comes round the bottom on metal 3, and the plate carries VSS.
+| Figure | Value | Source |
+|---|---|---|
+| Pitch (macro width) | 70.50 um | `layout/channel.py`, the LEF's SIZE |
+| Height | 138.41 um | `layout/channel.py`, the LEF's SIZE |
+| Area | 9757.6 um2 | `counter.area_um2` of `signoff run signoff/channel.toml` |
+
+The pitch misses the aim of 40 um. Both stages keep stage one's floor plan, with the 31.2 um
+MIM beside the comparator and the hold-node switches, because the narrower reassembly, with the
+comparator stacked over the hold-node switches, was not drawn in this round. The pitch stands as
+an open item in `signoff/pending`.
+
+Pins. Positions are measured from the macro's lower left corner, along the edge for an edge pin
+(`python3 layout/pins.py` prints them from the GDS). Each bus is one track from the left edge to
+the right edge, so neighbours join it by abutment. VDD and VSS are full-height stripes on the top
+metal, pinned at the top and bottom edges. They stop short of the left and right edges, so each
+channel takes its supply from the sensor's rails at the ends of its own stripes and no current
+passes through a neighbour.
+
+| Pin | Edge | Layer | Track (um) |
+|---|---|---|---|
+| VDD | top and bottom | met5, 1.6 um stripe | x 69.00 |
+| VSS | top and bottom | met5, 1.6 um stripe | x 64.70 |
+| SPAD | top | met2 | x 3.60 |
+| WE | bottom | met2 | x 23.30 |
+| IBIAS | bottom | met4 | x 0.60 |
+| CLEAR | left and right | met3 | y 137.41 |
+| RANGE | left and right | met3 | y 136.60 |
+| VREF1L | left and right | met3 | y 135.81 |
+| VREF1H | left and right | met3 | y 135.00 |
+| VREF2H | left and right | met3 | y 1.80 |
+| VREF2L | left and right | met3 | y 1.00 |
+| DONE1 | inside, labelled only | met2 | (5.46, 112.14) |
+| HOLD1 | inside, labelled only | met4 | (38.75, 108.66) |
+| HOLD2 | inside, labelled only | met4 | (38.75, 29.75) |
+
+DONE1, HOLD1 and HOLD2 are observation nets for testbenches. Leave them unconnected in use.
+Magic writes the macro's LEF from the GDS (`make lef`, `layout/lef.tcl`), and signoff's lef group
+checks it. `layout/pair.py` places two macros at the pitch with their buses joined
+(`build/gds/counter_pair.gds`, schematic `cells/counter_pair.spice`), and that cell passes DRC
+and LVS in `signoff/channel.toml`.
 
 | Part | Module | Drawn as |
 |---|---|---|
+| Stage one | `layout/stage1.py` | The MIM over the logic, the comparator and the hold-node switches along its right edge, HOLD on a short met4 run |
+| Stage two | `layout/stage2.py` | Stage one's floor plan, parts, HOLD run and shields, with its own logic rows; STEER ends at a copy of PULSE1's gate, whose output takes PULSE1's route |
+| Bias block | `layout/bias.py` | The reference device drawn as the stages' main mirror devices (two 12/12 fingers, gate above, the same surroundings), replica switch and cascode, decoupling, poly straps |
 | Comparator | `layout/comparator.py` | Input pair in one strip of fingers A A B B B B A A with a shorted dummy at each end; diode loads, gain-stage mirrors and PMOS mirror as ABBA pairs |
 | Hold-node switches | `layout/hold.py` | Mirror device of two 12/12 fingers, steering pair sharing node D, cascodes in the order D H H D, reset switch of two fingers around HOLD, steering and reset drivers |
-| Logic | `layout/logic.py` | Two rows of gates facing a channel of metal 2 tracks, one track a net, with the threshold mux at the edge next to the comparator |
-| Devices | `layout/devices.py` | MOS, finger row, tap, via stack, wire, label and MIM |
+| Logic | `layout/logic.py` | Two rows of gates facing a channel of metal 2 tracks, one track a net, from a plan of cells and tracks for each stage |
+| Devices | `layout/devices.py` | MOS, finger row, tap, via stack, wire, label, MIM and poly resistor |
 
-`signoff extract signoff/stage1.toml stage1` writes the extraction that every bench of the
-channel simulates, and `make loads` checks that stage two still carries its HOLD load.
+The buses run in bands above stage one and below stage two. `make loads` reads the macro's
+extraction and compares the two stages' twin nets: HOLD (within 8 fF), and DN, CHARGE, CHARGEB
+and PULSE1 against PULSE2 (within 2 fF each). The extraction shows no capacitance at all from any
+bus to HOLD1 or HOLD2 (Magic, coupling threshold 0), against the bound of 0.28 fF.
 
 ## Getting started
 
@@ -112,11 +153,12 @@ Verilog 13 (`iverilog`, `vvp`) for the model. The figures need matplotlib.
 | Command | What it runs |
 |---|---|
 | `make` | The low-range count at the typical corner (`signoff sim ... count_low --corner tt`) |
-| `make layout` | `layout/stage1.py`, which writes `build/gds/stage1.gds` |
-| `make extract` | `signoff extract signoff/stage1.toml stage1`, stage one's extraction |
-| `make loads` | Checks that stage two carries stage one's extracted HOLD load within 8 fF |
-| `make picture` | `doc/stage1_layout.png` from the GDS (`layout/picture.py`) |
-| `make test` | The unit tests, `make model`, `make loads`, then `signoff run` on both configurations |
+| `make layout` | `layout/stage1.py`, `stage2.py`, `bias.py`, `channel.py` and `pair.py`, which write the blocks, the macro and the two-channel cell under `build/gds/` |
+| `make lef` | `layout/lef.tcl` in Magic, which writes `build/lef/counter.lef` from the macro's GDS |
+| `make extract` | `signoff extract signoff/channel.toml counter`, the macro's flat extraction |
+| `make loads` | Compares the two stages' twin nets in the macro's extraction |
+| `make picture` | `doc/stage1_layout.png` and `doc/channel_layout.png` from the GDS (`layout/picture.py`) |
+| `make test` | The unit tests, `make model`, `make loads`, then `signoff run` on the five configurations side by side |
 | `make slow`, `make fast` | Both count benches at ss_cold or ff_hot |
 | `make crossings` | Each block's shortest bench at the crossings of the specification's ranges |
 | `make random` | Seeded random-arrival frames at 20 Mcps, tt and ss_cold |
@@ -126,10 +168,11 @@ Verilog 13 (`iverilog`, `vvp`) for the model. The figures need matplotlib.
 | `make records` | The model's records: rate, hold time at ff_hot, and the random frames seed by seed |
 | `make figure-data`, `make figures` | The datasheet's figure runs, then the PNG files under `doc/` |
 | `make straddle` | A SPAD pulse held across CLEAR's fall, then a low-range frame, at tt |
+| `make vref-ground` | 20 Mcps frames in both ranges at tt with the VREF sources' ground 1.25 mV below and above the channel's VSS |
 | `make pending` | The open items |
 
 `.ci/run` installs the Python packages and calls `make test`. The targets from `make crossings`
-to `make straddle`, except `make model`, run outside CI, and their results are kept in `doc/`.
+to `make vref-ground`, except `make model`, run outside CI, and their results are kept in `doc/`.
 
 ## Blocks
 
@@ -143,7 +186,8 @@ to `make straddle`, except `make model`, run outside CI, and their results are k
 | `cells/reset_driver.spice` | NAND of a reset request and CLRIB, and the reset switch's gate driver | VDD VSS RESET CLRIB RSG |
 | `cells/stage1.spice` | SPAD and CLEAR buffers, Done latch, internal clear, steering gates, C_H, reset switch, and one each of the cells above | VDD VSS VBP VBPC VBN SPAD CLEAR RANGE VREFL VREFH COMP2 STEER CLRI DONE HOLD |
 | `cells/stage2.spice` | C_H, reset switch, WE latch and driver, and one each of the cells above | VDD VSS VBP VBPC VBN STEER CLRI RANGE VREFL VREFH COMP WE HOLD |
-| `cells/counter.spice` | Wiring of the three blocks | VDD VSS IBIAS SPAD CLEAR RANGE VREF1L VREF1H VREF2L VREF2H WE DONE1 HOLD1 HOLD2 |
+| `cells/counter.spice` | Wiring of the three blocks, drawn as the macro | VDD VSS IBIAS SPAD CLEAR RANGE VREF1L VREF1H VREF2L VREF2H WE DONE1 HOLD1 HOLD2 |
+| `cells/counter_pair.spice` | Two channels side by side, their buses joined | VDD VSS, each channel's IBIAS SPAD WE DONE1 HOLD1 HOLD2, the buses |
 
 Both stages instance the same RANGE latch and mux, steering driver and reset driver, so one
 design and one load serve both. Stage one ties the steering driver's enable to VDD and stage
@@ -151,11 +195,16 @@ two ties it to WE's complement, so WE stops stage two's steps. Stage two ties th
 high, so only CLRI resets it. A change of RANGE takes effect at the next CLEAR. The internal
 clear holds until both comparators read low.
 
-The drawn cells carry no wire loads, since LVS refuses ideal elements. Stage two and the block
-benches simulate views under `cells/loaded/`, which `cells/loads.py` writes from the drawn
-cells' own device lines with a capacitor on every inner net, each taken from stage one's
-extraction. Stage two copies stage one's extracted HOLD, VREF, CHARGE, CHARGEB and RSG loads,
-and carries an 8 fF estimate on STEER, the wire between the stages.
+Stage two's STEER input ends at a copy of the gate that feeds stage one's steering driver (the
+PULSE1 NAND and its inverter, the second input tied high), placed where stage one has it. The
+long STEER wire from stage one then loads that gate's input, and both steering drivers see the
+same gate and the same wire.
+
+Every block is drawn, so none carries an estimated wire load, and every bench of the channel
+simulates the macro's extraction. The block benches (`comparator_block`, `bias_headroom` and the
+model's block decks) simulate the bias schematic and views under `cells/loaded/`, which
+`cells/loads.py` writes from the drawn cells' own device lines with a capacitor on every inner
+net, each taken from stage one's extraction.
 
 ## Benches
 
@@ -164,7 +213,7 @@ and carries an 8 fF estimate on STEER, the wire between the stages.
 | `count_low` | `benches/count.py low` | trim, then frame A at 5 Mcps, frame B 2 ns after a 10 ns CLEAR that follows A's WE, frame C at 20 Mcps and, at tt and 1.8 V, frame D at 40 Mcps |
 | `count_high` | `benches/count.py high` | trim, then one frame at 5 Mcps |
 | `count_high_rate` | `benches/count.py high --rate` | trim, then one frame at 20 Mcps, at tt and ss_cold |
-| `trip` | deck, 30 mismatch samples | trip point of each stage in its own steps, and the threshold each comparator saw |
+| `trip` | deck, 30 mismatch samples | trip point of each stage in its own steps, and the threshold each comparator saw; stage two is filled through the channel's own SPAD path, with stage one's threshold below V0 so that every pulse is steered |
 | `droop` | deck | droop of each stage over 200 us at the high-range top and at one step |
 | `supply` | deck | supply current at 1 Mcps |
 | `comparator_block` | deck | decision, recovery, tail current and headroom |
@@ -173,6 +222,10 @@ and carries an 8 fF estimate on STEER, the wire between the stages.
 | `range_change` | deck | WE while RANGE changes before CLEAR, and the count after it |
 | `model` | `benches/model.py` | trim, the model's block benches, the model's trip points in Icarus and each stage's trip on transistors, at every corner; the rows judge tt |
 | `stage1_cycle` | `benches/stage1_cycle.py`, stage one's configuration | trim, then the SPAD pulses from CLEAR to stage one's second Done at 20 Mcps |
+| `stage2_cycle` | `benches/stage2_cycle.py`, stage two's configuration | trim, then the steered pulses from CLEAR to WE at 20 Mcps |
+| `bias_headroom` | deck, the bias block's configuration | the same deck on the extracted bias block |
+| `channel_frame` | `benches/channel_frame.py`, the macro's configuration | trim, then the SPAD pulses from CLEAR to WE at 20 Mcps, low range |
+| `vref_ground_low`, `vref_ground_high` | `benches/vref_ground.py`, outside CI | trim, then a 20 Mcps frame with the VREF sources' ground 1.25 mV below and above VSS |
 | `random_frames` | `benches/random_frames.py`, outside CI | trim, then ten seeded Poisson frames at 20 Mcps |
 | `step_settings` | `benches/step_settings.py`, outside CI | 40 pulses at 20 Mcps under each time-step setting |
 | `staircase`, `droop`, `comparator_noise` | `corners/figures.toml`, outside CI | the datasheet's staircase and droop data, and the comparator's input noise |
@@ -209,10 +262,10 @@ the latch and gates on the channel (`benches/model_gates.sp`), which also give t
 lag in the stage over the comparator alone. `model/parameters_tt.sv` is that
 package at tt, written by the bench and committed. The bench then finds each stage's trip point
 in the model in Icarus (`model/trip_search.sv`) and on transistors by the same route, which uses
-none of the parameters: it lowers VREF1L (stage one) or VREF2L (stage two, fed through a copy of
-stage one's SPAD buffer and STEER gate) in a bisection until Done or WE first rises within the tripping pulse's
-count, and divides the threshold's distance by the staircase's own step. It prints the difference
-of the two as a magnitude.
+none of the parameters: on the macro's extraction it lowers VREF1L (stage one) or VREF2L (stage
+two, with VREF1L held 50 mV below V0 so that every SPAD pulse is steered into it) in a bisection
+until Done or WE first rises within the tripping pulse's count, and divides the threshold's
+distance by the staircase's own step. It prints the difference of the two as a magnitude.
 
 `model/counter_tb.sv` (`make model`) checks that the model counts 144 and 576 from CLEAR at 5
 and 20 Mcps, and fails on any unknown output after CLEAR. The model's records, count error
