@@ -8,7 +8,7 @@ GDS := build/gds/counter.gds
 EXTRACTED := build/extracted/counter.spice
 
 # configurations of the sign-off, the longest first, and the cores each may take; counter
-# takes every core, because the other four end within its first third
+# takes every core, because the other four need about a tenth of its CPU time
 CONFIGS := counter channel stage2 stage1 bias
 CORES_counter := 8
 CORES_channel := 2

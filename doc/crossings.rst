@@ -40,13 +40,15 @@ Results
 -------
 
 Every figure comes from ``signoff run corners/crossings.toml --only spec -v -j 2``, the command
-line of ``make crossings`` with two jobs, run on 2026-12-21 (log ``build/crossings.log``, 346 s).
-The channel's benches, ``reset_leakage``, ``range_change`` and ``channel_frame``, simulate the
-flat extraction of the drawn channel macro (``build/gds/counter.gds``, extracted by Magic with
-its wiring capacitance). The block benches ``bias_headroom`` and ``comparator_block`` simulate the
-bias block's schematic and the wire-loaded views of the comparator and the current switch, as
-before. ``channel_frame`` (``benches/channel_frame.py``) replaces the stage-one cycle of the
-earlier record, which ran on stage one's extraction alone.
+line of ``make crossings`` with two jobs, run on 2026-12-21 (log ``build/crossings.log``, 346
+s). The channel's benches, ``reset_leakage``, ``range_change`` and ``channel_frame``, simulate
+the flat extraction of the drawn channel macro (``build/gds/counter.gds``, extracted by Magic
+with its wiring capacitance). The block benches ``bias_headroom`` and ``comparator_block``
+simulate the bias block's schematic and the wire-loaded views of the comparator and the current
+switch, as before. ``channel_frame`` (``benches/channel_frame.py``) replaces the stage-one cycle
+of the earlier record, which ran on stage one's extraction alone. This run was made before the
+count benches took ``abstol=1e-10``, so ``channel_frame`` ran with ``klu method=gear trtol=1``
+at the default abstol of 1 pA.
 
 .. list-table::
    :header-rows: 1
@@ -160,11 +162,16 @@ stage one and -0.043 to 1.14 pA for stage two.
 It then counts exactly 144 at every crossing on the whole macro.
 
 Stage two's leakage at the fast crossings fell from 17.6 and 17.5 pA in the earlier record to
-7.52 and 7.48 pA, the same as stage one's. Stage two is now its extraction, whose reset switch
-and HOLD-leg cascode are drawn as two fingers around HOLD, and that drain carries about half the
-junction area and perimeter of the schematic's single finger. The block benches and the range
-bench moved by less than 0.05 step or its equivalent. The highest WE before CLEAR fell from 0.04
-to 0.14 mV to 0.002 to 0.08 mV, and all of these are far below the 200 mV limit.
+7.52 and 7.48 pA, the same as stage one's. Stage two is now its extraction, in which the reset
+switch (W/L 4/0.18) is drawn as two fingers of 2 um around HOLD, as in stage one, where the
+earlier record simulated the schematic's single 4 um finger. The kit models the two widths with
+different bins, and a lone device at the fast_hot_low_supply crossing with its drain at 0.575 V
+leaks 7.9 pA as two 2 um fingers against 16.9 pA as one 4 um finger with the same junctions.
+
+The bias and comparator figures are those of the earlier record, because those benches still
+simulate the same schematic and wire-loaded views. The held levels of the range bench moved by
+under 1 mV (0.04 step). The highest WE before CLEAR fell from 0.04 to 0.14 mV to 0.002 to
+0.08 mV, and all of these are far below the 200 mV limit.
 
 The range bench also counts the untrimmed stage two's steps to WE after the CLEAR. That count
 read 13, 11, 11 and 13 steps at the four crossings, as in the earlier record. The bench runs at

@@ -207,8 +207,8 @@ Timing
      - 40 Mcps
      - Low range at tt only
    * - Longest frame with an exact count at ff_hot
-     - 3.0 ms (low range), 1.9 ms (high range)
-     - The model's hold record (see Model), periodic pulses at 85 C
+     - 9.1 ms (low range), 5.3 ms (high range)
+     - The model's hold record (see Model), periodic pulses at 85 C, with parameters from the macro's extraction
 
 The benches named here ran in the CI run of 2026-12-21 (see Results). Both stages' steps scale
 with the pulse width, so by hand the count goes roughly as the inverse square of the width. Only
@@ -221,8 +221,9 @@ In use, SPAD pulses arrive at random. The decision window is the time from the f
 that trips stage one to the rise of Done. A pulse that rises inside it charges stage one once
 more, and the frame counts one more. Seeded Poisson frames at a mean 20 Mcps in the low range,
 with a front end that leaves at least 2.5 ns from a fall to the next rise (0.5 ns of fall and
-2 ns low), gave the figures below on the extracted stage one (``make random``, 2026-12-21,
-recorded in ``doc/random_arrivals.rst``).
+2 ns low), gave the figures below on the flat extraction of the drawn channel macro (``make
+random``, ``signoff run corners/random.toml --only spec -v -j 2``, 2026-12-21, recorded in
+``doc/random_arrivals.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -232,11 +233,11 @@ recorded in ``doc/random_arrivals.rst``).
      - Mean count, 10 frames
      - Mean count error
    * - tt
-     - 12.37 to 12.74 ns
-     - 146.6
-     - +2.6
+     - 12.42 to 12.76 ns
+     - 146.7
+     - +2.7
    * - ss_cold
-     - 11.17 to 11.45 ns
+     - 10.96 to 11.20 ns
      - 146.3
      - +2.3
    * - ff_hot
@@ -249,9 +250,9 @@ counts, which is 2.2 at 20 Mcps and 12.5 ns. The bias falls with the rate, becau
 stays fixed while the gaps grow. Periodic pulses at 20 and 40 Mcps leave 40 and 15 ns from each
 fall to the next rise, beyond the window, so they count exactly. The high range has 24 trips of
 stage one in a frame and was not run with random arrivals on transistors. The model's rate
-record (see Model) gives the bias from 1 kcps to 40 Mcps in both ranges: +1.9, +1.6 and +2.4 at
+record (see Model) gives the bias from 1 kcps to 40 Mcps in both ranges: +2.0, +2.0 and +2.4 at
 20 Mcps in the low range at tt, ss_cold and ff_hot over 40 frames of other seeds. On the ten
-seeds above the model counts a mean of 146.4 at tt and 146.3 at ss_cold.
+seeds above the model counts a mean of 146.7 at tt and 146.5 at ss_cold.
 
 Pulse across the fall of CLEAR
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -262,8 +263,8 @@ only, so stage one starts the frame with a partial step, and the frame counts th
 moves it further. With SPAD held high from 20 ns before to 40 ns after a 10 ns CLEAR, stage one
 held 3.91 steps when the pulse ended, and the 10 ns pulses at 20 Mcps that followed counted 140
 to WE at tt (``make straddle``, ``signoff run corners/straddle.toml``, 2026-12-21, on the
-extracted stage one). If you need the first frame exact, hold the SPAD front end off across the
-fall of CLEAR.
+extracted stage one beside the schematic stage two; not run again on the macro). If you need the
+first frame exact, hold the SPAD front end off across the fall of CLEAR.
 
 Electrical
 ----------
@@ -283,22 +284,23 @@ Electrical
      - The two-channel cell's LVS, whose supplies join only outside the cell
    * - VREF sources' ground against each channel's VSS
      - Within 1.25 mV (0.05 step), either sign
-     - VREF_GROUND_COUNTS
+     - 144 and 144 (low range), 576 and 576 (high range) at 20 Mcps, tt, with the ground 1.25 mV
+       below and above VSS (``make vref-ground``, 2026-12-21, ``doc/vref_ground.rst``)
    * - Supply current at 1 Mcps, IBIAS included
-     - 82.2 uA at tt
+     - 82.6 uA at tt
      - ``supply``, tt only
    * - IBIAS trim range
      - 3.5 to 6.5 uA
      - The trim fails outside it
    * - IBIAS after trim
-     - 4.963 uA (tt), 5.565 uA (ss), 4.393 uA (ff)
+     - 4.950 uA (tt), 5.534 uA (ss), 4.394 uA (ff)
      - ``count_low`` at each corner
    * - IBIAS pin voltage at 5 uA
      - 0.667 V (ss, -40 C) to 1.307 V (ff, 85 C)
      - ``bias_headroom``, corners and crossings
    * - Step after trim
-     - 25.00 mV (stage one), 25.09 mV (stage two)
-     - ``count_low`` at tt, 0.36 % apart against a budget of 0.4 %
+     - 25.00 mV (stage one), 25.02 mV (stage two)
+     - ``count_low`` at tt, 0.09 % apart; at most 0.15 % (ff_hot) against 0.4 % (row ``step_match``)
    * - Comparator decision, 1.25 mV overdrive
      - 35.7 ns at worst (ss_cold)
      - ``comparator_block``
@@ -306,7 +308,7 @@ Electrical
      - 5.1 ns at worst
      - ``comparator_block``
    * - Net hold-node leakage at 0.575 V, ff_hot
-     - 17.5 pA at worst
+     - 7.5 pA at worst, each stage
      - ``reset_leakage``
 
 The figures come from the CI run of 2026-12-21 (see Results), and the IBIAS pin range also from
@@ -351,33 +353,18 @@ them.
 Results
 -------
 
-Each locked row of the channel and of stage one is listed below with its result. "Every corner"
-means tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot
-(ff, 1.98 V, 85 C, resistors and capacitors low). Stage one is simulated from its extracted
-layout (Magic, wiring capacitance), and the bias block and stage two from their wire-loaded
-schematics. The runs are the following.
+Each locked row of the channel and of its drawn blocks is listed below with its result. "Every
+corner" means tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and
+ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The channel is simulated from the flat
+extraction of the drawn macro (Magic, wiring capacitance). The block rows simulate each drawn
+block's own extraction, with the others as its fixture. Every figure comes from the clean-clone
+run of ``.ci/run`` on 2026-12-21 (commit 280abc7), which ran ``signoff run`` on
+``signoff/counter.toml``, ``signoff/channel.toml``, ``signoff/stage1.toml``,
+``signoff/stage2.toml`` and ``signoff/bias.toml``, and each ended ``SIGNOFF PASS``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 58 30
-
-   * - Run
-     - Command
-     - Date
-   * - CI
-     - ``signoff run signoff/counter.toml`` and ``signoff run signoff/stage1.toml``, as ``.ci/run``
-       ran them on a clean clone
-     - 2026-12-21
-   * - Trip
-     - ``signoff sim signoff/counter.toml trip --corner tt -j 2``, which gave the CI figures again
-     - 2026-12-21
-   * - Figures
-     - ``signoff run corners/figures.toml --only spec -v -j 2`` (``make figure-data``)
-     - 2026-12-21
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 24 12 10 12 12 8
+   :widths: 22 30 12 10 12 14
 
    * - Row
      - Figure
@@ -385,116 +372,121 @@ schematics. The runs are the following.
      - Result
      - Where
      - Source
-     - Run
    * - ``total_count_low``
      - Total count, low range
      - 129.6 to 158.4
      - 144
      - every corner
-     - extracted layout
-     - CI
+     - extracted channel
    * - ``total_count_high``
      - Total count, high range
      - 518.4 to 633.6
      - 576
      - every corner
-     - extracted layout
-     - CI
+     - extracted channel
    * - ``rate_error_20mcps``
      - Count at 20 Mcps less count at 5 Mcps, low range
      - 0
      - 0
      - every corner
-     - extracted layout
-     - CI
+     - extracted channel
    * - ``count_low_supply``
      - Total count, low range, at 1.62 and 1.98 V
      - 144
      - 144
      - tt
-     - extracted layout
-     - CI
+     - extracted channel
    * - ``count_high_supply``
      - Total count, high range, at 1.62 and 1.98 V
      - 576
      - 576
      - tt
-     - extracted layout
-     - CI
+     - extracted channel
    * - ``count_high_typical``
      - Total count, high range, 1.8 V
      - 576
      - 576
      - tt
-     - extracted layout
-     - CI
+     - extracted channel
    * - ``function_typical``
-     - Total count, low range, 1.8 V
+     - Total count, low range, 1.8 V, exact
      - 144
      - 144
      - tt
-     - extracted layout
-     - CI
+     - extracted channel
    * - ``function_corners``
-     - Count of a frame right after a 10 ns CLEAR less the first frame's
+     - Frame right after a 10 ns CLEAR less the first frame
      - 0
      - 0
      - every corner
-     - extracted layout
-     - CI
+     - extracted channel
    * - ``trip_sigma_stage1``
      - Trip point sigma, stage one, high range, untrimmed
      - at most 0.35 step
-     - 0.186 step
+     - 0.202 step
      - tt, 30 samples
-     - extracted layout
-     - CI, Trip
+     - extracted channel
    * - ``trip_sigma_stage2``
      - Trip point sigma, stage two, high range, untrimmed
      - at most 0.35 step
-     - 0.177 step
+     - 0.202 step
      - tt, 30 samples
-     - schematic
-     - CI, Trip
+     - extracted channel
    * - ``droop_stage1``
      - Held voltage droop over 200 us, stage one
      - at most 0.5 step
-     - 0.020 step
+     - 0.021 step
      - ff_hot
-     - extracted layout
-     - CI, Figures
+     - extracted channel
    * - ``droop_stage2``
      - Held voltage droop over 200 us, stage two
      - at most 0.5 step
-     - 0.061 step
+     - 0.028 step
      - ff_hot
-     - schematic
-     - CI, Figures
+     - extracted channel
    * - ``supply_current``
      - Supply current at 1 Mcps, IBIAS included
      - at most 100 uA
-     - 82.2 uA
+     - 82.6 uA
      - tt
-     - extracted layout
-     - CI
+     - extracted channel
    * - ``lost_count_40mcps`` (stretch)
      - Count at 40 Mcps less count at 5 Mcps, low range
      - 0
      - 0
      - tt
-     - extracted layout
-     - CI
+     - extracted channel
+   * - ``channel_count_20mcps``
+     - SPAD pulses from CLEAR to WE, low range, 20 Mcps, macro's own configuration
+     - 144
+     - 144
+     - every corner
+     - extracted channel
    * - ``stage1_second_done``
      - SPAD pulses from CLEAR to stage one's second Done, low range, 20 Mcps
      - 23
      - 23
      - every corner
-     - extracted layout
-     - CI
+     - extracted stage one
+   * - ``stage2_steps_to_we``
+     - Steered pulses from CLEAR to WE, low range, 20 Mcps
+     - 12
+     - 12
+     - every corner
+     - extracted stage two
+   * - ``bias_switch_headroom``
+     - Main mirror VSD less its saturation voltage, HOLD at 0.65 V, extracted bias block
+     - at least 50 mV
+     - 239 mV
+     - ss_cold
+     - extracted bias block
 
-Stage two's figures come from its schematic, which carries stage one's extracted hold-node,
-threshold and steering loads. ``stage1_second_done`` simulates stage one alone, with the bias
-block and stage two as its fixture. The two model rows are under Model.
+The project rows hold at every corner as well. Stage two's measured step lies within 0.15 % of
+stage one's (``step_match``, limit 0.4 %). Each hold node leaks 7.5 pA net at ff_hot at the
+high-range top (limit 80 pA). The comparator decides in 21.9 ns at 5 mV and in 35.7 ns at 1.25 mV
+of overdrive, recovers in 5.1 ns and has a first stage of 12.4 uA (worst at ss_cold). These
+block benches simulate the comparator's wire-loaded view and the bias schematic. The two model
+rows are under Model.
 
 Model
 -----
@@ -506,9 +498,10 @@ overdrive), each stage's hold node (V0, capacitance and leakage) and the latch a
 Done latch's window around a SPAD edge, the comparator's lag in the stage, the reset's release
 after the steered pulse and CLRI's release after CLEAR). The ``model`` bench compares each
 stage's low-range trip point in the model with the same stage on transistors, found by lowering
-VREF until Done (stage two, WE) first rises within the tripping pulse's count. The figures come
-from ``make model-parameters`` (``signoff run corners/model.toml``) on 2026-12-21, whose tt run
-is the same bench as the CI run's.
+VREF until Done (stage two, WE) first rises within the tripping pulse's count, on the flat
+extraction of the drawn channel macro. The figures at tt come from the CI run (see Results), the
+others from ``make model-parameters`` (``signoff run corners/model.toml --only spec -v -j 2``) on
+2026-12-21, on the same macro.
 
 .. list-table::
    :header-rows: 1
@@ -523,32 +516,36 @@ is the same bench as the CI run's.
    * - ``model_trip_stage1``
      - Model trip point against transistors, stage one, low range
      - at most 0.2 step
-     - 0.022 step
+     - 0.0001 step
      - tt
-     - model against the extracted layout
+     - model against the extracted channel
    * - ``model_trip_stage2``
      - Model trip point against transistors, stage two, low range
      - at most 0.2 step
-     - 0.023 step
+     - 0.017 step
      - tt
-     - model against the schematic
+     - model against the extracted channel
 
-The same figures lie within 0.06 step at ss_cold and ff_hot (``make model-parameters``,
-2026-12-21). The model's records are in ``doc/model_records.rst`` (``make records``, 2026-12-21).
+The same figures are 0.073 and 0.107 step at ss_cold and 0.006 and 0.017 step at ff_hot (``make
+model-parameters``, 2026-12-21). At ss_cold the model's step, from its switch deck on the
+wire-loaded current switch and the bias schematic, is 0.6 % shorter than the macro's staircase,
+so its trips lie late. The model's records are in ``doc/model_records.rst`` (``make records``, 2026-12-21).
 Their main results are these.
 
 - Random arrivals. The count error grows with the mean rate from about 1 Mcps on, because a
   pulse inside the decision window after a stage-one trip is taken by stage one once more. At
-  20 Mcps in the low range the model gives +1.9 counts at tt, +1.6 at ss_cold and +2.4 at
-  ff_hot, with a spread of 1.1 to 1.7. The high range, with twice as many trips of stage one a
+  20 Mcps in the low range the model gives +2.0 counts at tt, +2.0 at ss_cold and +2.4 at
+  ff_hot, with a spread of 1.4 to 1.7. The high range, with twice as many trips of stage one a
   frame, gives about twice that. On the ten transistor frames of ``make random`` at tt and
-  ss_cold, the model counts the same in all 14 frames whose deciding gaps lie at least 1 ns from
-  the measured window, and in 19 of the 20.
+  ss_cold, 18 of the 20 frames count the same in the model. Seed 2010 at ss_cold counts one more
+  in the model, from a pulse that follows stage two's last step by 21.5 ns, which the model's
+  later WE takes; the record's margin test looks at stage-one trips only, so it lists this frame
+  as a miss, and ``make records`` fails on it.
 - Hold time at ff_hot. Stage two holds its level for a whole frame, so its leakage sets the
-  slowest light at 85 C. With periodic pulses the count stays exact for periods up to 20.9 us in
-  the low range (frames of 3.0 ms) and 3.2 us in the high range (1.9 ms). Beyond that stage two
+  slowest light at 85 C. With periodic pulses the count stays exact for periods up to 63.1 us in
+  the low range (frames of 9.1 ms) and 9.1 us in the high range (5.3 ms). Beyond that stage two
   needs one more step and the count gains 12 (24). At tt and ss_cold the model's leakage is a
-  net inflow of 0.1 to 0.2 pA, and frames at a mean 1 kcps end 12 to 48 counts early. No
+  net inflow of 0.05 to 0.15 pA, and high-range frames at a mean 1 kcps end 24 counts early. No
   transistor frame of that length was run.
 
 .. figure:: rate.png
@@ -656,7 +653,8 @@ Figures
 ``doc/figures.py`` draws the figures below from the runs named in each caption. Run ``make
 figure-data`` to repeat the Figures and Trip runs, and then ``make figures`` to redraw. The script
 fails, naming the missing or garbled file, when a run's data is absent, and it draws no figure
-from it.
+from it. The three figures below were drawn from runs on the extracted stage one beside the
+schematic stage two, before the channel was drawn as one macro, and were not drawn again on it.
 
 .. figure:: staircase.png
 

@@ -208,3 +208,30 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
 31. The macro's first DRC found met3 closer than 0.3 um in both gaps beside the bias block,
     where the VBN jog passed the via pads of VBP 0.6 um away. The three bias lines now run
     0.85 um apart in each gap.
+
+32. On the macro's extraction, ngspice at times took about 55 Newton iterations a time point
+    from power-up on, against 4 in the same frame at other times. A trip sample then ran for more
+    than 10 minutes, and in one whole run every ``count_low`` frame pair of the five stopped at
+    signoff's hour. Which runs stalled changed with details of the netlist that do not touch
+    the circuit, such as a 0 V source in the VREF sources' ground return, so no circuit cause
+    was found. With ``abstol`` of 1e-10 in place of 1 pA, the stalled runs took their normal
+    time, and ``count_low`` at tt gave the same counts and moved its steps and margins by under
+    0.001 step (run by hand through ``benches/count.py`` on the tt netlist of that whole run).
+    The count benches, the trip deck and the RANGE-change deck now run at that setting.
+
+33. The first ``stage2_cycle`` bench could not read its circuit. A command bench's sign-off
+    netlist holds only the cells named in its ``cell`` key, here stage two's extraction, so
+    stage one's schematic in the fixture found no ``range_select`` or the other children.
+    Naming the children in ``cell`` brought them in, but signoff then judged the row on the
+    schematic and the run failed. The bench, and ``stage1_cycle`` likewise, now include the
+    children's own cell files with their fixture.
+
+34. Stage two's WEN could not reach the steering NAND's enable gate, which ``layout/hold.py``
+    ties to VDD for stage one, and the tie pad's metal 1 also touches the next column's VDD
+    strap. ``layout/stage2.py`` removes the tie's contact and strap and contacts the gate at the
+    free feed level between the rows, where WEN arrives on metal 1 from the right margin. It
+    fails when ``hold.py`` changes under it. DN moved by 0.003 fF.
+
+35. Running stage two's VSS spine to the bottom edge of its box crossed the VDD bus along the
+    foot, both on metal 3. VDD now passes under the spine on a metal 2 hop with two via2 at each
+    end.

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, by working concrete cases thro
 worst corner. The table keeps each failing case, its severity, the change it brought and the test
 or run that now covers it. A second review of the plan added the cases C1 to C3. Results quote
 the clean-clone run of ``.ci/run`` on 2026-12-21, with stage one drawn and extracted, and the
-block decks named in the last column. A row whose test is not built yet says so.
+block decks named in the last column; rows R12, R17, R21 and R22 quote the clean-clone run of
+the same day on the drawn channel macro (commit 280abc7). A row whose test is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +102,8 @@ block decks named in the last column. A row whose test is not built yet says so.
      - serious
      - Leakage measured first. The thick-oxide switch leaked 127 pA and the thin switch of
        L = 0.15 um 73 pA, so the switch is nfet_01v8 of W/L 4/0.18 (23 pA).
-     - ``reset_leakage`` at ff_hot: 17.5 pA net at 0.575 V (rows ``hold_leak_*``, met);
-       ``droop``: 0.06 step (met).
+     - ``reset_leakage`` at ff_hot on the macro: 7.5 pA net at 0.575 V in each stage (rows
+       ``hold_leak_*``, met); ``droop``: 0.021 and 0.028 step (met).
    * - R13
      - After the 27 C trim, stage one's low-range trip at ss_cold keeps 5.7 mV of overdrive and a
        slow first stage misses the 45 ns window.
@@ -182,9 +183,9 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - Taking the wire loads out of the drawn cells for LVS would take them out of stage two and
        the block benches too, so the comparator rows would judge a lighter comparator.
      - serious
-     - Stage two and the block benches simulate wire-loaded views that ``cells/loads.py``
-       writes from the drawn cells' own device lines, with every inner load taken from stage
-       one's extraction.
+     - The block benches simulate wire-loaded views that ``cells/loads.py`` writes from the
+       drawn cells' own device lines, with every inner load taken from stage one's extraction.
+       Stage two is now drawn, and the channel's benches simulate the macro's extraction.
      - ``tests/test_extracted_loads.py`` fails when a view is out of date. The comparator rows
        on the loaded view: decision 21.9 ns at 5 mV and 35.7 ns at 1.25 mV at ss_cold (met),
        against 18.4 and 29.7 ns on the lighter estimates.
@@ -221,17 +222,17 @@ below keep what that review found. Results quote the clean-clone run of ``.ci/ru
      - Stage one's pulse width is set by the extracted loads on DN, CHARGE and CHARGE_B, and the
        STEER wire's load leaves with stage one's wire loads.
      - minor
-     - Stage two copies DN (in the steering driver's loaded view), CHARGE, CHARGEB and RSG from
-       the extraction, and carries the STEER wire estimate of 8 fF, which equals stage one's
-       extracted PULSE1.
-     - ``count_low`` and ``count_high`` print both stages' steps and margins: 25.00 and
-       25.09 mV at tt, 0.36 % apart; ``count_high_typical`` and ``count_high_supply`` (met).
+     - Stage two is drawn from stage one's parts, and its STEER ends at a copy of PULSE1's gate
+       (R30), so both stages' DN, CHARGE, CHARGEB and steering pulse are drawn alike.
+     - ``make loads`` on the macro (R30); ``count_low`` and ``count_high`` print both stages'
+       steps and margins: 25.00 and 25.02 mV at tt, 0.09 % apart (row ``step_match``, met at
+       every corner); ``count_high_typical`` and ``count_high_supply`` (met).
    * - R22
      - The copied HOLD load goes stale when the layout changes, and no row fails until about
        20 fF.
      - minor
-     - ``make loads`` reads stage one's extraction and fails when stage two's HOLD differs by
-       more than 8 fF.
+     - ``make loads`` reads the macro's extraction and fails when the two stages' HOLD differ by
+       more than 8 fF, or their steering nets by more than 2 fF.
      - ``make loads`` in ``make test``; its tests cover both signs, a missing extraction and a
        garbled value. The first such check found the old 20 fF estimate 9 fF off (design
        failure 16).
@@ -291,5 +292,6 @@ to R29 and R31) belong to work not yet done, and stand in ``signoff/pending``.
        extraction, and the project row ``step_match`` holds the two measured steps within 0.4 %
        at every corner. The macro keeps stage one's floor plan, so its pitch is 70.5 um.
      - ``make loads`` on the macro: HOLD 11.03 and 11.03 fF, DN 2.30 and 2.30 fF, CHARGE 3.12
-       and 3.12 fF, CHARGEB 2.59 and 2.59 fF, PULSE1 8.02 and PULSE2 7.99 fF. ``step_match``:
-       see Results in the datasheet.
+       and 3.12 fF, CHARGEB 2.59 and 2.59 fF, PULSE1 8.02 and PULSE2 7.99 fF. ``step_match`` in
+       the clean-clone CI run of 2026-12-21: 0.091 % (tt), 0.086 % (ss_cold) and 0.150 %
+       (ff_hot), met.

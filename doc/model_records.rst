@@ -26,7 +26,7 @@ You make the packages once for every version of the model and its bench, then ru
      - What it runs
    * - ``make model-parameters``
      - ``signoff run corners/model.toml --only spec -v``, the model bench at tt, ss_cold and
-       ff_hot, about 10 CPU-minutes a corner. Its log is ``build/model-parameters.log``.
+       ff_hot, 4 to 7 CPU-minutes a corner. Its log is ``build/model-parameters.log``.
    * - ``make records``
      - ``benches/model_records.py`` with ``rate``, ``hold`` and ``frames`` in turn. Each writes
        its CSV under ``build/records/`` and its log beside it, and the target fails when any of
@@ -102,11 +102,16 @@ count that differs from the file's.
 Model parameters
 ----------------
 
-The packages of these records come from ``make model-parameters`` on 2026-12-21 (started 08:20
-UTC), on the model and bench of this version, with the comparator's lag in the stage
-(``T_LAG``), the switch driven through a copy of stage one's SPAD buffer, and the droop that
-decays towards its rest level. Each stage's trip in the model lay within 0.06 step of the same
-stage on transistors at every corner.
+The packages of these records come from ``signoff run corners/model.toml --only spec -v -j 2``,
+the command line of ``make model-parameters`` with two jobs, run on 2026-12-21 (started 12:55
+UTC, 588 s, log ``build/model-parameters.log``), on the model and bench of this version. The
+model bench's trim, its gates, hold and leakage decks, and each stage's trip on transistors
+simulate the flat extraction of the drawn channel macro (``build/gds/counter.gds``, extracted by
+Magic with its wiring capacitance). Its switch, comparator decision and offset decks still run
+the wire-loaded block views and the bias block's schematic. The run was made before the count
+benches took ``abstol=1e-10``, so the trim and the trip route ran at the default abstol of 1 pA.
+Each stage's trip in the model lay within 0.11 step of the same stage on transistors at every
+corner, inside the 0.2 step of the rows.
 
 .. list-table::
    :header-rows: 1
@@ -117,24 +122,34 @@ stage on transistors at every corner.
      - Comparator lag in the stage, stage one and two
      - CPU-minutes
    * - tt
-     - 0.022 step
-     - 0.023 step
-     - 3.30 and 1.26 ns
-     - 5.7
-   * - ss_cold
-     - 0.011 step
-     - 0.056 step
-     - 2.45 and 1.02 ns
-     - 8.4
-   * - ff_hot
      - 0.000 step
-     - 0.045 step
-     - 4.72 and 1.77 ns
-     - 7.4
+     - 0.017 step
+     - 3.21 and 2.96 ns
+     - 4.4
+   * - ss_cold
+     - 0.073 step
+     - 0.107 step
+     - 2.37 and 2.10 ns
+     - 6.6
+   * - ff_hot
+     - 0.006 step
+     - 0.017 step
+     - 4.72 and 4.62 ns
+     - 5.3
 
 The lag is how much later the comparator rises in the stage than the comparator alone predicts,
 on each stage's first step in the gates bench. It holds the delay of the gates in front of the
 current switch and the comparator's heavier load and busier bias lines in the stage.
+
+The trip errors at ss_cold grew from 0.011 and 0.056 step in the earlier record, which ran the
+transistor trips on the extracted stage one with stage two and the bias block as wire-loaded
+schematics. At ss_cold the macro's staircase steps are 25.08 mV (stage one) and 25.12 mV (stage
+two), while the switch deck, still on the wire-loaded current switch and the bias block's
+schematic, gives the model 24.94 mV. The model's step is therefore 0.6 and 0.7 % short, which
+over 10.5 and 11.5 steps puts its trips 0.07 and 0.11 step late. Stage two's lag rose from
+1.26, 1.02 and 1.77 ns to 2.96, 2.10 and 4.62 ns, close to stage one's, because the extracted
+stage two steers through its own copy of stage one's PULSE1 gate at the end of the long STEER
+wire, where its wire-loaded schematic took STEER straight into its steering driver.
 
 Count error against rate
 ------------------------
@@ -154,39 +169,58 @@ the rate is left out of ``rate.csv``.
 =========  =============  ===============  =============  ==============  ==============  ===============
 Mean rate  tt low         tt high          ss_cold low    ss_cold high    ff_hot low      ff_hot high
 =========  =============  ===============  =============  ==============  ==============  ===============
-1 kcps     +0.00 (0.00)   -24.00 (0.00)    -0.60 (2.65)   -48.00 (0.00)   no WE in 40     no WE in 40
-2.6 kcps   +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   -24.00 (0.00)   no WE in 30     no WE in 40
-6.9 kcps   +0.03 (0.16)   +0.00 (0.00)     +0.03 (0.16)   +0.00 (0.00)    +51.62 (7.32)   no WE in 40
-18 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +13.50 (4.02)   +283.20 (18.98)
-47 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +7.20 (5.95)    +75.00 (8.04)
-120 kcps   +0.00 (0.00)   +0.03 (0.16)     +0.00 (0.00)   +0.03 (0.16)    +0.00 (0.00)    +24.02 (0.16)
-330 kcps   +0.03 (0.16)   +0.10 (0.30)     +0.03 (0.16)   +0.10 (0.30)    +0.03 (0.16)    +0.12 (0.33)
+1 kcps     +0.00 (0.00)   -24.00 (0.00)    +0.00 (0.00)   -24.00 (0.00)   no WE in 37     no WE in 40
+2.6 kcps   +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +46.23 (5.81)   no WE in 40
+6.9 kcps   +0.03 (0.16)   +0.00 (0.00)     +0.03 (0.16)   +0.00 (0.00)    +12.03 (0.16)   +300.27 (20.93)
+18 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +0.62 (2.65)    +80.40 (11.59)
+47 kcps    +0.00 (0.00)   +0.00 (0.00)     +0.00 (0.00)   +0.00 (0.00)    +0.00 (0.00)    +24.00 (0.00)
+120 kcps   +0.00 (0.00)   +0.03 (0.16)     +0.00 (0.00)   +0.03 (0.16)    +0.00 (0.00)    +0.62 (3.79)
+330 kcps   +0.03 (0.16)   +0.10 (0.30)     +0.03 (0.16)   +0.10 (0.30)    +0.03 (0.16)    +0.10 (0.30)
 860 kcps   +0.07 (0.27)   +0.23 (0.48)     +0.05 (0.22)   +0.23 (0.48)    +0.07 (0.27)    +0.23 (0.48)
-2.3 Mcps   +0.15 (0.36)   +0.40 (0.55)     +0.10 (0.30)   +0.40 (0.55)    +0.17 (0.38)    +0.60 (0.67)
-5.9 Mcps   +0.57 (0.64)   +1.35 (1.17)     +0.45 (0.60)   +1.35 (1.17)    +0.75 (0.95)    +1.60 (1.19)
-15 Mcps    +1.77 (1.23)   +3.17 (1.68)     +1.50 (1.11)   +3.15 (1.66)    +2.08 (1.25)    +4.40 (1.82)
-20 Mcps    +1.93 (1.46)   +4.12 (1.96)     +1.55 (1.26)   +4.08 (2.04)    +2.40 (1.71)    +5.00 (1.92)
-40 Mcps    +4.20 (1.76)   +7.45 (2.82)     +3.75 (1.66)   +7.55 (2.81)    +4.95 (1.63)    +9.00 (2.73)
+2.3 Mcps   +0.15 (0.36)   +0.50 (0.64)     +0.15 (0.36)   +0.65 (0.74)    +0.17 (0.38)    +0.55 (0.64)
+5.9 Mcps   +0.62 (0.74)   +1.45 (1.22)     +0.57 (0.64)   +1.80 (1.22)    +0.75 (0.95)    +1.62 (1.23)
+15 Mcps    +1.88 (1.22)   +3.80 (1.71)     +1.80 (1.20)   +4.67 (2.14)    +2.12 (1.30)    +4.45 (1.81)
+20 Mcps    +1.98 (1.42)   +4.72 (1.99)     +1.95 (1.47)   +5.47 (2.05)    +2.42 (1.71)    +4.95 (1.96)
+40 Mcps    +4.50 (1.72)   +7.95 (2.67)     +4.22 (1.91)   +9.68 (2.69)    +5.00 (1.68)    +8.85 (2.66)
 =========  =============  ===============  =============  ==============  ==============  ===============
 
 This record was made by ``make records`` (``python3 benches/model_records.py rate``) on
-2026-12-21, after the packages above.
+2026-12-21, after the packages above. The record script exits with an error when any rate has
+frames without WE, as the ff_hot rows at 1 and 2.6 kcps do, and it did so in this run after it
+had written both CSV files.
 
 From about 1 Mcps up the error grows with the rate, because a pulse that arrives inside the
 decision window after a stage-one trip is taken by stage one once more. At 20 Mcps in the low
-range the model gives +1.93 at tt and +1.55 at ss_cold over its 40 frames. On the ten seeds of
-``make random`` the model's mean counts are 146.4 at tt and 146.3 at ss_cold, against 146.6 and
+range the model gives +1.98 at tt and +1.95 at ss_cold over its 40 frames. On the ten seeds of
+``make random`` the model's mean counts are 146.7 at tt and 146.5 at ss_cold, against 146.7 and
 146.3 on transistors (see the frames below).
 
-At ff_hot the hold leakage sets the low end. Stage two holds its level for the whole frame and
-leaks 4.4 pA near 0 V and 17.4 pA at the high-range top, 2.5 to 9.7 mV per ms. At 1 kcps a
-stage-one cycle of 12 pulses lasts 12 ms on average, in which stage two droops by more than the
-step it gains, so no frame reaches WE. Between 6.9 and 47 kcps the frames count high, and the
-high range, whose frames are four times longer, is hit first.
+These errors are larger than in the earlier record, most at ss_cold, where the high range at
+20 Mcps went from +4.08 to +5.47 and at 40 Mcps from +7.55 to +9.68. The model's decision
+window is now 12.97 ns at tt and 12.79 ns at ss_cold, against 12.34 and 11.51 ns before. Its
+step at ss_cold is 0.6 % shorter than the macro's (see the model parameters), so its trips come
+with less overdrive and its comparator decides later, and more random pulses land inside the
+window. At ss_cold the model's window is 1.7 ns longer than the transistors', so the ss_cold
+rows overstate the bias.
 
-At tt and ss_cold the model's leakage is a net inflow of 0.1 to 0.2 pA, so over the 0.14 s and
-0.58 s frames at 1 kcps stage two rises by one or two steps and WE comes 12, 24 or 48 pulses
-early. No transistor frame of that length was run to check it.
+At ff_hot the hold leakage sets the low end. Stage two holds its level for the whole frame and
+leaks 0.92 pA near 0 V and 7.4 pA at 0.575 V, 0.5 to 4.1 mV per ms. At 1 kcps a stage-one
+cycle of 12 pulses lasts 12 ms on average, in which stage two droops by more than the step it
+gains once it holds more than about 0.25 V, so 37 of the 40 low-range frames and every
+high-range frame miss WE.
+Between 2.6 and 18 kcps in the low range, and between 6.9 and 120 kcps in the high range, the
+frames count high. The high range, whose frames are four times longer, is hit first. The
+earlier record gave stage two 4.4 and 17.4 pA from its wire-loaded schematic. The model's
+leakage deck now runs the macro, whose stage-two reset switch is drawn as two fingers of 2 um,
+and that device leaks about half as much as the schematic's single 4 um finger at 85 C. The
+ff_hot rows from 2.6 to 120 kcps therefore moved by up to hundreds of counts, and the 1 kcps
+low-range row has 37 frames without WE in place of 40.
+
+At tt and ss_cold the model's leakage is a net inflow of 0.05 to 0.15 pA, so over the 0.58 s
+high-range frames at 1 kcps stage two rises by one step and WE comes 24 pulses early. The
+low-range frames at 1 kcps count exactly at both corners. The earlier record, with an inflow of
+0.1 to 0.2 pA, gave -0.60 and -48 at ss_cold at 1 kcps and -24 in the high range at 2.6 kcps. No
+transistor frame of that length was run to check it.
 
 Count against hold time
 -----------------------
@@ -204,102 +238,121 @@ exactly and the first that did not. Each frame is supplied five times the nomina
      - First period that is off
      - Count there
    * - Low
-     - 20.89 us (47.9 kcps)
-     - 3.01 ms
-     - 21.13 us (47.3 kcps)
+     - 63.10 us (15.85 kcps)
+     - 9.09 ms
+     - 63.83 us (15.67 kcps)
      - 156
    * - High
-     - 3.24 us (309 kcps)
-     - 1.86 ms
-     - 3.27 us (305 kcps)
+     - 9.12 us (110 kcps)
+     - 5.25 ms
+     - 9.23 us (108 kcps)
      - 600
 
 The first error is a whole stage-one cycle more, 12 pulses in the low range and 24 in the high
 range. Stage two trips half a step below its last step, and it holds its level through the whole
 frame, so once its droop over the frame passes half a step it needs one more step. Stage one
 holds its level for one cycle only and loses nothing at these periods. The count stays exact
-for frames of up to about 3.0 ms in the low range and 1.9 ms in the high range at ff_hot.
+for frames of up to about 9.1 ms in the low range and 5.3 ms in the high range at ff_hot,
+against 3.0 and 1.9 ms in the earlier record, because stage two's leakage on the macro is
+7.4 pA at 0.575 V where its wire-loaded schematic gave 17.4 pA.
 
 =======  =====  =====
 Period   Low    High
 =======  =====  =====
 100 ns   144    576
 3.16 us  144    576
-4.22 us  144    600
+7.50 us  144    576
 10 us    144    600
-17.8 us  144    648
-23.7 us  156    672
-56.2 us  156    864
-100 us   180    1872
-133 us   192    no WE
-316 us   408    no WE
-422 us   no WE  no WE
+23.7 us  144    600
+31.6 us  144    624
+56.2 us  144    648
+75.0 us  156    696
+100 us   156    744
+178 us   168    1032
+237 us   168    1800
+316 us   180    no WE
+750 us   312    no WE
+1 ms     no WE  no WE
 =======  =====  =====
 
 The record was made by ``make records`` (``python3 benches/model_records.py hold``) on
-2026-12-21.
+2026-12-21, and it passed.
 
 The model's droop decays towards the level at which the leakage is zero, so a long hold cannot
 overshoot it. An earlier version moved the level along a straight line at each event, and at
-holds beyond 4 ms it gave counts below nominal that no circuit can give. Those points are gone
-in this run.
+holds beyond 4 ms it gave counts below nominal that no circuit can give. No such point is in
+this run.
 
-The model's leakage at ff_hot droops stage one and stage two by 0.033 and 0.077 step over 200 us
-at the high-range top, against 0.020 and 0.061 step in the channel's droop figures on
-transistors, so these limits lean to the short side.
+The model's leakage at ff_hot droops each stage by 0.033 step over 200 us at 0.575 V. The
+``droop`` bench on the macro's extraction gives 0.021 step for stage one and 0.028 step for
+stage two at ff_hot (``signoff sim signoff/counter.toml droop --corner ff_hot``, as left in
+``build/signoff/counter.sim.droop`` on 2026-12-21, not a run of this record), so the hold limits
+above lean to the short side.
 
 Transistor frames
 -----------------
 
 This record runs the ten seeded frames of ``make random`` (seeds 2001 to 2010, 170 pulses at a
 mean 20 Mcps, low range) in the model at tt and ss_cold, and compares each count with the
-transistor count of the ``make random`` run of 2026-12-21. The transistor counts and decision
-windows are the figures that ``benches/random_frames.py`` printed in that run, and the mean
-count in its ``values.csv`` must match them.
+transistor count of the ``make random`` run of 2026-12-21 on the macro
+(``doc/random_arrivals.rst``). The transistor counts and decision windows are the figures that
+``benches/random_frames.py`` printed in that run, and the mean count in its ``values.csv`` must
+match them.
 
 For each stage-one trip in the model, the deciding gap runs from the tripping pulse's fall
 (its rise plus 10 ns) to the next pulse's rise. The tripping pulse is the first pulse whose
 HOLD1 level 1.5 ns after its fall lies above VREF1L, as in the transistor bench, and each trip
 must be followed by its own DONE1 rise. The boundary is the transistor decision window, from
-the tripping pulse's fall to Done's rise, 12.52 ns at tt and 11.28 ns at ss_cold. A frame whose
+the tripping pulse's fall to Done's rise, 12.55 ns at tt and 11.05 ns at ss_cold. A frame whose
 deciding gaps all lie at least 1 ns from the boundary must count the same in the model as on
 transistors, and a frame with a gap inside that margin is listed apart.
 
 ====  =======  ===========  =====  ============  ===================  =====  =============
 Seed  Corner   Transistors  Model  Shortest gap  Nearest to boundary  Agree  Inside margin
 ====  =======  ===========  =====  ============  ===================  =====  =============
-2001  tt       148          146    7.04 ns       0.98 ns              no     yes
-2002  tt       147          147    4.32 ns       3.25 ns              yes    no
-2003  tt       147          147    2.61 ns       2.84 ns              yes    no
-2004  tt       145          145    5.34 ns       0.38 ns              yes    yes
-2005  tt       148          148    2.51 ns       1.36 ns              yes    no
-2006  tt       145          145    9.66 ns       2.86 ns              yes    no
-2007  tt       145          145    4.71 ns       4.10 ns              yes    no
-2008  tt       145          145    6.54 ns       5.62 ns              yes    no
-2009  tt       148          148    2.72 ns       0.89 ns              yes    yes
-2010  tt       148          148    4.65 ns       3.32 ns              yes    no
-2001  ss_cold  146          146    7.04 ns       0.26 ns              yes    yes
-2002  ss_cold  147          147    4.32 ns       2.01 ns              yes    no
-2003  ss_cold  147          147    2.61 ns       4.08 ns              yes    no
-2004  ss_cold  145          145    5.34 ns       1.62 ns              yes    no
-2005  ss_cold  148          148    4.99 ns       0.12 ns              yes    yes
-2006  ss_cold  145          145    9.66 ns       1.62 ns              yes    no
-2007  ss_cold  145          145    4.71 ns       5.34 ns              yes    no
-2008  ss_cold  145          145    6.54 ns       4.74 ns              yes    no
-2009  ss_cold  147          147    2.72 ns       0.03 ns              yes    yes
-2010  ss_cold  148          148    4.65 ns       2.08 ns              yes    no
+2001  tt       148          148    7.81 ns       1.01 ns              yes    no
+2002  tt       147          147    4.32 ns       3.28 ns              yes    no
+2003  tt       147          147    2.61 ns       2.81 ns              yes    no
+2004  tt       145          145    5.34 ns       0.35 ns              yes    yes
+2005  tt       148          148    2.51 ns       1.39 ns              yes    no
+2006  tt       145          145    9.66 ns       2.89 ns              yes    no
+2007  tt       145          145    4.71 ns       4.07 ns              yes    no
+2008  tt       145          145    6.54 ns       5.59 ns              yes    no
+2009  tt       148          148    2.72 ns       0.86 ns              yes    yes
+2010  tt       149          149    4.65 ns       3.35 ns              yes    no
+2001  ss_cold  146          146    7.04 ns       0.49 ns              yes    yes
+2002  ss_cold  147          147    4.32 ns       1.78 ns              yes    no
+2003  ss_cold  147          147    2.61 ns       4.31 ns              yes    no
+2004  ss_cold  145          145    5.34 ns       1.85 ns              yes    no
+2005  ss_cold  148          148    2.51 ns       0.11 ns              yes    yes
+2006  ss_cold  145          145    9.66 ns       1.39 ns              yes    no
+2007  ss_cold  145          145    4.71 ns       5.57 ns              yes    no
+2008  ss_cold  145          145    6.54 ns       4.51 ns              yes    no
+2009  ss_cold  147          148    2.72 ns       0.20 ns              no     yes
+2010  ss_cold  148          149    4.65 ns       1.85 ns              no     no
 ====  =======  ===========  =====  ============  ===================  =====  =============
 
 The record was made by ``make records`` (``python3 benches/model_records.py frames``) on
-2026-12-21.
+2026-12-21, and it failed on seed 2010 at ss_cold.
 
-Nineteen of the 20 frames agree, and all 14 frames whose deciding gaps lie at least 1 ns from
-the boundary count the same in the model as on transistors. Of the six frames with a gap inside
-the margin, one differs: seed 2001 at tt counts 148 on transistors and 146 in the model, with a
-deciding gap 0.98 ns from the boundary. The model's own decision window, from the tripping
-pulse's fall to DONE1's rise on trips with no pulse before it, is 12.34 ns at tt and 11.51 ns
-at ss_cold, against 12.52 and 11.28 ns on transistors. The mean count of the ten frames is
-146.4 at tt and 146.3 at ss_cold in the model, against 146.6 and 146.3 on transistors.
+Eighteen of the 20 frames agree, and 14 of the 15 frames whose deciding gaps lie at least 1 ns
+from the boundary count the same in the model as on transistors. The miss is seed 2010 at
+ss_cold, which counts 148 on transistors and 149 in the model with every deciding gap 1.85 ns
+or more from the boundary. Its extra count does not come from a stage-one trip. It comes at the
+frame's end, where the pulse after stage two's last step rises 21.46 ns after that step's rise.
+The model's WE follows the last step's rise by 23.66 ns at ss_cold and counts that pulse, while
+the transistors' WE followed by 21.4 ns and did not (see ``doc/random_arrivals.rst``). The
+margin test looks at stage-one trips only, so it does not cover this case. Stage two's trip in
+the model lies 0.11 step late at ss_cold, which leaves its comparator less overdrive after the
+last step, as for stage one's window. Of the five frames with a gap inside the margin, one
+differs: seed 2009 at ss_cold counts 147 on transistors and 148 in the model, with a deciding
+gap 0.20 ns from the boundary.
+
+The model's own decision window, from the tripping pulse's fall to DONE1's rise on trips with no
+pulse before it, is 12.97 ns at tt and 12.79 ns at ss_cold, against 12.55 and 11.05 ns on
+transistors. The mean count of the ten frames is 146.7 at tt and 146.5 at ss_cold in the model,
+against 146.7 and 146.3 on transistors. Seed 2001 at tt, which differed in the earlier record
+(148 on transistors, 146 in the model), now agrees.
 
 An earlier model, without the comparator's lag in the stage and with the switch driven without
 the SPAD buffer, had a window 4.1 to 4.3 ns shorter than the transistors', and five frames
@@ -312,3 +365,5 @@ What was not run
   transistor frame in the high range.
 - The hold record at tt and ss_cold.
 - A transistor check of the rate record away from 20 Mcps, or of the hold record.
+- The model bench's switch, comparator decision and offset decks on the macro's extraction, since
+  they run the blocks alone.

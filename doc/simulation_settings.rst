@@ -97,3 +97,8 @@ benches went back to 20 ns, and the numbers above are read against either step a
 saving that was kept is in the jobs: the high range's 20 Mcps frame runs as a job of its own,
 ``count_high_rate``, so the 5 Mcps and the 20 Mcps frames of 576 pulses each take one job, and
 the trip deck ramps its thresholds four times faster (design failure 18).
+
+On the macro's extraction, the count benches and the trip and RANGE-change decks run at
+``abstol`` of 1e-10 in place of 1 pA, because some runs at 1 pA stalled for an hour without any
+cause in the circuit (design failure 32). The table above shows that even 1e-9 moves no level by
+more than 0.0003 step, and ``count_low`` at tt moved its steps and margins by under 0.001 step.

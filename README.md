@@ -28,51 +28,66 @@ pulse's own width. Stage two trips on its 12th (24th) step and sets WE, which ho
 
 ## Results
 
-Stage one is drawn, and every figure of the channel below comes from its extraction (Magic,
-wiring capacitance), with the bias block and stage two simulated from their wire-loaded
-schematics. The figures were made by `signoff run signoff/counter.toml` and `signoff run
-signoff/stage1.toml` as `.ci/run` ran them on a clean clone on 2026-12-21, at three corners:
-tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
-res and cap low). Counts are taken after the IBIAS trim at 27 C and 1.8 V of each process
-corner, which lands at 4.963 uA at tt, 5.565 uA at ss and 4.393 uA at ff. "Worst" is the worst
-value over the corners, or the statistic over 30 mismatch samples.
+The channel is drawn as one macro, and every transistor figure of the channel below comes from
+the flat extraction of that macro (Magic, wiring capacitance). The figures were made by `signoff
+run` on the five configurations as `.ci/run` ran them on a clean clone with an empty HOME on
+2026-12-21 (commit 280abc7), at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Counts are taken after the
+IBIAS trim at 27 C and 1.8 V of each process corner, which lands at 4.950 uA at tt, 5.534 uA at
+ss and 4.394 uA at ff. "Worst" is the worst value over the corners, or the statistic over 30
+mismatch samples.
 
 | Figure | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| Total count, low range | 129.6 to 158.4 | 144 | every corner | extracted stage one |
-| Total count, high range | 518.4 to 633.6 | 576 | every corner | extracted stage one |
-| Count at 20 Mcps less count at 5 Mcps, low range | 0 | 0 | every corner | extracted stage one |
-| Count at 20 Mcps, high range | 576 | 576 | tt, ss_cold | extracted stage one |
-| Count at 40 Mcps less count at 5 Mcps, low range (goal) | 0 | 0 | tt | extracted stage one |
-| Frame right after a 10 ns CLEAR less the first frame | 0 | 0 | every corner | extracted stage one |
-| Count at 1.62 V and 1.98 V, low and high range | 144, 576 | 144, 576 | tt | extracted stage one |
-| Trip point sigma, stage one, untrimmed | 0.35 step | 0.186 step | tt, 30 samples | extracted stage one |
-| Trip point sigma, stage two, untrimmed | 0.35 step | 0.177 step | tt, 30 samples | schematic, beside the extracted stage one |
-| Held voltage droop over 200 us, stage one and two | 0.5 step | 0.020, 0.061 step | ff_hot | extracted stage one, schematic stage two |
-| Supply current at 1 Mcps, IBIAS included | 100 uA | 82.2 uA | tt | extracted stage one |
+| Total count, low range | 129.6 to 158.4 | 144 | every corner | extracted channel |
+| Total count, high range | 518.4 to 633.6 | 576 | every corner | extracted channel |
+| Count at 20 Mcps less count at 5 Mcps, low range | 0 | 0 | every corner | extracted channel |
+| Count at 20 Mcps, high range | 576 | 576 | tt, ss_cold | extracted channel |
+| Count at 40 Mcps less count at 5 Mcps, low range (goal) | 0 | 0 | tt | extracted channel |
+| Frame right after a 10 ns CLEAR less the first frame | 0 | 0 | every corner | extracted channel |
+| Count at 1.62 V and 1.98 V, low and high range | 144, 576 | 144, 576 | tt | extracted channel |
+| Trip point sigma, stage one, untrimmed | 0.35 step | 0.202 step | tt, 30 samples | extracted channel |
+| Trip point sigma, stage two, untrimmed | 0.35 step | 0.202 step | tt, 30 samples | extracted channel |
+| Held voltage droop over 200 us, stage one and two | 0.5 step | 0.021, 0.028 step | ff_hot | extracted channel |
+| Supply current at 1 Mcps, IBIAS included | 100 uA | 82.6 uA | tt | extracted channel |
+| Model trip point against transistors, stage one, low range | 0.2 step | 0.0001 step | tt | model bench: block benches, Icarus, extracted channel |
+| Model trip point against transistors, stage two, low range | 0.2 step | 0.017 step | tt | model bench: block benches, Icarus, extracted channel |
+| SPAD pulses from CLEAR to WE, 20 Mcps, low range | 144 | 144 | every corner | extracted channel (`signoff/channel.toml`) |
 | SPAD pulses from CLEAR to stage one's second Done, 20 Mcps | 23 | 23 | every corner | extracted stage one alone |
-| Model trip point against transistors, stage one, low range | 0.2 step | 0.022 step | tt | model bench: block benches, Icarus, extracted stage one |
-| Model trip point against transistors, stage two, low range | 0.2 step | 0.023 step | tt | model bench: block benches, Icarus, schematic stage two |
+| Steered pulses from CLEAR to WE, 20 Mcps, low range | 12 | 12 | every corner | extracted stage two alone |
+| Main mirror VSD above saturation, biased by the bias block | 50 mV | 239 mV | ss_cold | extracted bias block alone |
 
-Stage one's configuration also shows zero DRC errors in the kit's KLayout deck and in Magic's
-rules, and an LVS match of 130 devices and 15 ports. At tt, stage one's step is 25.00 mV and
-stage two's 25.09 mV, 0.36 % apart against the budget of 0.4 %, and stage one holds 0.40 step
-above its threshold after its tripping pulse in the low range (`count_low` at tt).
+The macro's configuration shows zero DRC errors in the kit's KLayout deck and in Magic's rules,
+an LVS match, and a LEF that passes signoff's lef group, for the macro and for the two-channel
+cell. Stage one, stage two and the bias block each pass DRC and LVS alone as well. The project
+row `step_match` holds the two stages' measured steps within 0.4 % of each other: the worst is
+0.150 % at ff_hot (`count_low`), against 0.36 % when stage two was a schematic beside the
+extracted stage one. At tt, stage one's step is 25.00 mV and stage two's 25.02 mV, and stage one
+holds 0.40 step above its threshold after its tripping pulse in the low range.
 
-The block benches hold these project rows at every corner, on the wire-loaded views whose
-loads come from stage one's extraction: comparator decision 21.9 ns at 5 mV and 35.7 ns at
-1.25 mV of overdrive (worst at ss_cold, limits 35 and 40 ns), recovery from one step above the
-threshold 5.1 ns (limit 6 ns), first stage 12.4 uA, main mirror VSD 237 mV above saturation at
-ss_cold (limit 50 mV) and hold-node leakage 17.5 pA at ff_hot (limit 80 pA).
+The block benches hold these project rows at every corner, on the bias schematic and the
+wire-loaded views: comparator decision 21.9 ns at 5 mV and 35.7 ns at 1.25 mV of overdrive
+(worst at ss_cold, limits 35 and 40 ns), recovery from one step above the threshold 5.1 ns
+(limit 6 ns), first stage 12.4 uA and main mirror VSD 237 mV above saturation at ss_cold (limit
+50 mV). On the macro, each hold node leaks 7.5 pA net at ff_hot (limit 80 pA). The schematic
+stage two had shown 17.5 pA, because the kit's models bin its single 4 um reset switch apart
+from the drawn two fingers of 2 um.
+
+No figure of the sign-off moved by more than 0.05 step from the extraction of stage one alone.
+The largest moves are stage two's trip sigma (0.177 to 0.202 step) and its droop (0.061 to
+0.028 step), both from the extracted stage two in place of its wire-loaded schematic. Of the
+records, the model's trip errors at ss_cold moved from at most 0.056 to 0.073 and 0.107 step,
+because the model's switch deck still drives the wire-loaded current switch, whose step is 0.6 %
+shorter than the macro's staircase (`doc/model_records.rst`).
 
 `signoff/pending` lists what is not met yet, with its reason. Only `SIGNOFF PASS` on the last
-line of `signoff run` is signed off. In the clean-clone runs of `.ci/run` on commits 46037e9 and
-21e89e0 both configurations, the channel and stage one, ended `SIGNOFF PASS`. The one open item is the project's CPU budget, which
-`signoff` does not judge: `count_low` at tt takes 8.0 to 8.5 CPU-minutes against 8, and CI
-122.6 to 125.7 against 120 (see CPU time).
+line of `signoff run` is signed off. In the clean-clone run of `.ci/run` on commit 280abc7 the
+five configurations ended `SIGNOFF PASS`. The open items are the project's CPU budget, which
+`signoff` does not judge (see CPU time), the pitch, and the light range and modes, which are
+not built yet.
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, timing, electrical
-figures, noise and every row with its source and run.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, layout, timing,
+electrical figures, noise and every row with its source and run.
 
 ## Layout
 
@@ -274,28 +289,27 @@ against rate, count against hold time at ff_hot and the random frames seed by se
 
 ## CPU time
 
-Each command bench prints `cpu_minutes`. In the clean-clone run of `.ci/run` on commit 21e89e0
-(2026-12-21), with nothing beside the clone, an empty HOME and up to eight jobs at once on eight
-cores, the jobs took:
+`make test` runs the five configurations side by side. `signoff/counter.toml` takes all eight
+cores, and the other four need about a tenth of its CPU time. The trip deck ramps both thresholds
+together and fills stage two through the channel's own SPAD path. Each command bench prints
+`cpu_minutes`. The clean-clone run of `.ci/run` on commit 280abc7 (2026-12-21), with an empty
+HOME on eight cores, took 31.5 minutes and 169 CPU-minutes. For its first 20 minutes another
+record run (`make random`, `make model-parameters` and `make vref-ground` on two cores) shared
+the machine, so the figures read high.
 
-| Job | tt | tt 1.62 V | tt 1.98 V | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| `count_low` | 8.0 | 6.6 | 6.6 | 6.6 | 6.6 |
-| `count_high` | 7.3 | 6.4 | 7.0 | 7.4 | 7.1 |
-| `count_high_rate` | 6.0 | | | 6.1 | |
-| `model` | 5.2 | | | | |
-| `stage1_cycle` | 0.9 | | | 0.9 | 1.1 |
+| Jobs | Runs | CPU-minutes in all | Largest job |
+|---|---|---|---|
+| `count_low` | 5 | 37.9 | 8.5 (tt, the only job over 8) |
+| `count_high` | 5 | 31.0 | 6.5 |
+| `count_high_rate` | 2 | 12.3 | 6.2 |
+| `trip` | 30 samples | about 33 | about 1.1 a sample |
+| `model`, and its rerun under the planted fault | 2 | 12.1 | 6.3 |
+| `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 7.9, 7.3, 3.8 | 2.7 |
 
-The model bench runs at tt only, where its rows are set, and once more at tt under its planted
-fault. The whole of `.ci/run` took 25 minutes and 125.7 CPU-minutes. The run before it, on
-commit 46037e9 with the same circuits and benches, took 122.6 CPU-minutes, with `count_low` at
-8.5 and `count_high` at 8.1 at tt. The budget is 8 CPU-minutes a job and 120 for all of CI, so
-`count_low` at tt and the total stay an open item in `signoff/pending` with these figures. Two
-earlier clean-clone runs of the same day, before the model was built, took 162 and 165
-CPU-minutes with the jobs at 7.0 to 11.6, on the same circuits. A pulse costs about 100 time
-points at the accuracy that the step needs, and no looser setting held every level within
-0.01 step on both netlists (`doc/simulation_settings.rst`). The high range's 20 Mcps frame runs
-as a job of its own, and the trip deck ramps its thresholds four times faster than it first did.
+The other decks take under 2 CPU-minutes each. The budget is 8 CPU-minutes a job and 120 for all
+of CI, so `count_low` at tt and the total stay an open item in `signoff/pending` with these
+figures. A pulse costs about 100 time points at the accuracy that the step needs, and no looser
+setting held every level within 0.01 step on both netlists (`doc/simulation_settings.rst`).
 
 ## Documents
 
@@ -309,3 +323,4 @@ as a job of its own, and the trip deck ramps its thresholds four times faster th
 - `doc/simulation_settings.rst`: the count benches' time-step settings against looser ones.
 - `doc/datasheet.rst`: the user's datasheet, with its figures drawn by `doc/figures.py`.
 - `doc/model_records.rst`: the model's records.
+- `doc/vref_ground.rst`: the counts with the VREF sources' ground off the channel's VSS.
