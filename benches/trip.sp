@@ -89,7 +89,9 @@ let step_stage2_mv = step2*1e3
 * each comparator must have seen its high threshold, as the RANGE latch holds it
 let vref_error_stage1_mv = abs(ref1 - ramp1)*1e3
 let vref_error_stage2_mv = abs(ref2 - ramp2)*1e3
-print trip_stage1_steps trip_stage2_steps vref_error_stage1_mv vref_error_stage2_mv
+* stage two's fill in stage one's own steps, so a fill that missed pulses cannot pass unseen
+let fill_steps_stage2 = (held2 - v0_2)/step1
+print trip_stage1_steps trip_stage2_steps vref_error_stage1_mv vref_error_stage2_mv fill_steps_stage2
 print offset_stage1_mv offset_stage2_mv step_stage1_mv step_stage2_mv
 .endc
 .end

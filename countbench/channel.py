@@ -71,8 +71,9 @@ def netlist(header, cells, vdd, ibias, rng, vref1h, trains, clears, title, extra
     """Return the bench's lines: static sources through their source impedances around the counter.
 
     extra names more cell files, for blocks that the sign-off netlist does not hold, thresholds
-    gives other levels to any of the four VREF pins (a level, or (time, level) points after power-up), and vref_ground puts the VREF sources' ground
-    that many volts above the channel's VSS."""
+    gives other levels to any of the four VREF pins (a level, or (time, level) points after
+    power-up), and vref_ground puts the VREF sources' ground that many volts above the channel's
+    VSS."""
     lines = [title, ".include %s" % header, ".include %s" % cells]
     lines += [".include %s" % path for path in list(extra) + wiring(cells)]
     lines += [

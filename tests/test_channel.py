@@ -95,3 +95,37 @@ def test_margins_of_a_simulated_staircase():
     assert trips == 11 and step_size == pytest.approx(0.025)
     assert overdrive == pytest.approx((0.273 - 0.2625) / 0.025) and margin == pytest.approx((0.2625 - 0.248) / 0.025)
     assert margins["stage2"][0] == 12
+
+
+def test_wiring_is_left_out_where_the_netlist_holds_the_drawn_counter(tmp_path):
+    from countbench.channel import TOP, wiring
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text("* counter, extracted by Magic\n.subckt counter VDD VSS\n.ends counter\n")
+    parts = tmp_path / "parts.spice"
+    parts.write_text("* stage one\n.subckt stage1 VDD VSS\n.ends stage1\n.subckt counter_pair VDD VSS\n.ends counter_pair\n")
+    assert wiring(str(drawn)) == []
+    assert wiring(str(parts)) == [TOP]
+    with pytest.raises(OSError):
+        wiring(str(tmp_path / "missing.spice"))
+
+
+def sources(lines, name):
+    return [line for line in lines if line.split()[0].lower() == name]
+
+
+def test_netlist_takes_threshold_points_and_moves_the_sources_ground(tmp_path):
+    from countbench.channel import netlist
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* counter, extracted by Magic\n.subckt counter VDD VSS\n.ends counter\n")
+    points = [(1e-6, 0.7), (4.3e-6, 0.7), (4.35e-6, -0.05)]
+    plain = netlist("h.spice", str(cells), 1.8, 5e-6, 0, 0.5625, [], [], "test", thresholds={"vref1l": points})
+    assert sources(plain, "vvref1l") == ["Vvref1l vref1l_src 0 pwl(0 0 1e-06 0.7 4.3e-06 0.7 4.35e-06 -0.05)"]
+    assert sources(plain, "vvref2h") == ["Vvref2h vref2h_src 0 pwl(0 0 1e-06 0.5875)"]
+    assert not sources(plain, "vrefgnd")
+
+    # the sources' ground below VSS puts every VREF source on it, and the bus capacitors stay on VSS
+    moved = netlist("h.spice", str(cells), 1.8, 5e-6, 0, 0.5625, [], [], "test", vref_ground=-1.25e-3)
+    assert sources(moved, "vrefgnd") == ["Vrefgnd refgnd 0 -0.00125"]
+    for name in ("vref1l", "vref1h", "vref2l", "vref2h"):
+        assert sources(moved, "v" + name)[0].split()[2] == "refgnd"
+        assert sources(moved, "c" + name) == ["C%s %s 0 1p" % (name, name)]

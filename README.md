@@ -31,7 +31,7 @@ pulse's own width. Stage two trips on its 12th (24th) step and sets WE, which ho
 The channel is drawn as one macro, and every transistor figure of the channel below comes from
 the flat extraction of that macro (Magic, wiring capacitance). The figures were made by `signoff
 run` on the five configurations as `.ci/run` ran them on a clean clone with an empty HOME on
-2026-12-21 (commit 280abc7), at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+2026-12-21, on commits 280abc7 and 361232f, which gave the same figures, at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Counts are taken after the
 IBIAS trim at 27 C and 1.8 V of each process corner, which lands at 4.950 uA at tt, 5.534 uA at
 ss and 4.394 uA at ff. "Worst" is the worst value over the corners, or the statistic over 30
@@ -81,8 +81,8 @@ because the model's switch deck still drives the wire-loaded current switch, who
 shorter than the macro's staircase (`doc/model_records.rst`).
 
 `signoff/pending` lists what is not met yet, with its reason. Only `SIGNOFF PASS` on the last
-line of `signoff run` is signed off. In the clean-clone run of `.ci/run` on commit 280abc7 the
-five configurations ended `SIGNOFF PASS`. The open items are the project's CPU budget, which
+line of `signoff run` is signed off. In the clean-clone runs of `.ci/run` on commits 280abc7 and
+361232f the five configurations ended `SIGNOFF PASS`. The open items are the project's CPU budget, which
 `signoff` does not judge (see CPU time), the pitch, and the light range and modes, which are
 not built yet.
 
@@ -292,19 +292,19 @@ against rate, count against hold time at ff_hot and the random frames seed by se
 `make test` runs the five configurations side by side. `signoff/counter.toml` takes all eight
 cores, and the other four need about a tenth of its CPU time. The trip deck ramps both thresholds
 together and fills stage two through the channel's own SPAD path. Each command bench prints
-`cpu_minutes`. The clean-clone run of `.ci/run` on commit 280abc7 (2026-12-21), with an empty
-HOME on eight cores, took 31.5 minutes and 169 CPU-minutes. For its first 20 minutes another
-record run (`make random`, `make model-parameters` and `make vref-ground` on two cores) shared
-the machine, so the figures read high.
+`cpu_minutes`. The clean-clone run of `.ci/run` on commit 361232f (2026-12-21), with an empty
+HOME on eight cores and nothing else running, took 28.8 minutes and 167.6 CPU-minutes. The run
+before it, on commit 280abc7 with the same circuits and benches, took 31.5 minutes and 169
+CPU-minutes while another record run shared the machine for its first 20 minutes.
 
 | Jobs | Runs | CPU-minutes in all | Largest job |
 |---|---|---|---|
-| `count_low` | 5 | 37.9 | 8.5 (tt, the only job over 8) |
-| `count_high` | 5 | 31.0 | 6.5 |
-| `count_high_rate` | 2 | 12.3 | 6.2 |
+| `count_low` | 5 | 39.3 | 8.8 (tt, the only job over 8) |
+| `count_high` | 5 | 32.2 | 6.7 |
+| `count_high_rate` | 2 | 9.9 | 5.0 |
 | `trip` | 30 samples | about 33 | about 1.1 a sample |
-| `model`, and its rerun under the planted fault | 2 | 12.1 | 6.3 |
-| `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 7.9, 7.3, 3.8 | 2.7 |
+| `model`, and its rerun under the planted fault | 2 | 10.8 | 5.5 |
+| `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 7.9, 7.3, 3.7 | 2.8 |
 
 The other decks take under 2 CPU-minutes each. The budget is 8 CPU-minutes a job and 120 for all
 of CI, so `count_low` at tt and the total stay an open item in `signoff/pending` with these
