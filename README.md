@@ -292,24 +292,27 @@ against rate, count against hold time at ff_hot and the random frames seed by se
 `make test` runs the five configurations side by side. `signoff/counter.toml` takes all eight
 cores, and the other four need about a tenth of its CPU time. The trip deck ramps both thresholds
 together and fills stage two through the channel's own SPAD path. Each command bench prints
-`cpu_minutes`. The clean-clone run of `.ci/run` on commit 361232f (2026-12-21), with an empty
-HOME on eight cores and nothing else running, took 28.8 minutes and 167.6 CPU-minutes. The run
-before it, on commit 280abc7 with the same circuits and benches, took 31.5 minutes and 169
-CPU-minutes while another record run shared the machine for its first 20 minutes.
+`cpu_minutes`. The clean-clone run of `.ci/run` on commit 68a2026 (2026-12-21), with an empty
+HOME on eight cores and nothing else running, took 25.2 minutes and 143.8 CPU-minutes, and no
+job took more than 8 CPU-minutes.
 
 | Jobs | Runs | CPU-minutes in all | Largest job |
 |---|---|---|---|
-| `count_low` | 5 | 39.3 | 8.8 (tt, the only job over 8) |
-| `count_high` | 5 | 32.2 | 6.7 |
+| `count_low` | 5 | 32.9 | 7.3 (tt) |
+| `count_high` | 5 | 27.3 | 5.7 |
 | `count_high_rate` | 2 | 9.9 | 5.0 |
-| `trip` | 30 samples | about 33 | about 1.1 a sample |
-| `model`, and its rerun under the planted fault | 2 | 10.8 | 5.5 |
-| `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 7.9, 7.3, 3.7 | 2.8 |
+| `trip` | 30 samples | about 30 | about 1 a sample |
+| `model`, and its rerun under the planted fault | 2 | 9.8 | 5.0 |
+| `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 6.2, 5.8, 2.8 | 2.5 |
 
-The other decks take under 2 CPU-minutes each. The budget is 8 CPU-minutes a job and 120 for all
-of CI, so `count_low` at tt and the total stay an open item in `signoff/pending` with these
-figures. A pulse costs about 100 time points at the accuracy that the step needs, and no looser
-setting held every level within 0.01 step on both netlists (`doc/simulation_settings.rst`).
+The other decks take under 2 CPU-minutes each. The two clean-clone runs before it, on commits
+280abc7 and 361232f with the same circuits and benches, took 31.5 and 28.8 minutes and 169 and
+167.6 CPU-minutes, with `count_low` at tt at 8.5 and 8.8 CPU-minutes. For the first 20 minutes
+of the first, another record run shared the machine. The budget is 8 CPU-minutes a job and 120
+for all of CI, so the total, and `count_low` at tt in two runs of three, stay an open item in
+`signoff/pending` with these figures. A pulse costs about 100 time points at the accuracy that
+the step needs, and no looser setting held every level within 0.01 step on both netlists
+(`doc/simulation_settings.rst`).
 
 ## Documents
 
