@@ -69,25 +69,8 @@ def draw(layout):
     def at(ports, net):
         return ports[net][0], ports[net][1]
 
-    # hold capacitor and the HOLD trunk on met4
-    contact = mim(layout, 0.0, 0.0, MIM_SIDE, contact=MIM_CONTACT)
-    hold_pad, input_pad = at(hold_ports, "HOLD"), at(comparator_ports, "INP")
-    wire(layout, "met4", [contact, (TRUNK_X, contact[1])], SUPPLY)
-    wire(layout, "met4", [input_pad, (TRUNK_X, input_pad[1]), (TRUNK_X, hold_pad[1]), hold_pad], SUPPLY)
-
-    # VSS shield on met3 between the trunk and the logic nets that pass under it
-    layout.box("met3", MIM_SIDE + 0.6, 20.8, TRUNK_X + 0.5, 22.4)
-
-    # threshold to the comparator's INM
-    vref, inm = at(logic_ports, "VREF"), at(comparator_ports, "INM")
-    wire(layout, "met2", [vref, (VREF_LEG, vref[1]), (VREF_LEG, inm[1]), inm], SIGNAL)
-
-    # comparator output back to the logic, on met1 where it crosses VREF
-    out, cmp = at(comparator_ports, "OUT"), at(logic_ports, "CMP")
-    wire(layout, "met2", [out, (CMP_LEG, out[1])], SIGNAL)
-    via(layout, CMP_LEG, out[1], "met1", "met2")
-    wire(layout, "met1", [(CMP_LEG, out[1]), (CMP_LEG, cmp[1]), cmp], SIGNAL)
-    via(layout, cmp[0], cmp[1], "met1", "met2")
+    # plate, HOLD trunk, shield, threshold and comparator output
+    hold_node(layout, logic_ports, comparator_ports, hold_ports, "CMP")
 
     # steering pulse, clear and reset request to the hold part
     for net, (leg, track) in CHANNEL.items():
@@ -139,6 +122,35 @@ def draw(layout):
         "HOLD": (TRUNK_X, 22.0, "met4"),
     })
     return ports
+
+
+def hold_node(layout, logic_ports, comparator_ports, hold_ports, output):
+    """Draw the plate, the HOLD trunk and its shield, the threshold to INM and the comparator's
+    output back to the logic's pad of that name; both stages take them from here, so that both
+    hold nodes see the same wires."""
+
+    def at(ports, net):
+        return ports[net][0], ports[net][1]
+
+    # hold capacitor and the HOLD trunk on met4
+    contact = mim(layout, 0.0, 0.0, MIM_SIDE, contact=MIM_CONTACT)
+    hold_pad, input_pad = at(hold_ports, "HOLD"), at(comparator_ports, "INP")
+    wire(layout, "met4", [contact, (TRUNK_X, contact[1])], SUPPLY)
+    wire(layout, "met4", [input_pad, (TRUNK_X, input_pad[1]), (TRUNK_X, hold_pad[1]), hold_pad], SUPPLY)
+
+    # VSS shield on met3 between the trunk and the logic nets that pass under it
+    layout.box("met3", MIM_SIDE + 0.6, 20.8, TRUNK_X + 0.5, 22.4)
+
+    # threshold to the comparator's INM
+    vref, inm = at(logic_ports, "VREF"), at(comparator_ports, "INM")
+    wire(layout, "met2", [vref, (VREF_LEG, vref[1]), (VREF_LEG, inm[1]), inm], SIGNAL)
+
+    # comparator output back to the logic, on met1 where it crosses VREF
+    out, cmp = at(comparator_ports, "OUT"), at(logic_ports, output)
+    wire(layout, "met2", [out, (CMP_LEG, out[1])], SIGNAL)
+    via(layout, CMP_LEG, out[1], "met1", "met2")
+    wire(layout, "met1", [(CMP_LEG, out[1]), (CMP_LEG, cmp[1]), cmp], SIGNAL)
+    via(layout, cmp[0], cmp[1], "met1", "met2")
 
 
 def edges(layout, logic_ports, comparator_ports, hold_ports):

@@ -12,9 +12,10 @@ import comparator  # noqa: E402
 import devices  # noqa: E402
 import hold  # noqa: E402
 import logic  # noqa: E402
-from devices import Layout, gate_pad, grid, label, mim, via, wire  # noqa: E402
-from stage1 import (CHANNEL, CMP_LEG, COMPARATOR_AT, HOLD_AT, LOGIC_AT, MIM_CONTACT, MIM_SIDE, SIGNAL, SUPPLY,  # noqa: E402
-                    TRUNK_X, VDD_BUS_Y, VDD_LEFT_X, VDD_SPINE_X, VREF_LEG, VSS_BUS_Y, VSS_SPINE_X, VSS_TAB_X)
+import stage1  # noqa: E402
+from devices import Layout, gate_pad, grid, label, via, wire  # noqa: E402
+from stage1 import (CHANNEL, CMP_LEG, COMPARATOR_AT, HOLD_AT, LOGIC_AT, MIM_SIDE, SIGNAL, SUPPLY,  # noqa: E402
+                    TRUNK_X, VDD_BUS_Y, VDD_LEFT_X, VDD_SPINE_X, VSS_BUS_Y, VSS_SPINE_X, VSS_TAB_X)
 
 GDS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "build", "gds", "stage2.gds")
 
@@ -127,25 +128,8 @@ def draw(layout):
     def at(ports, net):
         return ports[net][0], ports[net][1]
 
-    # hold capacitor and the HOLD trunk on met4, as in stage one
-    contact = mim(layout, 0.0, 0.0, MIM_SIDE, contact=MIM_CONTACT)
-    hold_pad, input_pad = at(hold_ports, "HOLD"), at(comparator_ports, "INP")
-    wire(layout, "met4", [contact, (TRUNK_X, contact[1])], SUPPLY)
-    wire(layout, "met4", [input_pad, (TRUNK_X, input_pad[1]), (TRUNK_X, hold_pad[1]), hold_pad], SUPPLY)
-
-    # VSS shield on met3 between the trunk and the logic nets that pass under it
-    layout.box("met3", MIM_SIDE + 0.6, 20.8, TRUNK_X + 0.5, 22.4)
-
-    # threshold to the comparator's INM
-    vref, inm = at(logic_ports, "VREF"), at(comparator_ports, "INM")
-    wire(layout, "met2", [vref, (VREF_LEG, vref[1]), (VREF_LEG, inm[1]), inm], SIGNAL)
-
-    # comparator output back to the logic, on met1 where it crosses VREF
-    out, comp = at(comparator_ports, "OUT"), at(logic_ports, "COMP")
-    wire(layout, "met2", [out, (CMP_LEG, out[1])], SIGNAL)
-    via(layout, CMP_LEG, out[1], "met1", "met2")
-    wire(layout, "met1", [(CMP_LEG, out[1]), (CMP_LEG, comp[1]), comp], SIGNAL)
-    via(layout, comp[0], comp[1], "met1", "met2")
+    # plate, HOLD trunk, shield, threshold and comparator output, as in stage one
+    stage1.hold_node(layout, logic_ports, comparator_ports, hold_ports, "COMP")
 
     # steering pulse and clear to the hold part by stage one's routes
     for net, (leg, track) in CHANNEL.items():
