@@ -35,8 +35,10 @@ XC vdd 0 ibias spad clear range vref1l vref1h vref2l vref2h we done1 hold1 hold2
 CWE we 0 20f
 
 * hold nodes forced once the internal clear has released, at the high-range top, then one step
-VH1 hold1 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
-VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
+* Each level is held 20 ms, so that the HOLD-leg cascode's source node has finished its
+* discharge into HOLD, whose current falls as 1/t and reads 0.2 pA at 300 us and 37 C.
+VH1 hold1 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.025)
+VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.025)
 
 .save i(vh1) i(vh2)
 
@@ -45,13 +47,13 @@ VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
 
 .control
 set num_threads=1
-tran 100n 800u 0 1u
+tran 100n 40m 0 20u
 
-* current into each node, positive when the node droops
-meas tran top1 avg i(vh1) from=300u to=400u
-meas tran step1 avg i(vh1) from=700u to=800u
-meas tran top2 avg i(vh2) from=300u to=400u
-meas tran step2 avg i(vh2) from=700u to=800u
+* current into each node over each level's last 5 ms, positive when the node droops
+meas tran top1 avg i(vh1) from=15m to=20m
+meas tran step1 avg i(vh1) from=35m to=40m
+meas tran top2 avg i(vh2) from=15m to=20m
+meas tran step2 avg i(vh2) from=35m to=40m
 let leak_stage1_top_pa = -top1*1e12
 let leak_stage1_step_pa = -step1*1e12
 let leak_stage2_top_pa = -top2*1e12

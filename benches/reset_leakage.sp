@@ -36,42 +36,34 @@ XC vdd 0 ibias spad clear range vref1l vref1h vref2l vref2h we done1 hold1 hold2
 CWE we 0 20f
 
 * hold nodes forced once the internal clear has released, top then one step
-VH1 hold1 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
-VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
+* Each level is held 20 ms, because the HOLD-leg cascode's source node discharges into HOLD
+* with a current that falls as 1/t after any change. At 300 us that tail is still 0.2 pA
+* at 37 C; from 15 ms on it is under 5 fA, so the averages read the steady leakage.
+VH1 hold1 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.025)
+VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.025)
 
-* lone reset switches, thin and thick oxide
-VSW thin 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
-XTHIN thin 0 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of XMRS
-VTK thick 0 PWL(0 0 4u 0 5u 0.575 400u 0.575 401u 0.025)
-XTHICK thick 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ thick-oxide alternative
-
-.save i(vh1) i(vh2) i(vsw) i(vtk)
+.save i(vh1) i(vh2)
 
 * Use Gear integration, because the trapezoidal rule rings on the current
-* of a source that drives a capacitor and hides picoamperes. Lower gmin,
+* of a source that drives a capacitor and hides femtoamperes. Lower gmin,
 * because the default 1 pS across each junction is 1 to 3 pA here.
 .options method=gear gmin=1e-15
 
 .control
 set num_threads=1
-tran 100n 800u 0 1u
+tran 100n 40m 0 20u
 
-* average each source current once the inner nodes have settled
-meas tran top1 avg i(vh1) from=300u to=400u
-meas tran step1 avg i(vh1) from=700u to=800u
-meas tran top2 avg i(vh2) from=300u to=400u
-meas tran step2 avg i(vh2) from=700u to=800u
-meas tran thin_top avg i(vsw) from=300u to=400u
-meas tran thick_top avg i(vtk) from=300u to=400u
+* average each source current over the last 5 ms of each level
+meas tran top1 avg i(vh1) from=15m to=20m
+meas tran step1 avg i(vh1) from=35m to=40m
+meas tran top2 avg i(vh2) from=15m to=20m
+meas tran step2 avg i(vh2) from=35m to=40m
 
 * print currents delivered into each node, positive when the node droops
 let hold_leak_stage1_top_pa = -top1*1e12
 let hold_leak_stage1_step_pa = -step1*1e12
 let hold_leak_stage2_top_pa = -top2*1e12
 let hold_leak_stage2_step_pa = -step2*1e12
-let reset_switch_leak_pa = -thin_top*1e12
-let thick_switch_leak_pa = -thick_top*1e12
 print hold_leak_stage1_top_pa hold_leak_stage1_step_pa hold_leak_stage2_top_pa hold_leak_stage2_step_pa
-print reset_switch_leak_pa thick_switch_leak_pa
 .endc
 .end

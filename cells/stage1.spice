@@ -105,7 +105,10 @@ XMU2P UN DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XMU1N UN SPI UA VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, doubled
 XMU2N UA DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ series pair, doubled
 XRESET VDD VSS UN CLRIB RSG reset_driver
-XMRS HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 210 ohm at ss_cold settles 0.6 V to 0.5 mV in 3 ns, L=0.18 cuts ff_hot leakage from 73 to 23 pA
+* Two fingers of 1 um: that model bin leaks about a quarter of the 2 um bin's current per um
+* at 37 C and half at ff_hot, for 480 ohm at ss_cold, which settles 0.6 V to 0.5 mV in 7 ns.
+XMRS1 HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ L=0.18 is the bin with the least off current
+XMRS2 HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second finger, shares the HOLD column
 
 * hold capacitor, HOLD on the top plate
 XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2  $ 1.95 pF, the whole hold node 2.0 pF with the comparator and wires

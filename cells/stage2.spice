@@ -47,7 +47,8 @@ XSW VDD VSS VBP VBPC CHARGE CHARGEB HOLD current_switch
 
 * reset during CLRI, through the same gates as stage one's
 XRESET VDD VSS VDD CLRIB RSG reset_driver
-XMRS HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ same switch as stage one's, same V0 and leakage
+XMRS1 HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same switch as stage one's, same V0 and leakage
+XMRS2 HOLD RSG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second finger
 
 * hold capacitor, HOLD on the top plate
 XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=31.2 l=31.2  $ same as stage one's

@@ -140,7 +140,7 @@ def draw(layout, x, y):
         column_strap(layout, column, y + VSS_RAIL, y + P_BOTTOM + 0.1)
 
     # place the reset switch below HOLD
-    reset = Row(layout, center - 0.66, y + RESET, "nfet_01v8", 2, 0.18, [None, None])  # two 2 um fingers
+    reset = Row(layout, center - 0.66, y + RESET, "nfet_01v8", 1, 0.18, [None, None])  # two 1 um fingers, the low-leakage bin
     for column in reset.columns[0::2]:
         column_strap(layout, column, y + VSS_RAIL, y + RESET + 0.2)
 
@@ -148,7 +148,7 @@ def draw(layout, x, y):
     reset_pad = gate_bar(layout, reset.gates, 0.18, y + RESET, reset.x + reset.width + 0.45)
 
     # bring HOLD to the left edge
-    column_strap(layout, center, y + RESET + 1.9, y + P_BOTTOM + 0.1)
+    column_strap(layout, center, y + RESET + 0.9, y + P_BOTTOM + 0.1)
     hold = (center, grid(y + RESET + 1.0))
     via(layout, *hold, "met1", "met4")
     wire(layout, "met4", [(x + 0.25, hold[1]), hold], 0.5)
