@@ -136,3 +136,14 @@ vref-ground: layout
 	-signoff run corners/vref_ground.toml --only spec -v -j 2 | tee build/vref_ground.log
 
 .PHONY: straddle vref-ground
+
+# Hold leakage by device at tt 27 C, tt 37 C and ff_hot, and the reset switch candidates, outside CI
+leakage:
+	@mkdir -p build
+	-signoff sim corners/leakage.toml hold_leakage_devices --corner tt --at temp=27,37 | tee build/leakage.log
+	-signoff sim corners/leakage.toml hold_leakage_devices --corner ff_hot | tee -a build/leakage.log
+	-signoff sim corners/leakage.toml reset_candidates --corner tt --at temp=37 | tee -a build/leakage.log
+	-signoff sim corners/leakage.toml reset_candidates --corner ss_cold | tee -a build/leakage.log
+	-signoff sim corners/leakage.toml reset_candidates --corner ff_hot --at temp=37,85 | tee -a build/leakage.log
+
+.PHONY: leakage

@@ -65,5 +65,11 @@ let hold_leak_stage1_step_pa = -step1*1e12
 let hold_leak_stage2_top_pa = -top2*1e12
 let hold_leak_stage2_step_pa = -step2*1e12
 print hold_leak_stage1_top_pa hold_leak_stage1_step_pa hold_leak_stage2_top_pa hold_leak_stage2_step_pa
+
+* print stage two's current 300 to 400 us after the fall to one step, which still holds the source
+* node's discharge, for the datasheet
+meas tran early2 avg i(vh2) from=20.3m to=20.4m
+let hold_early_stage2_step_pa = -early2*1e12
+print hold_early_stage2_step_pa
 .endc
 .end
