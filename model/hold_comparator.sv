@@ -36,6 +36,7 @@ module hold_comparator #(
   real ramp_from;        // level when the switch turned to HOLD
   realtime ramp_start;
   logic heading;         // level that the comparator output is heading to
+  realtime crossed;      // threshold crossing of the rise in flight
   integer decision = 0;  // number of the decision in flight; a newer one cancels it
 
   function automatic real switch_current(input real level);
@@ -54,7 +55,7 @@ module hold_comparator #(
     return vref + (high_range ? OFFSET_HIGH : OFFSET_LOW);
   endfunction
 
-  // Decision time in ns for the overdrive at the end of the ramp: a power law between the
+  // Decision time in ns for the overdrive reached: a power law between the
   // measured points, t = t_a (overdrive / v_a) ** -n, whose end segments extend beyond them
   function automatic real decision_time(input real overdrive);
     real v_a, v_b, t_a, t_b;
@@ -101,12 +102,18 @@ module hold_comparator #(
     since = $realtime;
   endtask
 
+  // Time the rise from its crossing by the overdrive reached
+  task automatic rise();
+    real at;
+    at = crossed + decision_time(held - threshold()) + 1e9 * T_LAG;
+    decide(1'b1, at > $realtime ? at - $realtime : 0.0);
+  endtask
+
   // Compare after the level moved, crossing at the given time on the last ramp
   task automatic compare(input realtime crossing);
-    real rise;
     if (heading !== 1'b1 && held > threshold()) begin
-      rise = crossing + decision_time(held - threshold()) + 1e9 * T_LAG;
-      decide(1'b1, rise > $realtime ? rise - $realtime : 0.0);
+      crossed = crossing;
+      rise();
     end else if (heading !== 1'b0 && held <= threshold())
       decide(1'b0, 1e9 * T_RECOVER);
   endtask
@@ -116,6 +123,7 @@ module hold_comparator #(
   initial begin
     held = 0.0;
     since = 0.0;
+    crossed = 0.0;
     heading = 1'bx;
     cmp = 1'bx;
   end
@@ -152,11 +160,14 @@ module hold_comparator #(
     compare($realtime);
   end
 
-  // A threshold that moves is met at once, with the decision time of its overdrive
+  // A threshold that moves starts a decision at once, with no pulse. One that moves on while a
+  // rise is in flight retimes it from the same crossing, because a threshold that settles
+  // through its source's RC first crosses the level with almost no overdrive.
   always @(vref, high_range) begin
     if (reset !== 1'b1) begin
       droop();
-      compare($realtime);
+      if (heading === 1'b1 && cmp !== 1'b1 && held > threshold()) rise();
+      else compare($realtime);
     end
   end
 
