@@ -44,23 +44,26 @@ FIRST_CLEAR = 8.0e-6
 FRAME_PERIOD = 200e-9
 SETTLE = 100e-9
 
+# reltol 1e-4: at the default 1e-3, stage one's internal-clear latch flipped in the first step
+# after a quiet 2 ns at ff_hot, with stage two's comparator still high after a CLEAR, and WE rose.
+RELTOL = 1e-4
 SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)", "v(sp)", "v(xc.xs2_vref)")
 
 
-def rise_delay(times, values, level, start):
-    """Return the time from start until values first rise through level, with a reason when they
-    never do or were already above it at start."""
+def rise_delay(times, values, level, start, end):
+    """Return the time from start until values first rise through level before end, with a reason
+    when they do not or were already above it at start."""
     times = numpy.asarray(times, dtype=float)
     values = numpy.asarray(values, dtype=float)
     if times.size < 2 or times.size != values.size:
         raise ValueError("waveform needs matching time and value arrays of two or more points")
-    if not times[0] <= start < times[-1]:
-        raise ValueError("start %.4g s lies outside the simulated span" % start)
+    if not times[0] <= start < end <= times[-1]:
+        raise ValueError("window %.4g to %.4g s lies outside the simulated span" % (start, end))
     if sample(times, values, [start])[0] >= level:
         return math.nan, "the signal was already above %.3g V at the step" % level
     crossing = rising_crossing(times, values, level, after=start)
-    if math.isnan(crossing):
-        return math.nan, "the signal never rose through %.3g V after the step" % level
+    if math.isnan(crossing) or crossing > end:
+        return math.nan, "the signal did not rise through %.3g V within %.0f ns of the step" % (level, (end - start) * 1e9)
     return crossing - start, ""
 
 
@@ -118,6 +121,7 @@ def run(session, header, cells, vdd, temperature, bias):
         session.command("remcirc")
     session.load(lines)
     session.command("option temp=%g" % temperature)
+    session.command("option reltol=%g" % RELTOL)
     session.command("save time %s" % " ".join(SAVED))
     session.command("tran 0.1n %.12g 0 %g" % (frames[-1][0].rises()[-1] + SETTLE, channel.MAX_STEP))
     waves = {name: session.vector(name) for name in ("time",) + SAVED}
@@ -174,9 +178,9 @@ def main():
 
     # lowered below the held level
     trip_start = TRIP_STEP + VREF_EDGE / 2
-    delay, reason = rise_delay(time, we, vdd / 2, trip_start)
+    delay, reason = rise_delay(time, we, vdd / 2, trip_start, FIRST_THRESHOLDS)
     print_figure("we_delay_ns", delay * 1e9, reason)
-    delay, reason = rise_delay(time, waves["v(xc.comp2)"], vdd / 2, trip_start)
+    delay, reason = rise_delay(time, waves["v(xc.comp2)"], vdd / 2, trip_start, FIRST_THRESHOLDS)
     print_figure("comparator_delay_ns", delay * 1e9, reason)
     at = trip_start + 4 * SETTLE
     print_figure("overdrive_mv", float(sample(time, hold2, [at])[0] - sample(time, vref, [at])[0]) * 1e3)

@@ -13,6 +13,7 @@ import threshold_step  # noqa: E402
 from threshold_step import count_of, highest, rise_delay, schedule  # noqa: E402
 
 STEP_AT = 7.5e-6
+END = 7.8e-6
 
 
 def edge(delay, rising=True, before=0.0):
@@ -25,29 +26,37 @@ def edge(delay, rising=True, before=0.0):
 @pytest.mark.parametrize("delay", [26e-9, 52e-9])
 def test_rise_delay_known_answer(delay):
     times, values = edge(delay)
-    measured, reason = rise_delay(times, values, 0.9, STEP_AT)
+    measured, reason = rise_delay(times, values, 0.9, STEP_AT, END)
     assert measured == pytest.approx(delay, abs=1e-12)
     assert reason == ""
 
 
 def test_a_falling_edge_is_no_rise():
     times, values = edge(26e-9, rising=False)
-    measured, reason = rise_delay(times, values, 0.9, STEP_AT)
+    measured, reason = rise_delay(times, values, 0.9, STEP_AT, END)
     assert math.isnan(measured)
     assert "already above" in reason
 
 
 def test_a_signal_that_never_rises_gives_nan_with_a_reason():
     times = numpy.array([0.0, STEP_AT, 8e-6])
-    measured, reason = rise_delay(times, numpy.zeros(3), 0.9, STEP_AT)
+    measured, reason = rise_delay(times, numpy.zeros(3), 0.9, STEP_AT, END)
     assert math.isnan(measured)
-    assert "never rose" in reason
+    assert "did not rise" in reason
+
+
+def test_a_rise_after_the_window_is_not_counted():
+    # a WE that comes only with the next frame's pulses gives no delay
+    times, values = edge(400e-9)
+    measured, reason = rise_delay(times, values, 0.9, STEP_AT, END)
+    assert math.isnan(measured)
+    assert "300 ns" in reason
 
 
 def test_a_rise_before_the_step_is_not_counted():
     # WE already high at the step, as after a set in the held case, gives no delay
     times, values = edge(-100e-9)
-    measured, _ = rise_delay(times, values, 0.9, STEP_AT)
+    measured, _ = rise_delay(times, values, 0.9, STEP_AT, END)
     assert math.isnan(measured)
 
 
@@ -58,7 +67,7 @@ def test_a_rise_before_the_step_is_not_counted():
 ])
 def test_rise_delay_garbled_input_fails(times, values, start):
     with pytest.raises(ValueError):
-        rise_delay(times, values, 0.9, start)
+        rise_delay(times, values, 0.9, start, 1e-6)
 
 
 def test_highest_known_answer_and_peaks_outside_are_ignored():
