@@ -140,10 +140,11 @@ vref-ground: layout
 # Hold leakage by device at tt 27 C, tt 37 C and ff_hot, and the reset switch candidates, outside CI
 leakage:
 	@mkdir -p build
-	-signoff sim corners/leakage.toml hold_leakage_devices --corner tt --at temp=27,37 | tee build/leakage.log
-	-signoff sim corners/leakage.toml hold_leakage_devices --corner ff_hot | tee -a build/leakage.log
-	-signoff sim corners/leakage.toml reset_candidates --corner tt --at temp=37 | tee -a build/leakage.log
-	-signoff sim corners/leakage.toml reset_candidates --corner ss_cold | tee -a build/leakage.log
-	-signoff sim corners/leakage.toml reset_candidates --corner ff_hot --at temp=37,85 | tee -a build/leakage.log
+	-signoff sim corners/leakage.toml hold_leakage_devices --corner tt --at temp=27,37 --out build/leakage/devices_tt | tee build/leakage.log
+	-signoff sim corners/leakage.toml hold_leakage_devices --corner ff_hot --out build/leakage/devices_ff | tee -a build/leakage.log
+	-signoff sim corners/leakage.toml reset_candidates --corner tt --at temp=37 --out build/leakage/candidates_tt | tee -a build/leakage.log
+	-signoff sim corners/leakage.toml reset_candidates --corner ss_cold --out build/leakage/candidates_ss | tee -a build/leakage.log
+	-signoff sim corners/leakage.toml reset_candidates --corner ff_hot --at temp=37,85 --out build/leakage/candidates_ff | tee -a build/leakage.log
+	-signoff sim corners/leakage.toml hold_tail --corner tt --at temp=37 --out build/leakage/tail_tt | tee -a build/leakage.log
 
 .PHONY: leakage
