@@ -38,7 +38,8 @@ class Frames:
         self.vdd, self.temperature, self.bias = vdd, temperature, bias
         self.runs = {}
 
-    def frame(self, wait):
+    def passes(self, wait):
+        """Run the frame after a wait and tell whether it counted exactly the nominal count."""
         lines, frame, train = standby.netlist(self.header, self.cells, self.vdd, self.bias, wait, supplied_pulses(NOMINAL), PERIOD)
         waves = standby.run(self.session, self.temperature, lines, train.end() + 50e-9, self.vdd)
         we, done = standby.held_we(waves, frame.window)
@@ -73,9 +74,9 @@ def main():
             # search the wait where rated, else run the datasheet's wait
             if corner in SEARCH_CORNERS:
                 progress("standby: searching the waits %s us in at most %d runs" % (", ".join("%g" % (w * 1e6) for w in WAITS), SEARCH_RUNS))
-                wait, tried = standby.shortest_passing(WAITS, frames.frame, SEARCH_RUNS)
+                wait, tried = standby.shortest_passing(WAITS, frames.passes, SEARCH_RUNS)
             else:
-                wait, tried = WAITS[-1], [(WAITS[-1], frames.frame(WAITS[-1]))]
+                wait, tried = WAITS[-1], [(WAITS[-1], frames.passes(WAITS[-1]))]
         except (SpiceError, TrimError, ValueError) as failure:
             progress("standby: %s" % failure)
             return 1

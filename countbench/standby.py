@@ -7,7 +7,6 @@ import numpy
 from . import channel
 from .arrivals import RandomTrain
 from .frames import Frame
-from .levels import sample
 
 CLEAR_RISE = 4.5e-6
 IBIAS_OFF = 5.0e-6
@@ -190,7 +189,3 @@ def held_we(waves, clear_fall):
     else:
         end = clear_fall
     return highest(time, waves["v(we)"], CLEAR_RISE, end), highest(time, waves["v(done1)"], CLEAR_RISE, end)
-
-
-def sample_at(waves, name, at):
-    return float(sample(waves["time"], waves[name], [at])[0])
