@@ -116,12 +116,12 @@ figures:
 # Model records outside CI: each corner's model parameters, then the records in Icarus
 model-parameters: layout
 	@mkdir -p build
-	-signoff run corners/model.toml --only spec -v | tee build/model-parameters.log
+	-signoff run corners/model.toml --only spec -v -j 2 | tee build/model-parameters.log
 
 records: SHELL := /bin/bash
 records:
 	@mkdir -p build/records
-	@status=0; for record in rate hold frames; do \
+	@status=0; for record in rate hold range frames; do \
 		set -o pipefail; $(PYTHON) benches/model_records.py $$record 2>&1 | tee build/records/$$record.log || status=1; \
 	done; exit $$status
 

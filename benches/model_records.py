@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model records: count error against rate, count against hold time, transistor frames."""
+"""Model records: count error against rate, count against hold time, dynamic range, transistor frames."""
 
 import argparse
 import csv
@@ -13,15 +13,16 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from countbench import channel  # noqa: E402
 from countbench.arrivals import arrivals  # noqa: E402
-from countbench.records import (MARGIN_NS, NOMINAL, RecordError, boundary_distance, deciding_trips, frames_text,  # noqa: E402
-                                hold_limits, mean_and_spread, parse_output, read_transistor_log, read_values, relative_ns)
+from countbench.records import (FRAME_COLUMNS, MARGIN_NS, NOMINAL, TOLERANCE, RecordError, boundary_distance,  # noqa: E402
+                                deciding_trips, dynamic_range, frame_row, frames_text, hold_limits, mean_and_spread,
+                                parse_output, read_frame_errors, read_transistor_log, read_values, relative_ns)
 from countbench.spice import progress  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = [os.path.join(ROOT, "model", name) for name in ("hold_comparator.sv", "stage1.sv", "stage2.sv", "counter.sv", "frames_tb.sv")]
 PACKAGE_FOLDERS = ["build/signoff/model/spec/model", "build/signoff/counter/spec/model"]
 OUTPUT = os.path.join(ROOT, "build", "records")
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "tt_37", "ss_cold", "ff_hot")
 
 # CLEAR's 50 % fall in the transistor benches, the origin of the rise times
 CLEAR_FALL = channel.STARTUP_CLEAR + channel.STARTUP_CLEAR_WIDTH + channel.CLEAR_EDGE / 2
@@ -32,11 +33,18 @@ RATE_FRAMES = 40
 RATE_FIRST_SEED = 10000
 SUPPLY_FACTOR = 5
 
-# hold record
-HOLD_CORNER = "ff_hot"
-SWEEP_PERIODS = [100e-9 * 10 ** (index / 8) for index in range(41)]
+# hold record: the longest exact period, then periodic and Poisson light from 100 cps to 1 Mcps
+HOLD_CORNERS = ("tt", "tt_37", "ff_hot")
+SWEEP_PERIODS = [100e-9 * 10 ** (index / 8) for index in range(57)]
 REFINE_POINTS = 24
 SEVERAL = 3
+HOLD_RATES = [100 * 10 ** (index / 8) for index in range(33)]
+HOLD_FRAMES = 40
+HOLD_FIRST_SEED = 20000
+
+# dynamic range: the corners at which it is given, and the records that it reads
+RANGE_CORNERS = ("tt_37", "ff_hot")
+RANGE_RECORDS = ("rate_frames.csv", "hold_frames.csv")
 
 # transistor frames of make random
 RANDOM_RATE = 20e6
@@ -101,7 +109,7 @@ def write_csv(name, header, rows):
 
 def rate_record():
     """Count error against mean rate at every corner that has a package."""
-    rows, unfinished, missing = [], [], []
+    rows, unfinished, missing, frame_rows = [], [], [], []
     for corner in CORNERS:
         if find_package(corner) is None:
             progress("rate: no package at %s, corner not run" % corner)
@@ -114,6 +122,9 @@ def rate_record():
                 seeds = [RATE_FIRST_SEED + 100 * number + frame for frame in range(RATE_FRAMES)]
                 frames = [(range_name, relative_ns(arrivals(seed, rate, supplied, channel.FIRST_PULSE), CLEAR_FALL)) for seed in seeds]
                 results = model.run("rate_%s_%g" % (range_name, rate), frames)
+                frame_rows += [frame_row(corner, range_name, "poisson", rate, seed, result) for seed, result in zip(seeds, results)]
+                periodic = model.run("rate_%s_%g_periodic" % (range_name, rate), [periodic_frame(range_name, 1 / rate)])[0]
+                frame_rows.append(frame_row(corner, range_name, "periodic", rate, None, periodic))
 
                 # keep a group with a frame that never reached WE out of the means, and list it apart
                 without = [seed for seed, result in zip(seeds, results) if math.isnan(result.count)]
@@ -130,6 +141,7 @@ def rate_record():
         raise RecordError("no corner has a parameter package")
     write_csv("rate.csv", ["corner", "range", "rate_cps", "frames", "mean_error", "std_error"], rows)
     write_csv("rate_unfinished.csv", ["corner", "range", "rate_cps", "frames", "frames_without_we", "supplied"], unfinished)
+    write_csv("rate_frames.csv", list(FRAME_COLUMNS), frame_rows)
     problems = ["no package at %s" % ", ".join(missing)] if missing else []
     problems += ["%s, %s range, %s cps: %s of %s frames without WE" % (row[0], row[1], row[2], row[4], row[3]) for row in unfinished]
     if problems:
@@ -141,43 +153,134 @@ def periodic_frame(range_name, period):
     return (range_name, relative_ns([channel.FIRST_PULSE + index * period for index in range(supplied)], CLEAR_FALL))
 
 
-def hold_record():
-    """Count against the period of periodic pulses at ff_hot, both ranges."""
-    model = Model(HOLD_CORNER)
-    rows, summary = [], []
-    for range_name in ("low", "high"):
-        nominal = NOMINAL[range_name]
-        sweep = model.run("hold_%s_sweep" % range_name, [periodic_frame(range_name, period) for period in SWEEP_PERIODS])
-        points = [(period, result.count) for period, result in zip(SWEEP_PERIODS, sweep)]
-        for period, result in zip(SWEEP_PERIODS, sweep):
-            progress("hold %s range, period %.4g us: count %s" % (range_name, period * 1e6, "no WE" if math.isnan(result.count) else "%d" % result.count))
-        exact, off = hold_limits(points, nominal)
-        if exact is None or off is None:
-            raise RecordError("hold, %s range: the sweep from %.3g to %.3g s found no exact period or no period that is off"
-                              % (range_name, SWEEP_PERIODS[0], SWEEP_PERIODS[-1]))
-        if not any(not math.isfinite(count) or abs(count - nominal) >= SEVERAL for _, count in points):
-            progress("hold %s range: the sweep never reached an error of %d" % (range_name, SEVERAL))
+def hold_periods(model, corner, range_name, rows):
+    """Return (longest exact period, first period that is off, count there) from the period sweep
+    and its refinement; the last two are None where the sweep found no period that is off."""
+    nominal = NOMINAL[range_name]
+    sweep = model.run("hold_%s_sweep" % range_name, [periodic_frame(range_name, period) for period in SWEEP_PERIODS])
+    points = [(period, result.count) for period, result in zip(SWEEP_PERIODS, sweep)]
+    for period, result in zip(SWEEP_PERIODS, sweep):
+        rows.append([corner, range_name, "sweep", "%.6g" % (period * 1e9), "%.6g" % (1 / period),
+                     "none" if math.isnan(result.count) else "%d" % result.count,
+                     "none" if math.isnan(result.count) else "%d" % result.error()])
+    exact, off = hold_limits(points, nominal)
+    if exact is None:
+        raise RecordError("hold %s, %s range: no exact period from %.3g s up" % (corner, range_name, SWEEP_PERIODS[0]))
+    if off is None:
+        progress("hold %s %s range: exact at every period up to %.4g s" % (corner, range_name, SWEEP_PERIODS[-1]))
+        return exact, None, None
+    if not any(not math.isfinite(count) or abs(count - nominal) >= SEVERAL for _, count in points):
+        progress("hold %s %s range: the sweep never reached an error of %d" % (corner, range_name, SEVERAL))
 
-        # refine between the last exact period and the first that is off
-        refine = [exact * (off / exact) ** ((index + 1) / (REFINE_POINTS + 1)) for index in range(REFINE_POINTS)]
-        finer = model.run("hold_%s_refine" % range_name, [periodic_frame(range_name, period) for period in refine])
-        points += [(period, result.count) for period, result in zip(refine, finer)]
-        exact, off = hold_limits(points, nominal)
-        progress("hold %s range: exact up to %.4g us (%.4g kcps), first off at %.4g us (%.4g kcps)"
-                 % (range_name, exact * 1e6, 1e-3 / exact, off * 1e6, 1e-3 / off))
-        summary.append((range_name, exact, off, dict(points)[off]))
-        for stage, periods, results in (("sweep", SWEEP_PERIODS, sweep), ("refine", refine, finer)):
-            for period, result in zip(periods, results):
-                count = "none" if math.isnan(result.count) else "%d" % result.count
-                error = "none" if math.isnan(result.count) else "%d" % result.error()
-                rows.append([HOLD_CORNER, range_name, stage, "%.6g" % (period * 1e9), "%.6g" % (1 / period), count, error])
-    rows.sort(key=lambda row: (row[1] != "low", float(row[3])))
+    # refine between the last exact period and the first that is off
+    refine = [exact * (off / exact) ** ((index + 1) / (REFINE_POINTS + 1)) for index in range(REFINE_POINTS)]
+    finer = model.run("hold_%s_refine" % range_name, [periodic_frame(range_name, period) for period in refine])
+    for period, result in zip(refine, finer):
+        rows.append([corner, range_name, "refine", "%.6g" % (period * 1e9), "%.6g" % (1 / period),
+                     "none" if math.isnan(result.count) else "%d" % result.count,
+                     "none" if math.isnan(result.count) else "%d" % result.error()])
+    points += [(period, result.count) for period, result in zip(refine, finer)]
+    exact, off = hold_limits(points, nominal)
+    return exact, off, dict(points)[off]
+
+
+def hold_rates(model, corner, range_name, frame_rows, summary_rows):
+    """Run periodic and seeded Poisson frames at every rate of the hold record."""
+    supplied = SUPPLY_FACTOR * NOMINAL[range_name]
+    for number, rate in enumerate(HOLD_RATES):
+        periodic = model.run("hold_%s_%g_periodic" % (range_name, rate), [periodic_frame(range_name, 1 / rate)])
+        seeds = [HOLD_FIRST_SEED + 100 * number + frame for frame in range(HOLD_FRAMES)]
+        trains = [(range_name, relative_ns(arrivals(seed, rate, supplied, channel.FIRST_PULSE), CLEAR_FALL)) for seed in seeds]
+        poisson = model.run("hold_%s_%g_poisson" % (range_name, rate), trains)
+        frame_rows.append(frame_row(corner, range_name, "periodic", rate, None, periodic[0]))
+        frame_rows += [frame_row(corner, range_name, "poisson", rate, seed, result) for seed, result in zip(seeds, poisson)]
+        for kind, results in (("periodic", periodic), ("poisson", poisson)):
+            errors = [result.error() for result in results if not math.isnan(result.count)]
+            without = len(results) - len(errors)
+            mean, spread = (mean_and_spread(errors) if len(errors) > 1 else (errors[0] if errors else math.nan, math.nan))
+            low = min(errors) if errors else math.nan
+            high = max(errors) if errors else math.nan
+            summary_rows.append([corner, range_name, kind, "%.6g" % rate, len(results), without, "%.4f" % mean,
+                                 "%.4f" % spread, "%g" % low, "%g" % high])
+            progress("hold %s %s range %s %9.4g cps: %d frames, %d without WE, error %s"
+                     % (corner, range_name, kind, rate, len(results), without,
+                        "none" if not errors else "%+.2f (%+g to %+g)" % (mean, low, high)))
+
+
+def hold_record():
+    """The longest exact period and the count error of periodic and Poisson frames against rate,
+    both ranges, at every hold corner that has a package."""
+    rows, frame_rows, summary_rows, missing, figures = [], [], [], [], []
+    for corner in HOLD_CORNERS:
+        if find_package(corner) is None:
+            progress("hold: no package at %s, corner not run" % corner)
+            missing.append(corner)
+            continue
+        model = Model(corner)
+        for range_name in ("low", "high"):
+            exact, off, count = hold_periods(model, corner, range_name, rows)
+            if off is None:
+                progress("hold %s %s range: exact up to %.4g us at least" % (corner, range_name, exact * 1e6))
+            else:
+                progress("hold %s %s range: exact up to %.4g us (%.4g kcps), first off at %.4g us (%.4g kcps)"
+                         % (corner, range_name, exact * 1e6, 1e-3 / exact, off * 1e6, 1e-3 / off))
+            figures.append((corner, range_name, exact, off, count))
+            hold_rates(model, corner, range_name, frame_rows, summary_rows)
+    rows.sort(key=lambda row: (HOLD_CORNERS.index(row[0]), row[1] != "low", float(row[3])))
     write_csv("hold.csv", ["corner", "range", "stage", "period_ns", "rate_cps", "count", "error"], rows)
-    for range_name, exact, off, count in summary:
-        print("hold_%s_exact_period_us = %.4g" % (range_name, exact * 1e6))
-        print("hold_%s_exact_frame_ms = %.4g" % (range_name, exact * NOMINAL[range_name] * 1e3))
-        print("hold_%s_first_off_period_us = %.4g" % (range_name, off * 1e6))
-        print("hold_%s_first_off_count = %s" % (range_name, "none" if math.isnan(count) else "%d" % count))
+    write_csv("hold_frames.csv", list(FRAME_COLUMNS), frame_rows)
+    write_csv("hold_rates.csv", ["corner", "range", "arrivals", "rate_cps", "frames", "frames_without_we", "mean_error",
+                                 "std_error", "min_error", "max_error"], summary_rows)
+    for corner, range_name, exact, off, count in figures:
+        name = "hold_%s_%s" % (corner, range_name)
+        print("%s_exact_period_us = %.4g" % (name, exact * 1e6))
+        print("%s_exact_frame_ms = %.4g" % (name, exact * NOMINAL[range_name] * 1e3))
+        if off is None:
+            print("%s_first_off_period_us = nan" % name)
+            print("# %s_first_off_period_us: every period up to %.4g s counted exactly" % (name, SWEEP_PERIODS[-1]))
+        else:
+            print("%s_first_off_period_us = %.4g" % (name, off * 1e6))
+            print("%s_first_off_count = %s" % (name, "nan" if math.isnan(count) else "%d" % count))
+    if missing:
+        raise RecordError("hold record incomplete: no package at %s" % ", ".join(missing))
+
+
+def range_record():
+    """The dynamic range at each range corner, for periodic and Poisson light, from the rate and hold records."""
+    records = [read_frame_errors(os.path.join(OUTPUT, name)) for name in RANGE_RECORDS]
+    rows, problems = [], []
+    for corner in RANGE_CORNERS:
+        for range_name in ("low", "high"):
+            for kind in ("periodic", "poisson"):
+                name = "dynamic_range_%s_%s_%s" % (corner, range_name, kind)
+                absent = [record for record, groups in zip(RANGE_RECORDS, records) if (corner, range_name, kind) not in groups]
+                if absent:
+                    print("%s_db = nan" % name)
+                    print("# %s_db: %s holds no %s frames at %s in the %s range" % (name, " and ".join(absent), kind, corner, range_name))
+                    problems.append("%s lacks %s" % (name, " and ".join(absent)))
+                    continue
+                points = [point for groups in records for point in groups[(corner, range_name, kind)]]
+                try:
+                    found = dynamic_range(points, TOLERANCE[range_name])
+                except RecordError as failure:
+                    print("%s_db = nan" % name)
+                    print("# %s_db: %s" % (name, failure))
+                    problems.append("%s: %s" % (name, failure))
+                    continue
+                progress("%s: %.4g cps to %.4g cps, %.1f dB%s%s" % (name, found.lowest, found.highest, found.decibels,
+                                                                   ", open below" if found.open_below else "",
+                                                                   ", open above" if found.open_above else ""))
+                print("%s_db = %.4g" % (name, found.decibels))
+                print("%s_lowest_cps = %.4g" % (name, found.lowest))
+                print("%s_highest_cps = %.4g" % (name, found.highest))
+                print("%s_open_below = %d" % (name, found.open_below))
+                print("%s_open_above = %d" % (name, found.open_above))
+                rows.append([corner, range_name, kind, "%.6g" % found.lowest, "%.6g" % found.highest, "%.2f" % found.decibels,
+                             "yes" if found.open_below else "no", "yes" if found.open_above else "no"])
+    write_csv("dynamic_range.csv", ["corner", "range", "arrivals", "lowest_cps", "highest_cps", "range_db", "open_below",
+                                    "open_above"], rows)
+    if problems:
+        raise RecordError("; ".join(problems))
 
 
 def transistor_frames(corner):
@@ -252,10 +355,10 @@ def frames_record():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=("rate", "hold", "frames"))
+    parser.add_argument("record", choices=("rate", "hold", "range", "frames"))
     arguments = parser.parse_args()
     try:
-        {"rate": rate_record, "hold": hold_record, "frames": frames_record}[arguments.record]()
+        {"rate": rate_record, "hold": hold_record, "range": range_record, "frames": frames_record}[arguments.record]()
     except (RecordError, OSError) as failure:
         progress("model_records %s: %s" % (arguments.record, failure))
         return 1

@@ -206,3 +206,97 @@ def read_values(path, row, corner):
     if len(found) != 1:
         raise RecordError("%s: %d values of %s at %s" % (path, len(found), row, corner))
     return float(found[0])
+
+
+# a frame counts within one count in the low range and within 1 % in the high range
+TOLERANCE = {"low": 1.0, "high": 0.01 * NOMINAL["high"]}
+FRAME_COLUMNS = ("corner", "range", "arrivals", "rate_cps", "seed", "count", "error")
+ARRIVALS = ("periodic", "poisson")
+
+
+@dataclass
+class DynamicRange:
+    """The widest run of measured rates at which every frame counted within the tolerance."""
+
+    lowest: float
+    highest: float
+    decibels: float
+    open_below: bool
+    open_above: bool
+
+
+def dynamic_range(points, tolerance):
+    """Return the DynamicRange of [(mean rate, [count errors of its frames])], nan for a frame
+    without WE. A rate passes when every frame lies within the tolerance; the range is the widest
+    run of passing rates that follow one another, in dB as 20 log10 of its highest over its lowest
+    rate. A run that reaches the lowest or highest rate measured is open on that side."""
+    if not tolerance > 0:
+        raise RecordError("tolerance %r is not positive" % tolerance)
+    merged = {}
+    for rate, errors in points:
+        if not (isinstance(rate, (int, float)) and math.isfinite(rate) and rate > 0):
+            raise RecordError("rate %r is not a positive number" % (rate,))
+        errors = list(errors)
+        if not errors:
+            raise RecordError("no frame at %g cps" % rate)
+        if any(not isinstance(error, (int, float)) for error in errors):
+            raise RecordError("a count error at %g cps is not a number" % rate)
+        merged.setdefault(float(rate), []).extend(errors)
+    if not merged:
+        raise RecordError("no rate measured")
+    rates = sorted(merged)
+    passing = [all(math.isfinite(error) and abs(error) <= tolerance for error in merged[rate]) for rate in rates]
+    best = None
+    start = None
+    for index, good in enumerate(passing + [False]):
+        if good and start is None:
+            start = index
+        elif not good and start is not None:
+            run = (rates[start], rates[index - 1], start == 0, index - 1 == len(rates) - 1)
+            if best is None or run[1] / run[0] > best[1] / best[0]:
+                best = run
+            start = None
+    if best is None:
+        raise RecordError("no rate from %g to %g cps counted within %g" % (rates[0], rates[-1], tolerance))
+    lowest, highest, open_below, open_above = best
+    return DynamicRange(lowest, highest, 20 * math.log10(highest / lowest), open_below, open_above)
+
+
+def frame_row(corner, range_name, arrivals, rate, seed, result):
+    """Return one row of a per-frame record."""
+    count = "none" if math.isnan(result.count) else "%d" % result.count
+    error = "none" if math.isnan(result.count) else "%d" % result.error()
+    return [corner, range_name, arrivals, "%.6g" % rate, "none" if seed is None else "%d" % seed, count, error]
+
+
+def read_frame_errors(path):
+    """Return {(corner, range, arrivals): [(rate, [errors])]} from a per-frame record; a frame
+    without WE has an error of nan."""
+    if not os.path.isfile(path):
+        raise RecordError("%s: no such file" % path)
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or tuple(name.strip() for name in rows[0]) != FRAME_COLUMNS:
+        raise RecordError("%s: header must be %s" % (path, ",".join(FRAME_COLUMNS)))
+    groups = {}
+    for line, row in enumerate(rows[1:], start=2):
+        where = "%s line %d" % (path, line)
+        if len(row) != len(FRAME_COLUMNS):
+            raise RecordError("%s: %d fields, %d expected" % (where, len(row), len(FRAME_COLUMNS)))
+        corner, range_name, arrivals, rate, _, count, error = (field.strip() for field in row)
+        if not corner or range_name not in NOMINAL or arrivals not in ARRIVALS:
+            raise RecordError("%s: corner '%s', range '%s' or arrivals '%s' not understood" % (where, corner, range_name, arrivals))
+        try:
+            rate = float(rate)
+            value = math.nan if error == "none" else float(error)
+            counted = math.nan if count == "none" else float(count)
+        except ValueError:
+            raise RecordError("%s: unreadable rate, count or error" % where) from None
+        if not (math.isfinite(rate) and rate > 0) or (math.isnan(value) != math.isnan(counted)):
+            raise RecordError("%s: rate out of range, or a count without an error" % where)
+        if not math.isnan(value) and value != counted - NOMINAL[range_name]:
+            raise RecordError("%s: error %g does not match count %g" % (where, value, counted))
+        groups.setdefault((corner, range_name, arrivals), {}).setdefault(rate, []).append(value)
+    if not groups:
+        raise RecordError("%s: no data rows" % path)
+    return {key: sorted(rates.items()) for key, rates in groups.items()}

@@ -1,11 +1,12 @@
 """Tests of the model records' frame files, output reader and statistics."""
 
 import math
+import os
 
 import pytest
 
-from countbench.records import (RecordError, boundary_distance, deciding_trips, frames_text, hold_limits, mean_and_spread,
-                                parse_output, read_transistor_log, read_values, relative_ns, tripping_pulses)
+from countbench.records import (RecordError, boundary_distance, deciding_trips, dynamic_range, frames_text, hold_limits,
+                                mean_and_spread, parse_output, read_frame_errors, read_transistor_log, read_values, relative_ns, tripping_pulses)
 
 OUTPUT = """done1 1 518.000
 done1 1 1118.000
@@ -178,3 +179,65 @@ def test_read_values_finds_one_row_and_fails_without_the_file(tmp_path):
         read_values(str(path), "random_mean_count", "ff_hot")
     with pytest.raises(RecordError):
         read_values(str(tmp_path / "absent.csv"), "random_mean_count", "tt")
+
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def test_dynamic_range_known_answer():
+    points = [(100.0, [0, 0]), (1e3, [0]), (1e4, [1, -1]), (1e5, [2, 0])]
+    found = dynamic_range(points, 1.0)
+    assert (found.lowest, found.highest) == (100.0, 1e4)
+    assert found.decibels == pytest.approx(40.0)
+    assert found.open_below and not found.open_above
+
+
+def test_dynamic_range_the_same_in_both_orders():
+    points = [(10.0, [5]), (100.0, [0]), (1e3, [5]), (1e4, [0]), (1e5, [0]), (1e6, [0]), (1e7, [9])]
+    for order in (points, list(reversed(points))):
+        found = dynamic_range(order, 1.0)
+        assert (found.lowest, found.highest) == (1e4, 1e6)
+        assert found.decibels == pytest.approx(40.0)
+        assert not found.open_below and not found.open_above
+
+
+def test_dynamic_range_takes_the_worst_frame_and_a_frame_without_we_fails():
+    assert dynamic_range([(1e3, [0, 2]), (1e4, [0]), (1e5, [0])], 1.0).lowest == 1e4
+    found = dynamic_range([(1e3, [0]), (1e4, [0, math.nan]), (1e5, [0])], 1.0)
+    assert found.highest == found.lowest and found.decibels == 0.0
+    assert dynamic_range([(1e3, [-5.76]), (1e4, [5.76])], 0.01 * 576).decibels == pytest.approx(20.0)
+
+
+def test_dynamic_range_merges_a_rate_measured_twice():
+    found = dynamic_range([(1e3, [0]), (1e4, [0]), (1e4, [3]), (1e5, [0])], 1.0)
+    assert (found.lowest, found.highest) == (1e3, 1e3)
+
+
+def test_dynamic_range_fails_on_garbled_input():
+    for points, tolerance in (([], 1.0), ([(0.0, [0])], 1.0), ([(-1e3, [0])], 1.0), ([("1e3", [0])], 1.0),
+                              ([(1e3, [])], 1.0), ([(1e3, ["0"])], 1.0), ([(1e3, [0])], 0.0), ([(1e3, [2]), (1e4, [math.nan])], 1.0),
+                              ([(math.inf, [0])], 1.0)):
+        with pytest.raises(RecordError):
+            dynamic_range(points, tolerance)
+
+
+def test_read_frame_errors_known_answer():
+    groups = read_frame_errors(os.path.join(CASES, "frame_errors_small.csv"))
+    assert groups[("tt_37", "low", "periodic")] == [(100.0, [-12.0]), (1e3, [0.0]), (1e6, [0.0])]
+    assert groups[("tt_37", "low", "poisson")] == [(1e3, [0.0, 1.0]), (1e6, [2.0])]
+    (rate, errors), = groups[("ff_hot", "high", "poisson")]
+    assert rate == 1e3 and math.isnan(errors[0])
+
+
+def test_read_frame_errors_fails_on_garbled_or_missing_records(tmp_path):
+    with open(os.path.join(CASES, "frame_errors_small.csv")) as handle:
+        text = handle.read()
+    for bad in (text.replace("arrivals", "light"), text.replace("145,1", "145,2"), text.replace("132,-12", "132,none"),
+                text.replace("periodic,100,", "periodic,-100,"), text.replace("poisson,1000,20801", "random,1000,20801"),
+                text.replace("145,1", "14x,1"), text.splitlines()[0] + "\n"):
+        path = tmp_path / "bad.csv"
+        path.write_text(bad)
+        with pytest.raises(RecordError):
+            read_frame_errors(str(path))
+    with pytest.raises(RecordError):
+        read_frame_errors(str(tmp_path / "absent.csv"))

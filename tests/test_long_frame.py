@@ -1,0 +1,56 @@
+"""Tests of the long-frame bench's level comparison and netlist options."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+
+from long_frame import CHECK_RUNS, LONG_OPTIONS, largest, periodic_rises, with_options, worst_change  # noqa: E402
+
+from countbench import channel  # noqa: E402
+from countbench.spice import SpiceError  # noqa: E402
+
+
+def test_worst_change_in_steps_in_both_orders():
+    lower, higher = [0.1, 0.2, 0.3], [0.1, 0.2, 0.3025]
+    assert worst_change(lower, higher) == pytest.approx(0.1)
+    assert worst_change(higher, lower) == pytest.approx(0.1)
+
+
+def test_worst_change_needs_equal_records():
+    with pytest.raises(ValueError):
+        worst_change([0.1, 0.2], [0.1])
+    with pytest.raises(ValueError):
+        worst_change([], [])
+
+
+def test_largest_keeps_the_sign():
+    assert largest([0.5e-3, -1.5e-3, 1e-3]) == -1.5e-3
+    assert largest([-0.5e-3, 1.5e-3]) == 1.5e-3
+    with pytest.raises(ValueError):
+        largest([])
+
+
+def test_with_options_replaces_the_one_options_line():
+    lines = ["title", channel.OPTIONS, "R1 a 0 1k", ".end"]
+    assert with_options(lines, LONG_OPTIONS) == ["title", LONG_OPTIONS, "R1 a 0 1k", ".end"]
+    with pytest.raises(SpiceError):
+        with_options(["title", ".end"], LONG_OPTIONS)
+    with pytest.raises(SpiceError):
+        with_options(["title", channel.OPTIONS, channel.OPTIONS], LONG_OPTIONS)
+
+
+def test_long_settings_set_a_low_gmin_and_each_trial_differs_from_its_reference():
+    assert "gmin=1e-15" in LONG_OPTIONS and "abstol=1e-10" in LONG_OPTIONS
+    runs = {name: (options, step) for name, options, step, _ in CHECK_RUNS}
+    assert "abstol=1e-12" in runs["abstol_1e-12"][0] and "abstol=1e-10" not in runs["abstol_1e-12"][0]
+    for name, options, step, against in CHECK_RUNS:
+        if against is not None:
+            assert (options, step) != runs[against]
+
+
+def test_periodic_rises_start_at_the_first_pulse():
+    rises = periodic_rises(20e-6, 3)
+    assert rises == pytest.approx([channel.FIRST_PULSE, channel.FIRST_PULSE + 20e-6, channel.FIRST_PULSE + 40e-6])
