@@ -136,3 +136,10 @@ vref-ground: layout
 	-signoff run corners/vref_ground.toml --only spec -v -j 2 | tee build/vref_ground.log
 
 .PHONY: straddle vref-ground
+
+# Long low-range frames on transistors, outside CI: the time-step check, then the frames
+long-frames: layout
+	-signoff run corners/long_frames.toml --only spec -v -j 2 | tee build/long_frames.log
+	@echo "table: build/signoff/long_frames/spec/table.md"
+
+.PHONY: long-frames

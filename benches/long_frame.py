@@ -26,12 +26,13 @@ LEVEL_BEFORE = 2e-9
 # short check: 30 pulses at 20 us, long enough for the leakage to move the held levels
 CHECK_PULSES = 30
 CHECK_PERIOD = 20e-6
+DRIFT_FROM = 2e-6
 # (name, options, largest time step, name of the run it is compared with)
 CHECK_RUNS = [
     ("reference", channel.OPTIONS + GMIN, channel.MAX_STEP, None),
     ("long_step", channel.OPTIONS + GMIN, LONG_STEP, "reference"),
-    ("abstol_1e-12", channel.OPTIONS.replace("abstol=1e-10", "abstol=1e-12") + GMIN, LONG_STEP, "long_step"),
-    ("gmin_1e-16", channel.OPTIONS + " gmin=1e-16", LONG_STEP, "long_step"),
+    ("abstol_1e_12", channel.OPTIONS.replace("abstol=1e-10", "abstol=1e-12") + GMIN, LONG_STEP, "long_step"),
+    ("gmin_1e_16", channel.OPTIONS + " gmin=1e-16", LONG_STEP, "long_step"),
     ("gmin_default", channel.OPTIONS, LONG_STEP, "long_step"),
 ]
 LONG_OPTIONS = channel.OPTIONS + GMIN
@@ -100,16 +101,15 @@ def check(session, header, cells, vdd, temperature, bias):
         channel.check_pulses(frame, waves, vdd)
         levels[name] = [sample(waves["time"], waves[node], at) for node in ("v(hold1)", "v(hold2)")]
 
-        # droop of each stage over the gaps, from just after each fall to just before the next rise
-        falls = [rise + 10e-9 + 5e-9 for rise in rises]
-        after = [sample(waves["time"], waves[node], falls) for node in ("v(hold1)", "v(hold2)")]
-        droops = [largest(a - b for a, b in zip(stage_after, stage_before)) for stage_after, stage_before in zip(after, levels[name])]
+        # drift of each stage over the gaps, from DRIFT_FROM after each rise to just before the next, up positive
+        settled = [sample(waves["time"], waves[node], [rise + DRIFT_FROM for rise in rises]) for node in ("v(hold1)", "v(hold2)")]
+        drifts = [largest(b - a for a, b in zip(stage_settled, stage_before)) for stage_settled, stage_before in zip(settled, levels[name])]
         print("%s_cpu_s = %.4g" % (name, seconds))
         print("%s_points = %d" % (name, len(waves["time"])))
-        print("%s_stage1_droop_max_mv = %.4g" % (name, droops[0] * 1e3))
-        print("%s_stage2_droop_max_mv = %.4g" % (name, droops[1] * 1e3))
-        message = "%s: %.1f CPU-s, %d points, largest droop over a gap %.4f and %.4f mV" % (name, seconds, len(waves["time"]),
-                                                                                          droops[0] * 1e3, droops[1] * 1e3)
+        print("%s_stage1_drift_max_mv = %.4g" % (name, drifts[0] * 1e3))
+        print("%s_stage2_drift_max_mv = %.4g" % (name, drifts[1] * 1e3))
+        message = "%s: %.1f CPU-s, %d points, largest drift over a gap %.4f and %.4f mV" % (name, seconds, len(waves["time"]),
+                                                                                          drifts[0] * 1e3, drifts[1] * 1e3)
         if against is not None:
             changes = [worst_change(a, b) for a, b in zip(levels[against], levels[name])]
             print("%s_stage1_steps = %.4g" % (name, changes[0]))

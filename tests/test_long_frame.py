@@ -45,7 +45,7 @@ def test_with_options_replaces_the_one_options_line():
 def test_long_settings_set_a_low_gmin_and_each_trial_differs_from_its_reference():
     assert "gmin=1e-15" in LONG_OPTIONS and "abstol=1e-10" in LONG_OPTIONS
     runs = {name: (options, step) for name, options, step, _ in CHECK_RUNS}
-    assert "abstol=1e-12" in runs["abstol_1e-12"][0] and "abstol=1e-10" not in runs["abstol_1e-12"][0]
+    assert "abstol=1e-12" in runs["abstol_1e_12"][0] and "abstol=1e-10" not in runs["abstol_1e_12"][0]
     for name, options, step, against in CHECK_RUNS:
         if against is not None:
             assert (options, step) != runs[against]
