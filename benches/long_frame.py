@@ -11,7 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from countbench import channel  # noqa: E402
 from countbench.arrivals import RandomTrain  # noqa: E402
-from countbench.frames import Frame, supplied_pulses  # noqa: E402
+from countbench.frames import EDGE, PULSE_WIDTH, Frame, supplied_pulses  # noqa: E402
 from countbench.levels import sample  # noqa: E402
 from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
@@ -22,6 +22,7 @@ GMIN = " gmin=1e-15"
 # Between pulses the solver may take 2 us steps; the check below bounds what that moves.
 LONG_STEP = 2e-6
 LEVEL_BEFORE = 2e-9
+DECISION_SPAN = 300e-9
 
 # short check: 30 pulses at 20 us, long enough for the leakage to move the held levels
 CHECK_PULSES = 30
@@ -36,6 +37,27 @@ CHECK_RUNS = [
     ("gmin_default", channel.OPTIONS, LONG_STEP, "long_step"),
 ]
 LONG_OPTIONS = channel.OPTIONS + GMIN
+
+
+class HeldTrain(RandomTrain):
+    """SPAD pulses as one PWL source, with a flat point every count-bench step through the
+    decision span after each pulse.
+
+    PWL corners are breakpoints, so the solver keeps the count benches' step while the comparators
+    decide and the latches set. With the long step there, one run set WE in a single 1 ns step
+    with stage two's comparator still low.
+    """
+
+    def source(self, name, positive, negative, vdd):
+        points = [(0.0, 0.0)]
+        for index, rise in enumerate(self.rises):
+            start = rise - EDGE / 2
+            end = start + PULSE_WIDTH + EDGE
+            points += [(start, 0.0), (start + EDGE, vdd), (start + PULSE_WIDTH, vdd), (end, 0.0)]
+            following = self.rises[index + 1] - EDGE / 2 if index + 1 < len(self.rises) else math.inf
+            flat = [end + step * channel.MAX_STEP for step in range(1, int(DECISION_SPAN / channel.MAX_STEP) + 1)]
+            points += [(time, 0.0) for time in flat if time < following - channel.MAX_STEP]
+        return ["%s %s %s pwl(%s)" % (name, positive, negative, " ".join("%.12g %g" % point for point in points))]
 
 
 def periodic_rises(period, pulses):
@@ -88,7 +110,7 @@ def cpu_seconds():
 def check(session, header, cells, vdd, temperature, bias):
     """Run the short frame under each setting and print the largest change of the held levels."""
     rises = periodic_rises(CHECK_PERIOD, CHECK_PULSES)
-    train = RandomTrain(rises)
+    train = HeldTrain(rises)
     at = [rise - LEVEL_BEFORE for rise in rises[1:]] + [train.end() + CHECK_PERIOD - LEVEL_BEFORE]
     stop = at[-1] + LEVEL_BEFORE
     levels = {}
@@ -122,7 +144,7 @@ def frame(session, header, cells, vdd, temperature, bias, period):
     """Run one low-range frame of periodic pulses as a PWL train, stopped at WE, and print its count."""
     supplied = supplied_pulses(NOMINAL)
     rises = periodic_rises(period, supplied)
-    train = RandomTrain(rises)
+    train = HeldTrain(rises)
     lines = with_options(channel.netlist(header, cells, vdd, bias, 0, 0.5625, [train], [], "long frame at %.6g us" % (period * 1e6)),
                          LONG_OPTIONS)
     progress("frame: %d pulses at %.6g us, up to %.4g ms, largest step %g s" % (supplied, period * 1e6, train.end() * 1e3, LONG_STEP))

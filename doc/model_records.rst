@@ -12,6 +12,8 @@ transistors:
 
 - the count error against mean rate with random arrivals, from 1 kcps to 40 Mcps,
 - the count against hold time at ff_hot, with slow periodic light,
+- the light range: periodic and Poisson light from 100 cps to 1 Mcps at tt, tt_37 and ff_hot,
+  and the channel's dynamic range from it and from the rate record,
 - the seeded random-arrival frames of ``make random``, compared with their transistor counts.
 
 Running the records
@@ -25,10 +27,11 @@ You make the packages once for every version of the model and its bench, then ru
    * - Command
      - What it runs
    * - ``make model-parameters``
-     - ``signoff run corners/model.toml --only spec -v``, the model bench at tt, ss_cold and
-       ff_hot, 4 to 7 CPU-minutes a corner. Its log is ``build/model-parameters.log``.
+     - ``signoff run corners/model.toml --only spec -v -j 2``, the model bench at tt, tt_37
+       (tt, 1.8 V, 37 C), ss_cold and ff_hot, 7 to 10 CPU-minutes a corner. Its log is
+       ``build/model-parameters.log``.
    * - ``make records``
-     - ``benches/model_records.py`` with ``rate``, ``hold`` and ``frames`` in turn. Each writes
+     - ``benches/model_records.py`` with ``rate``, ``hold``, ``range`` and ``frames`` in turn. Each writes
        its CSV under ``build/records/`` and its log beside it, and the target fails when any of
        them fails.
 
@@ -49,8 +52,16 @@ to either.
        every frame reached WE
    * - ``rate_unfinished.csv``
      - The rates at which some frame did not reach WE, with the number of such frames
+   * - ``rate_frames.csv``
+     - ``corner,range,arrivals,rate_cps,seed,count,error``, every frame of the rate record,
+       with one periodic frame at each rate besides the Poisson frames
    * - ``hold.csv``
-     - The count at each period of the hold sweep and its refinement
+     - The count at each period of the hold sweep and its refinement, at each hold corner
+   * - ``hold_frames.csv``, ``hold_rates.csv``
+     - Every periodic and Poisson frame of the light range, and each rate's mean, spread, least
+       and largest error
+   * - ``dynamic_range.csv``
+     - The dynamic range at tt_37 and ff_hot, both ranges, periodic and Poisson light
    * - ``frames.csv``
      - Each transistor frame with its model count, its deciding gaps' distance from the
        boundary, and whether it agrees
@@ -288,6 +299,231 @@ The model's leakage at ff_hot droops each stage by 0.033 step over 200 us at 0.5
 stage two at ff_hot (``signoff sim signoff/counter.toml droop --corner ff_hot``, as left in
 ``build/signoff/counter.sim.droop`` on 2026-12-21, not a run of this record), so the hold limits
 above lean to the short side.
+
+Light range
+-----------
+
+The sensor takes fluorescence-lifetime frames at tens of Mcps and bioluminescence frames at a
+few hundred counts a second, near 37 C on a wearable. This record runs both ranges from 100 cps
+to 1 Mcps at tt, tt_37 (tt, 1.8 V, 37 C) and ff_hot, at 33 rates (eight a decade), with one
+periodic frame and 40 seeded Poisson frames at each rate. The Poisson frames pass through the
+non-paralysable front end of the rate record (10 ns dead time, 12.5 ns in all), with seeds
+20000 plus 100 times the rate's index plus the frame's, the same at every corner and in both
+ranges. Each frame is supplied five times the nominal count. Before the rates, the hold sweep
+above runs at each of the three corners, from 100 ns to 1 s a period.
+
+The figures come from ``make records`` (``python3 benches/model_records.py hold``, then
+``range``), run on 2026-12-21 after ``make model-parameters``, which wrote the packages of all
+four corners (``signoff run corners/model.toml --only spec -v -j 2``, 1023 s, log
+``build/model-parameters.log``). Both ran on commit 074470e, whose model, model bench and block
+decks are those of commit 95c7915, and both passed. The trim of tt_37 is the trim of tt at 27 C
+and 1.8 V: the model bench calls the count benches' trim, which sets 1.8 V and 27 C whatever the
+corner, and tt_37 tried the same three currents with the same errors as tt and landed on the
+same 4.950 uA. The block decks then run at 37 C. Each stage's trip in the model lay 0.0002 and
+0.022 step from the transistors' at tt_37.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trip error, stage one and two
+     - Comparator lag in the stage, stage one and two
+     - Stage two's leakage at 0 V and its slope
+     - CPU-minutes
+   * - tt
+     - 0.0001 and 0.017 step
+     - 3.21 and 3.05 ns
+     - -0.121 pA (inflow), 0.122 pA/V
+     - 7.3
+   * - tt_37
+     - 0.0002 and 0.022 step
+     - 3.33 and 3.25 ns
+     - -0.165 pA (inflow), 0.491 pA/V
+     - 7.6
+   * - ss_cold
+     - 0.079 and 0.107 step
+     - 2.32 and 2.09 ns
+     -
+     - 9.3
+   * - ff_hot
+     - 0.006 and 0.011 step
+     - 4.72 and 4.59 ns
+     - 0.921 pA (outflow), 11.3 pA/V
+     - 8.4
+
+The leakage deck averages the current 300 to 400 us after it forces the hold node. On the PMOS
+side that window still sees the HOLD-leg cascode's source node discharging below threshold, a
+current that falls about as 1/t, so the inflow at tt and tt_37 is overstated. The hold-node
+devices are being redesigned to cut their leakage, and every figure of this section is to be
+made again from the new packages.
+
+Hold limits
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Longest exact period
+     - Frame at that period
+     - First period that is off
+     - Count there
+   * - tt
+     - Low
+     - 1928 us (519 cps)
+     - 278 ms
+     - 1950 us
+     - 132
+   * - tt
+     - High
+     - 589 us (1.70 kcps)
+     - 339 ms
+     - 596 us
+     - 552
+   * - tt_37
+     - Low
+     - 2018 us (496 cps)
+     - 291 ms
+     - 2042 us
+     - 132
+   * - tt_37
+     - High
+     - 2951 us (339 cps)
+     - 1.70 s
+     - 2985 us
+     - 552
+   * - ff_hot
+     - Low
+     - 63.10 us (15.85 kcps)
+     - 9.09 ms
+     - 63.83 us
+     - 156
+   * - ff_hot
+     - High
+     - 9.12 us (110 kcps)
+     - 5.25 ms
+     - 9.23 us
+     - 600
+
+At tt and tt_37 the net inflow lifts stage two, so its first error is a whole stage-one cycle
+early (132, 552). The model's leakage falls to zero at 0.99 V at tt and at 0.34 V at tt_37, so
+at tt_37 stage two rises below 0.34 V and droops above it. In the high range it crosses that
+level on its way to 0.59 V, the two parts partly cancel, and the high range holds longer than
+the low range. The ff_hot limits are those of the earlier hold record.
+
+Count error against rate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each cell gives the periodic frame's error, then the mean error of the 40 Poisson frames with
+their least and largest error in brackets. "No WE" means that no frame reached WE within five
+times the nominal count. The rates between those listed are in ``hold_rates.csv``.
+
+========  ====================  ========================  =====================  ===========================
+tt_37     Low, periodic         Low, Poisson              High, periodic         High, Poisson
+========  ====================  ========================  =====================  ===========================
+100 cps   -24                   -24.60 (-36 to -24)       +24                    +15.60 (+0 to +48)
+178 cps   -12                   -12.30 (-24 to -12)       +0                     -12.00 (-24 to +0)
+316 cps   -12                   -12.00 (-12 to -12)       -24                    -15.00 (-24 to +0)
+562 cps   +0                    -0.60 (-12 to +0)         +0                     -0.60 (-24 to +0)
+1 kcps    +0                    +0.00 (+0 to +0)          +0                     +0.00 (+0 to +0)
+10 kcps   +0                    +0.00 (+0 to +0)          +0                     +0.00 (+0 to +0)
+100 kcps  +0                    +0.00 (+0 to +0)          +0                     +0.00 (+0 to +0)
+316 kcps  +0                    +0.05 (+0 to +1)          +0                     +0.12 (+0 to +1)
+1 Mcps    +0                    +0.15 (+0 to +1)          +0                     +0.23 (+0 to +2)
+========  ====================  ========================  =====================  ===========================
+
+========  ====================  ========================  =====================  ===========================
+tt        Low, periodic         Low, Poisson              High, periodic         High, Poisson
+========  ====================  ========================  =====================  ===========================
+100 cps   -24                   -24.60 (-36 to -24)       -168                   -165.05 (-171 to -144)
+178 cps   -12                   -12.60 (-24 to -12)       -96                    -99.00 (-120 to -96)
+316 cps   -12                   -12.00 (-12 to -12)       -72                    -70.80 (-72 to -48)
+562 cps   +0                    -2.40 (-12 to +0)         -48                    -43.20 (-48 to -24)
+1 kcps    +0                    +0.00 (+0 to +0)          -24                    -24.00 (-24 to -24)
+1.8 kcps  +0                    +0.00 (+0 to +0)          +0                     -6.60 (-24 to +0)
+3.2 kcps  +0                    +0.00 (+0 to +0)          +0                     +0.00 (+0 to +0)
+100 kcps  +0                    +0.00 (+0 to +0)          +0                     +0.00 (+0 to +0)
+1 Mcps    +0                    +0.12 (+0 to +1)          +0                     +0.23 (+0 to +2)
+========  ====================  ========================  =====================  ===========================
+
+========  ====================  ========================  =====================  ===========================
+ff_hot    Low, periodic         Low, Poisson              High, periodic         High, Poisson
+========  ====================  ========================  =====================  ===========================
+562 cps   no WE                 no WE                     no WE                  no WE
+1 kcps    no WE                 +506.50 (+503 to +510),   no WE                  no WE
+                                38 frames without WE
+1.8 kcps  +84                   +91.42 (+72 to +136)      no WE                  no WE
+3.2 kcps  +36                   +36.00 (+24 to +48)       no WE                  no WE
+5.6 kcps  +24                   +18.00 (+12 to +24)       +456                   +452.88 (+384 to +535)
+10 kcps   +12                   +12.00 (+12 to +12)       +168                   +171.00 (+144 to +192)
+18 kcps   +0                    +0.90 (+0 to +12)         +72                    +78.60 (+72 to +96)
+32 kcps   +0                    +0.00 (+0 to +0)          +48                    +48.02 (+48 to +49)
+100 kcps  +0                    +0.00 (+0 to +0)          +24                    +23.40 (+0 to +24)
+316 kcps  +0                    +0.05 (+0 to +1)          +0                     +0.12 (+0 to +1)
+1 Mcps    +0                    +0.15 (+0 to +1)          +0                     +0.25 (+0 to +2)
+========  ====================  ========================  =====================  ===========================
+
+At ff_hot every frame below 1 kcps misses WE. Between 1.8 and 10 kcps in the low range the
+Poisson mean follows the periodic error, while single Poisson frames spread over one or two
+stage-one cycles, because a long gap in a frame droops stage two as much as a lower rate would.
+
+The model updates a hold node's droop only when a pulse reaches that stage, so a stage-two level
+that the inflow lifts past its threshold between two steered pulses sets WE at the next steered
+pulse in the model, where the transistors would set it at the crossing. The first inflow error
+in the model is therefore a whole cycle early (-12, -24), and on transistors it can be anything
+from 0 to a whole cycle.
+
+The same ``make records`` run also made the rate record again at tt, ss_cold and ff_hot, with
+tt_37 added. Its means lie within 0.1 count of the table under Count error against rate at every
+point, except ff_hot in the high range at 120 kcps (+1.23, spread 5.29, against +0.62 and 3.79)
+and in the low range at 2.6 kcps (+46.52 against +46.23). At tt_37 it gives +0.00 at 1 kcps in
+both ranges, and +2.02 (1.42) and +4.90 (2.01) at 20 Mcps, +4.72 (1.68) and +8.10 (2.58) at
+40 Mcps. It now adds one periodic frame at each rate, up to 40 Mcps.
+
+Dynamic range
+~~~~~~~~~~~~~
+
+A frame counts correctly when it lies within one count of 144 in the low range and within 1 %
+of 576 (5 counts) in the high range. At each rate every frame must do so: the one periodic
+frame, or all 40 Poisson frames. The dynamic range is the widest run of neighbouring rates of
+the hold and rate records that all pass, from 100 cps to 40 Mcps, as 20 log10 of its highest
+rate over its lowest. This is the convention of photon-counting imagers, which quote the
+largest over the smallest count rate as an amplitude ratio; 10 log10 gives half the figure. The
+ends are rates of the record, so each true end lies between the rate given and the next rate of
+the record, 0.1 decade away at the low end and up to 0.4 decade at the Poisson upper end (2.3 to
+5.9 Mcps). Periodic frames count exactly up to 40 Mcps, the top of the rate record, so their
+range is open above and the figure is a lower bound. ``countbench/records.py`` computes it
+(``dynamic_range``), and ``python3 benches/model_records.py range`` prints it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Periodic light
+     - Poisson light
+   * - tt_37
+     - Low
+     - 562 cps to 40 Mcps or more, 97.0 dB or more
+     - 750 cps to 2.3 Mcps, 69.7 dB
+   * - tt_37
+     - High
+     - 422 cps to 40 Mcps or more, 99.5 dB or more
+     - 750 cps to 5.9 Mcps, 77.9 dB
+   * - ff_hot
+     - Low
+     - 17.8 kcps to 40 Mcps or more, 67.0 dB or more
+     - 23.7 kcps to 2.3 Mcps, 39.7 dB
+   * - ff_hot
+     - High
+     - 120 kcps to 40 Mcps or more, 50.5 dB or more
+     - 133 kcps to 5.9 Mcps, 32.9 dB
+
+The low end is set by the hold leakage, and the Poisson upper end by the pulses that land inside
+the decision window after a stage-one trip. On today's parameters the channel does not reach a
+few hundred counts a second at 37 C: the low range needs 562 cps of periodic light and 750 cps
+of Poisson light.
 
 Transistor frames
 -----------------

@@ -54,3 +54,17 @@ def test_long_settings_set_a_low_gmin_and_each_trial_differs_from_its_reference(
 def test_periodic_rises_start_at_the_first_pulse():
     rises = periodic_rises(20e-6, 3)
     assert rises == pytest.approx([channel.FIRST_PULSE, channel.FIRST_PULSE + 20e-6, channel.FIRST_PULSE + 40e-6])
+
+
+def test_held_train_keeps_the_pulses_and_adds_flat_points_after_each():
+    from long_frame import DECISION_SPAN, HeldTrain
+    rises = periodic_rises(20e-6, 2)
+    line, = HeldTrain(rises).source("Vsp", "a", "0", 1.8)
+    values = [float(word) for word in line[line.index("(") + 1:line.rindex(")")].split()]
+    times, levels = values[0::2], values[1::2]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert sum(1 for level in levels if level == 1.8) == 4
+    flat = int(DECISION_SPAN / channel.MAX_STEP)
+    assert len(times) == 1 + 2 * (4 + flat)
+    fall = rises[0] + 10e-9 + 0.25e-9
+    assert times[5] == pytest.approx(fall + channel.MAX_STEP) and levels[5] == 0.0
