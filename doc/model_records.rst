@@ -598,9 +598,9 @@ ff_hot the transistors agree with the model on both sides of its hold limit, so 
 between 50 and 80 us a pulse on transistors as in the model (63.1 to 63.8 us).
 
 A tt_37 frame at 5 ms a pulse (0.72 s), where the model counts 132 (at 4.2 and 5.6 ms), was
-started on commit b2829f2 and had not finished when this record was written, so the model's
+started on commit b2829f2 and stopped unfinished after about 5 CPU-minutes, so the model's
 inflow error at 37 C has no transistor check yet. At the 2 us step such a frame takes about 2500
-time points a pulse.
+time points a pulse, some 20 to 30 CPU-minutes in all.
 
 Transistor frames
 -----------------
