@@ -116,12 +116,12 @@ figures:
 # Model records outside CI: each corner's model parameters, then the records in Icarus
 model-parameters: layout
 	@mkdir -p build
-	-signoff run corners/model.toml --only spec -v | tee build/model-parameters.log
+	-signoff run corners/model.toml --only spec -v -j 2 | tee build/model-parameters.log
 
 records: SHELL := /bin/bash
 records:
 	@mkdir -p build/records
-	@status=0; for record in rate hold frames; do \
+	@status=0; for record in rate hold range frames; do \
 		set -o pipefail; $(PYTHON) benches/model_records.py $$record 2>&1 | tee build/records/$$record.log || status=1; \
 	done; exit $$status
 
@@ -148,3 +148,10 @@ leakage:
 	-signoff sim corners/leakage.toml hold_tail --corner tt --at temp=37 --out build/leakage/tail_tt | tee -a build/leakage.log
 
 .PHONY: leakage
+
+# Long low-range frames on transistors, outside CI: the time-step check, then the frames
+long-frames: layout
+	-signoff run corners/long_frames.toml --only spec -v -j 2 | tee build/long_frames.log
+	@echo "table: build/signoff/long_frames/spec/table.md"
+
+.PHONY: long-frames

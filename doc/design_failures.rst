@@ -235,3 +235,34 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
 35. Running stage two's VSS spine to the bottom edge of its box crossed the VDD bus along the
     foot, both on metal 3. VDD now passes under the spine on a metal 2 hop with two via2 at each
     end.
+
+36. The hold leakage decks read the net current 300 to 400 us after forcing each level. At tt
+    and 37 C that window saw 0.16 pA flowing into stage two at one step, which the model took as
+    leakage and from which it predicted dim frames ending 12 to 48 counts early. It was mostly
+    the cascode's source node (SH) discharging into HOLD through the cascode's subthreshold
+    channel, a current that falls as 1/t. With the 1 um reset fingers in place, the same node
+    read 0.19 pA from 300 to 400 us and 0.008 pA from 35 to 40 ms. The SH return switch now ties
+    SH to HOLD between pulses, and the leakage decks hold each level 20 ms and average its last
+    5 ms.
+
+37. The first comparison of reset switch sizes ran ngspice by hand without signoff's
+    ``.spiceinit``, which sets ``ngbehavior=hsa``. The kit's models then gave a 1 um finger 2.5
+    times the leakage at 37 C and 1.5 times at 85 C that the sign-off runs give, and ranked the
+    candidates differently. The candidates are now a deck of the leakage configuration
+    (``benches/reset_candidates.sp``, ``make leakage``), run by ``signoff sim``.
+
+38. The first planted fault for the reset switch put the 2 um fingers back. Drawn, the wider
+    diffusion overlapped the SH return switch above it, so the patched layout failed DRC and LVS
+    and its hold node leaked 11 uA through the short. The row failed for that reason and not for
+    the leakage. The fault now draws both fingers at the minimum length of 0.15 um, which leaves
+    the layout clean and leaks 21.5 pA at ff_hot.
+
+39. In the threshold-step bench at ff_hot, stage one's internal-clear latch flipped within one
+    2 ns time step after a quiet stretch, although its inputs held it firmly, and WE rose 6 ns
+    after a CLEAR. The same run at ``reltol=1e-4`` released CLRI once stage two's comparator had
+    fallen, as designed. That bench runs at ``reltol=1e-4``, as the trip deck does.
+
+40. The model timed a comparator decision from the overdrive at the threshold crossing. A VREF2
+    stepped through its 5 kohm and 1 pF crosses the held level with almost no overdrive, so the
+    model gave no WE within 60 ns where the transistors took 32 ns. A decision in flight is now
+    retimed from the same crossing by the overdrive reached.
