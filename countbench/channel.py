@@ -22,6 +22,10 @@ CLEAR_WIDTH = 10e-9
 CLEAR_EDGE = 1e-9
 CLEAR_AFTER_RISE = 60e-9
 SETTLED_GAP = 200e-9
+# Read each held level 20 ns after its pulse ends. Stage two's pulse comes through the STEER
+# wire a few ns after stage one's, and the SH return switch hands SH's charge back as the pulse
+# ends; 1 ns after the end, stage two still lacked 3 mV at 1.62 V.
+LEVEL_DELAY = 20e-9
 MAX_STEP = 20e-9
 SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)", "v(sp)")
 # abstol 1e-10: at the default 1 pA, the macro's extraction could take about 55 Newton iterations a
@@ -175,7 +179,7 @@ def check_pulses(frame, waves, vdd):
 def stage_margins(frame, waves, thresholds):
     """Return {stage: (trips, step, overdrive, margin)} from a frame's first stage-one cycle and its stage-two staircase."""
     time = waves["time"]
-    ends = [rise + PULSE_WIDTH + 2 * EDGE for rise in frame.rises() if rise <= frame.we_time]
+    ends = [rise + PULSE_WIDTH + LEVEL_DELAY for rise in frame.rises() if rise <= frame.we_time]
     if len(ends) < 3:
         raise ValueError("frame %s has too few pulses before WE for margins" % frame.name)
     before = frame.first_rise - 2e-9

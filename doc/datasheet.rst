@@ -177,6 +177,117 @@ is open only while CLRI is high, so a change takes effect at the next CLEAR, and
 RANGE changes with stage two holding 15 steps of the high range (``range_change``, WE under
 0.2 mV at every corner and crossing).
 
+Stepped thresholds
+~~~~~~~~~~~~~~~~~~
+
+You set each stage's threshold half a step below the step that must trip it, VREF1 at
+(n1 - 0.5) x 25 mV and VREF2 at (n2 - 0.5) x 25 mV above VSS, with 25 mV the trimmed step.
+Stage one then trips on its n1-th pulse and takes one more as the steered pulse, so with both
+thresholds set before CLEAR, WE is asserted at (n1 + 1) x n2 pulses. The default levels give
+12 x 12 = 144 and 24 x 24 = 576.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - VREF1 (steps)
+     - VREF2 (steps)
+     - Count
+     - Simulated on transistors
+   * - 10.5
+     - 11.5
+     - 144
+     - ``count_low``, every corner
+   * - 22.5
+     - 23.5
+     - 576
+     - ``count_high``, every corner
+   * - 4.5
+     - 5.5
+     - 36
+     - ``threshold_step``, every corner
+   * - 0.5
+     - 1.5
+     - 4
+     - ``threshold_step``, every corner
+
+n1 can be 1 to 23 and n2 1 to 24, which gives counts from 4 to 576. The top is set by the held
+levels. Stage one reaches n1 + 1 steps and stage two n2 steps, 600 mV at most, which stays inside
+the comparators' input range of 0 to 0.65 V at ss_cold and the current switch's headroom rows at
+HOLD 0.65 V at every corner. The bottom (VREF1 at 12.5 mV, VREF2 at 37.5 mV) was simulated at
+every corner, with V0 between -8 and 0 mV. Other points between were not simulated.
+
+A global timer can lower the count threshold during a frame by lowering VREF2. Keep VREF1
+unchanged within a frame, because a change of VREF1 mid-frame makes the total depend on when it
+came. When VREF2 falls below stage two's held level, the comparator sets WE with no pulse, within
+60 ns through the 5 kohm and 1 pF source (31 to 35 ns measured with half a step of overdrive).
+A VREF2 half a step above the held level keeps WE low. WE then comes at
+
+    (n1 + 1) x n2 + j pulses,
+
+where n2 is the new threshold in steps rounded up and j (0 to n1) is what stage one holds at that
+moment, which the sensor does not read. The error is at most n1 / ((n1 + 1) n2), under 10 % for
+n2 of 10 or more. After a frame that such a step ended, with stage two far above the lowered
+threshold, CLRI can hold up to 8.5 ns past CLEAR's fall (one run at ff_hot), so give the first
+pulse of the next frame 10 ns after CLEAR falls in this use.
+
+Standby
+~~~~~~~
+
+You can remove IBIAS between frames to save supply current. Raise CLEAR before IBIAS falls, and
+hold it high until at least 2 us after IBIAS returns. CLRI then holds WE and Done low, keeps both
+hold capacitors at V0 and blocks charging, so WE stays under 1 mV throughout. The held levels are
+lost, and the next frame starts when CLEAR falls. With the sink's current off, its 10 Mohm still
+draws 0.10 to 0.17 uA from the IBIAS pin, which rests at 0.96 V (ss_cold) to 1.69 V (ff_hot). The
+mirrors then run at a few percent of their current, every comparator output and logic input
+rests at a rail, and the channel draws 2.9 uA at tt and 4.9 uA at ff_hot (``standby``). A sink
+with a higher off-state resistance draws less.
+
+Hold leakage
+~~~~~~~~~~~~
+
+Stage two holds its level for a whole frame, so its net leakage sets how dim the light may be.
+The reset switch leaks out of HOLD and the HOLD-leg cascode's drain junction leaks in. Between
+pulses the SH return switch ties the cascode's source node to HOLD, so its charge returns within
+the pulse and no slow discharge follows a step. The table gives the net current out of each hold
+node on the macro, 15 ms after the level was set (``reset_leakage``). The share of each device is
+in ``doc/hold_leakage.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Where
+     - At 0.575 V
+     - At 0.025 V
+     - Limit
+   * - tt, 27 C
+     - +4.7 fA
+     - -6.5 fA
+     -
+   * - tt, 37 C
+     - +17.3 fA
+     - -3.2 fA
+     - 20 fA
+   * - ss, 1.62 V, 37 C
+     - +9.4 fA
+     - -4.5 fA
+     - 20 fA
+   * - ff, 1.98 V, 37 C
+     - +35.5 fA
+     - -0.2 fA
+     - 20 fA, missed
+   * - ff_hot, 85 C
+     - +1.58 pA
+     - +0.31 pA
+     - 1.75 pA
+
+Stage two's leakage has a share of 0.1 step of its exact-count margin (2.5 mV, 5 fC on 2 pF).
+A frame of T seconds keeps within that share while the net leakage stays under 5 fC / T, so
+20 fA allows frames of 0.25 s and 1.58 pA at ff_hot frames of 3.2 ms. The printed trip margins
+of ``count_low`` at 1.62 and 1.98 V leave at least 0.35 step below and above each threshold at
+tt, more than the share.
+
 Timing
 ------
 
@@ -209,6 +320,13 @@ Timing
    * - Longest frame with an exact count at ff_hot
      - 9.1 ms (low range), 5.3 ms (high range)
      - The model's hold record (see Model), periodic pulses at 85 C, with parameters from the macro's extraction
+   * - CLEAR high after IBIAS returns from standby
+     - at least 2 us
+     - ``standby``: a low-range frame counts 144 after 0.75 us at tt and 0.5 us at ss_cold (0.5 us
+       gave 145 at tt), and after 2 us at ff_hot
+   * - VREF2 lowered within a frame to WE
+     - at most 60 ns
+     - ``threshold_step``: 31 to 35 ns with half a step of overdrive, every corner
 
 The benches named here ran in the CI run of 2026-12-21 (see Results). Both stages' steps scale
 with the pulse width, so by hand the count goes roughly as the inverse square of the width. Only
@@ -307,8 +425,14 @@ Electrical
    * - Comparator recovery from one step above
      - 5.1 ns at worst
      - ``comparator_block``
-   * - Net hold-node leakage at 0.575 V, ff_hot
-     - 7.5 pA at worst, each stage
+   * - Supply current in standby, IBIAS sink's current off, CLEAR high
+     - 2.9 uA (tt), 4.9 uA (ff_hot)
+     - ``standby``, mean of the last 5 us of 19 us in standby; limit 7.7 uA
+   * - Net hold-node leakage, 37 C
+     - 17.3 fA (tt), 9.4 fA (ss), 35.5 fA (ff) at worst, each stage
+     - ``reset_leakage`` at 37 C (see Hold leakage)
+   * - Net hold-node leakage, ff_hot
+     - 1.58 pA at worst, each stage
      - ``reset_leakage``
 
 The figures come from the CI run of 2026-12-21 (see Results), and the IBIAS pin range also from

@@ -259,8 +259,8 @@ Review of the channel macro
 ---------------------------
 
 The plan for drawing the whole channel as one macro and for its light range was reviewed in the
-same way. The two cases below bear on the macro and are built. The cases of the light range (R27
-to R29 and R31) belong to work not yet done, and stand in ``signoff/pending``.
+same way. The two cases below bear on the macro and are built. The cases of the light range
+follow in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -295,3 +295,61 @@ to R29 and R31) belong to work not yet done, and stand in ``signoff/pending``.
        and 3.12 fF, CHARGEB 2.59 and 2.59 fF, PULSE1 8.02 and PULSE2 7.99 fF. ``step_match`` in
        the clean-clone CI run of 2026-12-21: 0.091 % (tt), 0.086 % (ss_cold) and 0.150 %
        (ff_hot), met.
+
+Review of the light range
+-------------------------
+
+The cases below bear on dim frames, standby and stepped thresholds, and are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 27 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R27
+     - The leakage aim spent about 0.4 step of stage two's margin and named only the reset
+       switch, while at tt the PMOS side seemed to dominate and flow in. At 300 cps a 576-count
+       frame lasts 1.9 s, and 0.1 pA of inflow lifts stage two by 3.8 steps over it.
+     - serious
+     - Leakage has a share of 0.1 step. Both sides were measured by device. The reset switch is
+       two fingers of 1 um, the bin with the least off current. The tt inflow was the slow
+       discharge of the cascode's source node, which the SH return switch now removes. The
+       leakage decks read each level after 15 ms.
+     - ``reset_leakage`` rows at 37 C and ff_hot: 17.3 fA (tt), 9.4 fA (ss) and 35.5 fA (ff) at
+       37 C against 20 fA, the ff figure pending; 1.58 pA at ff_hot against 1.75 pA.
+       ``doc/hold_leakage.rst`` (``make leakage``). The model's hold record at tt, tt_37 and
+       ff_hot and the long transistor frames in ``doc/model_records.rst``.
+   * - R28
+     - Lowering VREF2 below stage two's level sets WE with no pulse, so what stage one holds is
+       added and never reported. A VREF1 change mid-frame makes the total depend on when it came.
+     - serious
+     - The rule (n1 + 1) n2 + j is stated, with n2 of 10 or more for 10 %, and VREF1 is kept
+       within a frame. The model retimes a decision as VREF settles through its source.
+     - ``threshold_step`` at every corner: WE 31 to 35 ns after VREF2L falls to 5.5 steps with 6
+       held (limit 60 ns), WE low at 6.5 steps, 36 counts at 4.5 and 5.5 steps, 4 at 0.5 and 1.5
+       steps. ``make model`` runs the same cases. The fault ``we_set_in_pulse.patch`` fails
+       ``threshold_step_we``.
+   * - R29
+     - With IBIAS removed, a comparator's output is left to mismatch and leakage and may rest
+       high, setting WE with no count, also while the bias settles after IBIAS returns.
+     - serious
+     - CLEAR is held high from before IBIAS is removed until 2 us after it returns, so CLRI holds
+       WE and Done low and both resets on.
+     - ``standby`` at every corner: WE at most 0.55 mV against 0.2 V, no gate input off its
+       rails, 2.9 uA (tt) and 4.9 uA (ff_hot) against 7.7 uA, 144 counts after a wait of 0.75 us
+       (tt) and 0.5 us (ss_cold) against 2 us.
+   * - R31
+     - A transistor frame at 16 us a pulse with a 200 ns to 2 us largest time step lost 25 of 169
+       pulses of ngspice PULSE sources, and the frame read 169. With PWL sources and a 2 us step,
+       WE was set once in a single 1 ns step with stage two's comparator still low.
+     - minor
+     - Long frames use one PWL source, check every pulse at the SPAD pin and check that WE
+       follows the comparator. The PWL keeps points every 20 ns for 300 ns after each pulse, so
+       each decision runs at the count benches' step, and ``gmin=1e-15`` is set.
+     - ``long_frame_check`` of ``make long-frames``: the 2 us step, abstol 1e-12 and gmin 1e-16
+       each move the held levels of a 30-pulse frame by under 0.001 step against the count
+       benches' settings at ff_hot and tt_37. The long frames in ``doc/model_records.rst``.

@@ -97,6 +97,28 @@ def test_margins_of_a_simulated_staircase():
     assert margins["stage2"][0] == 12
 
 
+def test_margins_read_a_stage_two_step_that_ends_late():
+    print("stage two's step lands 15 ns after its pulse ends; the step must read 25 mV, not 22")
+    frame = frame_of(166)
+    frame.we_time = frame.rises()[143] + 12e-9
+    times = numpy.arange(0.0, frame.first_rise + 170 * PERIOD, 0.5e-9)
+    hold1 = numpy.full_like(times, -0.002)
+    hold2 = numpy.full_like(times, -0.002)
+    level1, level2 = -0.002, -0.002
+    for index, rise in enumerate(frame.rises()):
+        if index % 12 == 11:
+            level1 = -0.002
+            hold2[times >= rise + 10e-9] = level2 + 0.022
+            level2 += 0.025
+            hold2[times >= rise + 25e-9] = level2
+        else:
+            level1 += 0.025
+        hold1[times >= rise + 10e-9] = level1
+    margins = stage_margins(frame, {"time": times, "v(hold1)": hold1, "v(hold2)": hold2}, (0.2625, 0.2875))
+    assert margins["stage2"][0] == 12 and margins["stage2"][1] == pytest.approx(0.025)
+    assert margins["stage1"][1] == pytest.approx(0.025)
+
+
 def test_wiring_is_left_out_where_the_netlist_holds_the_drawn_counter(tmp_path):
     from countbench.channel import TOP, wiring
     drawn = tmp_path / "drawn.spice"
