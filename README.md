@@ -179,8 +179,10 @@ Verilog 13 (`iverilog`, `vvp`) for the model. The figures need matplotlib.
 | `make random` | Seeded random-arrival frames at 20 Mcps, tt and ss_cold |
 | `make settings` | The count benches' time-step settings against looser ones |
 | `make model` | The model's testbench in Icarus at tt: counts from CLEAR in both ranges, and a reset test |
-| `make model-parameters` | The model bench at every corner (`corners/model.toml`), for the records |
-| `make records` | The model's records: rate, hold time at ff_hot, and the random frames seed by seed |
+| `make model-parameters` | The model bench at every corner and at tt and 37 C (`corners/model.toml`), for the records |
+| `make records` | The model's records: rate, the light range at tt, tt and 37 C and ff_hot, the dynamic range, and the random frames seed by seed |
+| `make leakage` | Hold leakage by device, the reset switch candidates and the hold tail (`corners/leakage.toml`) |
+| `make long-frames` | Long low-range frames on the macro at ff_hot and at tt and 37 C, after a time-step check (`corners/long_frames.toml`) |
 | `make figure-data`, `make figures` | The datasheet's figure runs, then the PNG files under `doc/` |
 | `make straddle` | A SPAD pulse held across CLEAR's fall, then a low-range frame, at tt |
 | `make vref-ground` | 20 Mcps frames in both ranges at tt with the VREF sources' ground 1.25 mV below and above the channel's VSS |
@@ -194,7 +196,7 @@ to `make vref-ground`, except `make model`, run outside CI, and their results ar
 | File | Block | Ports |
 |---|---|---|
 | `cells/bias.spice` | Reference leg with replica switch and cascode, VBPC and VBN, decoupling | VDD VSS IBIAS VBP VBPC VBN |
-| `cells/current_switch.spice` | Main mirror device, steering pair, two matched cascodes | VDD VSS VBP VBPC CHARGE CHARGE_B HOLD |
+| `cells/current_switch.spice` | Main mirror device, steering pair, two matched cascodes, and the SH return switch that ties the HOLD-leg cascode's source to HOLD between pulses | VDD VSS VBP VBPC CHARGE CHARGE_B HOLD |
 | `cells/comparator.spice` | PMOS pair with diode loads, current-mirror gain stage, output stage, inverter | VDD VSS VBP VBN INP INM OUT |
 | `cells/range_select.spice` | RANGE latch, open only during the internal clear, and the threshold mux | VDD VSS RANGE CLRI CLRIB VREFL VREFH VREF |
 | `cells/steer_driver.spice` | NAND3 of the pulse, CLRIB and an enable, and the switch gate drivers | VDD VSS PULSE CLRIB ENABLE CHARGE CHARGEB |
@@ -233,7 +235,10 @@ net, each taken from stage one's extraction.
 | `supply` | deck | supply current at 1 Mcps |
 | `comparator_block` | deck | decision, recovery, tail current and headroom |
 | `bias_headroom` | deck | mirror and cascode headroom, IBIAS pin voltage |
-| `reset_leakage` | deck | net leakage of each hold node at ff_hot |
+| `reset_leakage` | deck | net leakage of each hold node, 15 ms after each level is set, at every corner, at 37 C and at ff_hot |
+| `reset_settle` | deck | stage one's level at the reset's release after the steered pulse, and its comparator's fall before the pulse ends |
+| `threshold_step` | `benches/threshold_step.py` | trim, then VREF2L lowered below and above stage two's held level with no pulse, and frames at VREF1L and VREF2L of 4.5 and 5.5 steps and of 0.5 and 1.5 steps |
+| `standby` | `benches/standby.py` | trim, then IBIAS removed under CLEAR: standby current, bias lines, gate inputs, WE and Done, and the shortest wait before a 20 Mcps frame that counts 144 |
 | `range_change` | deck | WE while RANGE changes before CLEAR, and the count after it |
 | `model` | `benches/model.py` | trim, the model's block benches, the model's trip points in Icarus and each stage's trip on transistors, at every corner; the rows judge tt |
 | `stage1_cycle` | `benches/stage1_cycle.py`, stage one's configuration | trim, then the SPAD pulses from CLEAR to stage one's second Done at 20 Mcps |
@@ -244,6 +249,8 @@ net, each taken from stage one's extraction.
 | `random_frames` | `benches/random_frames.py`, outside CI | trim, then ten seeded Poisson frames at 20 Mcps |
 | `step_settings` | `benches/step_settings.py`, outside CI | 40 pulses at 20 Mcps under each time-step setting |
 | `staircase`, `droop`, `comparator_noise` | `corners/figures.toml`, outside CI | the datasheet's staircase and droop data, and the comparator's input noise |
+| `hold_leakage_devices`, `reset_candidates`, `hold_tail` | `corners/leakage.toml`, outside CI | each hold-node device's leakage, the reset switch candidates, and stage two's level for 20 ms after a step |
+| `long_frame_check`, `long_frame_*` | `benches/long_frame.py`, `corners/long_frames.toml`, outside CI | trim, then a time-step check on 30 pulses at 20 us, or one long periodic PWL frame that stops at WE |
 
 Every bench feeds the channel through the source impedances of the system: SPAD through 200 ohm
 with 0.5 ns edges, CLEAR and RANGE through 1 kohm, each VREF through 5 kohm with 1 pF, IBIAS
@@ -327,3 +334,5 @@ the step needs, and no looser setting held every level within 0.01 step on both 
 - `doc/datasheet.rst`: the user's datasheet, with its figures drawn by `doc/figures.py`.
 - `doc/model_records.rst`: the model's records.
 - `doc/vref_ground.rst`: the counts with the VREF sources' ground off the channel's VSS.
+- `doc/hold_leakage.rst`: the hold node's leakage by device, the reset switch candidates and the
+  hold tail.
