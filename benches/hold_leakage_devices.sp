@@ -46,7 +46,6 @@ XMRS2 hold_rs rsg 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58
 .save @m.xmrs2.msky130_fd_pr__nfet_01v8[id] @m.xmrs2.msky130_fd_pr__nfet_01v8[ibd]
 .save @m.xsw.xmch.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsw.xmch.msky130_fd_pr__pfet_01v8_lvt[ibd]
 .save @m.xsw.xmsh.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsw.xmsh.msky130_fd_pr__pfet_01v8_lvt[ibd]
-.save @m.xsw.xmsr.msky130_fd_pr__nfet_01v8[id] @m.xsw.xmsr.msky130_fd_pr__nfet_01v8[ibs]
 
 .options method=gear gmin=1e-15
 
@@ -66,11 +65,9 @@ meas tran cascode_channel avg @m.xsw.xmch.msky130_fd_pr__pfet_01v8_lvt[id] from=
 meas tran cascode_junction avg @m.xsw.xmch.msky130_fd_pr__pfet_01v8_lvt[ibd] from=15m to=20m
 meas tran steer_channel avg @m.xsw.xmsh.msky130_fd_pr__pfet_01v8_lvt[id] from=15m to=20m
 meas tran steer_junction avg @m.xsw.xmsh.msky130_fd_pr__pfet_01v8_lvt[ibd] from=15m to=20m
-meas tran return_channel avg @m.xsw.xmsr.msky130_fd_pr__nfet_01v8[id] from=15m to=20m
-meas tran return_junction avg @m.xsw.xmsr.msky130_fd_pr__nfet_01v8[ibs] from=15m to=20m
 
 * print each part in fA, positive out of HOLD; the off steering switch feeds SH, which the
-* return switch's channel passes on to HOLD
+* cascode's channel passes on to HOLD
 let reset_top_fa = -rs*1e15
 let reset_channel_top_fa = (rs1_channel + rs2_channel)*1e15
 let reset_junction_top_fa = -(rs1_junction + rs2_junction)*1e15
@@ -79,13 +76,11 @@ let cascode_channel_top_fa = -cascode_channel*1e15
 let cascode_junction_top_fa = cascode_junction*1e15
 let steer_off_into_sh_top_fa = steer_channel*1e15
 let steer_junction_into_sh_top_fa = -steer_junction*1e15
-let return_channel_top_fa = -return_channel*1e15
-let return_junction_top_fa = -return_junction*1e15
 let comparator_top_fa = -cmp*1e15
 let net_top_fa = reset_top_fa + switch_top_fa + comparator_top_fa
 print reset_top_fa reset_channel_top_fa reset_junction_top_fa switch_top_fa
 print cascode_channel_top_fa cascode_junction_top_fa steer_off_into_sh_top_fa steer_junction_into_sh_top_fa
-print return_channel_top_fa return_junction_top_fa comparator_top_fa net_top_fa
+print comparator_top_fa net_top_fa
 
 * average over the step level's last 5 ms
 meas tran sw avg i(vsw) from=35m to=40m
@@ -99,11 +94,9 @@ meas tran cascode_channel avg @m.xsw.xmch.msky130_fd_pr__pfet_01v8_lvt[id] from=
 meas tran cascode_junction avg @m.xsw.xmch.msky130_fd_pr__pfet_01v8_lvt[ibd] from=35m to=40m
 meas tran steer_channel avg @m.xsw.xmsh.msky130_fd_pr__pfet_01v8_lvt[id] from=35m to=40m
 meas tran steer_junction avg @m.xsw.xmsh.msky130_fd_pr__pfet_01v8_lvt[ibd] from=35m to=40m
-meas tran return_channel avg @m.xsw.xmsr.msky130_fd_pr__nfet_01v8[id] from=35m to=40m
-meas tran return_junction avg @m.xsw.xmsr.msky130_fd_pr__nfet_01v8[ibs] from=35m to=40m
 
 * print each part in fA, positive out of HOLD; the off steering switch feeds SH, which the
-* return switch's channel passes on to HOLD
+* cascode's channel passes on to HOLD
 let reset_step_fa = -rs*1e15
 let reset_channel_step_fa = (rs1_channel + rs2_channel)*1e15
 let reset_junction_step_fa = -(rs1_junction + rs2_junction)*1e15
@@ -112,12 +105,10 @@ let cascode_channel_step_fa = -cascode_channel*1e15
 let cascode_junction_step_fa = cascode_junction*1e15
 let steer_off_into_sh_step_fa = steer_channel*1e15
 let steer_junction_into_sh_step_fa = -steer_junction*1e15
-let return_channel_step_fa = -return_channel*1e15
-let return_junction_step_fa = -return_junction*1e15
 let comparator_step_fa = -cmp*1e15
 let net_step_fa = reset_step_fa + switch_step_fa + comparator_step_fa
 print reset_step_fa reset_channel_step_fa reset_junction_step_fa switch_step_fa
 print cascode_channel_step_fa cascode_junction_step_fa steer_off_into_sh_step_fa steer_junction_into_sh_step_fa
-print return_channel_step_fa return_junction_step_fa comparator_step_fa net_step_fa
+print comparator_step_fa net_step_fa
 .endc
 .end

@@ -11,9 +11,4 @@ XMSD SD CHARGE D VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 * cascodes
 XMCH HOLD VBPC SH VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ area 2 um2, so its Vt offset from XMCD moves D little between the states
 XMCD VSS VBPC SD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matches XMCH
-
-* SH return between pulses
-* Tie SH to HOLD while the switch is steered away. Left floating, SH discharged into HOLD through
-* the cascode for milliseconds after each step, about 0.1 mV a decade of time at 37 C.
-XMSR SH CHARGE_B HOLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ minimum, carries only SH's charge
 .ends current_switch

@@ -1,6 +1,6 @@
 """Hold-node switches"""
 
-from devices import SD, Mos, Row, gate_pad, grid, tap, via, wire
+from devices import Mos, Row, gate_pad, grid, tap, via, wire
 
 WIDTH, HEIGHT = 26.5, 24.55
 WIRE = 0.2
@@ -10,8 +10,6 @@ LOGIC_L = 0.15
 VSS_RAIL = 0.8
 CLRIB_TRACK = 1.35
 RESET = 1.8
-RETURN = 3.3
-RETURN_PAD = 4.085
 N_TOP = 3.8
 LEVELS = (4.25, 4.75, 5.25)
 WELL = 4.5
@@ -149,25 +147,6 @@ def draw(layout, x, y):
     # Contact RSG beyond the right VSS column, so that VSS stays between RSG and HOLD.
     reset_pad = gate_bar(layout, reset.gates, 0.18, y + RESET, reset.x + reset.width + 0.45)
 
-    # place the SH return switch above it, its HOLD column on the HOLD strap
-    # The gate runs right on poly, clear of the strap, to a pad that CHARGEB reaches on met3
-    # over the logic islands' outputs.
-    back = Row(layout, center - SD / 2, y + RETURN, "nfet_01v8", 0.42, LOGIC_L, [None])  # minimum, SH's charge only
-    back_pad = (grid(center + 1.1), grid(y + RETURN_PAD))
-    layout.box("poly", back.gates[0], back.top, back.gates[0] + LOGIC_L, back_pad[1])
-    layout.box("poly", back.gates[0], back_pad[1] - 0.165, back_pad[0], back_pad[1] + 0.165)
-    gate_pad(layout, *back_pad)
-
-    # join its SH column to the cascodes' SH on met2
-    back_sh = (back.columns[1], grid(y + RETURN + 0.21))
-    sh_low = grid(y + P_BOTTOM + 0.3)
-    via(layout, *back_sh, "met1", "met2")
-    via(layout, sh_columns[1], sh_low, "met1", "met2")
-    wire(layout, "met2", [back_sh, (back_sh[0], sh_low), (sh_columns[1], sh_low)], 0.32)
-
-    # merge both switches' implants
-    layout.box("nsdm", reset.x - 0.125, y + RESET - 0.125, reset.x + reset.width + 0.125, back.top + 0.125)
-
     # bring HOLD to the left edge
     column_strap(layout, center, y + RESET + 0.9, y + P_BOTTOM + 0.1)
     hold = (center, grid(y + RESET + 1.0))
@@ -235,11 +214,6 @@ def draw(layout, x, y):
     rsg = column_x("rsg", 0)
     via(layout, *reset_pad, "met1", "met2")
     wire(layout, "met2", [(rsg, n_middle("rsg")), (rsg, reset_pad[1]), reset_pad], WIRE)
-
-    # route CHARGEB to the return switch on met3
-    via(layout, *back_pad, "met1", "met3")
-    via(layout, column_x("chargeb", 0), back_pad[1], "met2", "met3")
-    wire(layout, "met3", [back_pad, (column_x("chargeb", 0), back_pad[1])], 0.3)
 
     # route CHARGE and CHARGEB up
     for name, target in (("charge", charge_pad), ("chargeb", chargeb_pad)):
