@@ -23,8 +23,7 @@ CLEAR_EDGE = 1e-9
 CLEAR_AFTER_RISE = 60e-9
 SETTLED_GAP = 200e-9
 # Read each held level 20 ns after its pulse ends. Stage two's pulse comes through the STEER
-# wire a few ns after stage one's, and the SH return switch hands SH's charge back as the pulse
-# ends; 1 ns after the end, stage two still lacked 3 mV at 1.62 V.
+# wire a few ns after stage one's, so 1 ns after the end stage two still lacked 1.3 mV at 1.62 V.
 LEVEL_DELAY = 20e-9
 MAX_STEP = 20e-9
 SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)", "v(sp)")

@@ -240,10 +240,10 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
     and 37 C that window saw 0.16 pA flowing into stage two at one step, which the model took as
     leakage and from which it predicted dim frames ending 12 to 48 counts early. It was mostly
     the cascode's source node (SH) discharging into HOLD through the cascode's subthreshold
-    channel, a current that falls as 1/t. With the 1 um reset fingers in place, the same node
-    read 0.19 pA from 300 to 400 us and 0.008 pA from 35 to 40 ms. The SH return switch now ties
-    SH to HOLD between pulses, and the leakage decks hold each level 20 ms and average its last
-    5 ms.
+    channel, a current that falls as 1/t. With the 1 um reset fingers, the same node reads
+    0.19 pA from 300 to 400 us and 0.008 pA from 35 to 40 ms. The leakage decks now hold each
+    level 20 ms and average its last 5 ms, and the discharge is recorded on its own
+    (``hold_tail``).
 
 37. The first comparison of reset switch sizes ran ngspice by hand without signoff's
     ``.spiceinit``, which sets ``ngbehavior=hsa``. The kit's models then gave a 1 um finger 2.5
@@ -252,10 +252,10 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
     (``benches/reset_candidates.sp``, ``make leakage``), run by ``signoff sim``.
 
 38. The first planted fault for the reset switch put the 2 um fingers back. Drawn, the wider
-    diffusion overlapped the SH return switch above it, so the patched layout failed DRC and LVS
-    and its hold node leaked 11 uA through the short. The row failed for that reason and not for
-    the leakage. The fault now draws both fingers at the minimum length of 0.15 um, which leaves
-    the layout clean and leaks 21.5 pA at ff_hot.
+    diffusion overlapped a switch that stood above it at the time, so the patched layout failed
+    DRC and LVS and its hold node leaked 11 uA through the short. The row failed for that reason
+    and not for the leakage. The fault now draws both fingers at the minimum length of 0.15 um,
+    which leaves the layout clean and leaks 20.9 pA at ff_hot.
 
 39. In the threshold-step bench at ff_hot, stage one's internal-clear latch flipped within one
     2 ns time step after a quiet stretch, although its inputs held it firmly, and WE rose 6 ns
@@ -266,3 +266,16 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
     stepped through its 5 kohm and 1 pF crosses the held level with almost no overdrive, so the
     model gave no WE within 60 ns where the transistors took 32 ns. A decision in flight is now
     retimed from the same crossing by the overdrive reached.
+
+
+41. An NMOS return switch from SH to HOLD, gated by CHARGE_B, removed the discharge of note 36:
+    stage two then moved by -0.04 mV over 20 ms after a step at tt and 37 C, against +0.58 mV
+    without it. It passed DRC and LVS, and every leakage row but ff at 37 C. In the model's
+    switch deck, a single pulse after a long idle, it added 0.8 fC a pulse at ff_hot (45.68
+    against 44.89 fC at 300 mV), while the macro's steps at tt and 1.62 V grew by 0.1 % only
+    (25.39 against 25.36 mV). The model's step then lay 1.9 % above the macro's at ff_hot, and
+    its trip errors rose to 0.13 to 0.18 step at tt and ff_hot, against 0.0001 to 0.017. By
+    their thresholds, the return switch turns on as CHARGE_B passes HOLD plus 0.5 V, while the
+    steering switch turns off only as it passes about 1.1 V, so node D can share charge with HOLD
+    during each falling edge. The switch was removed. A return switch driven break-before-make
+    (off before the steering switch turns on, on after it is off) is the fix that stays open.
