@@ -247,11 +247,9 @@ Hold leakage
 ~~~~~~~~~~~~
 
 Stage two holds its level for a whole frame, so its net leakage sets how dim the light may be.
-The reset switch leaks out of HOLD and the HOLD-leg cascode's drain junction leaks in. Between
-pulses the SH return switch ties the cascode's source node to HOLD, so its charge returns within
-the pulse and no slow discharge follows a step. The table gives the net current out of each hold
-node on the macro, 15 ms after the level was set (``reset_leakage``). The share of each device is
-in ``doc/hold_leakage.rst``.
+The reset switch leaks out of HOLD and the HOLD-leg cascode's drain junction leaks in. The table
+gives the net current out of each hold node on the macro, 15 ms after the level was set
+(``reset_leakage``). The share of each device is in ``doc/hold_leakage.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -262,31 +260,37 @@ in ``doc/hold_leakage.rst``.
      - At 0.025 V
      - Limit
    * - tt, 27 C
-     - +4.7 fA
-     - -6.5 fA
+     - +2.2 fA
+     - -9.8 fA
      -
    * - tt, 37 C
-     - +17.3 fA
-     - -3.2 fA
+     - +11.5 fA
+     - -7.9 fA
      - 20 fA
    * - ss, 1.62 V, 37 C
-     - +9.4 fA
-     - -4.5 fA
+     - +3.6 fA
+     - -9.9 fA
      - 20 fA
    * - ff, 1.98 V, 37 C
-     - +35.5 fA
-     - -0.2 fA
+     - +29.1 fA
+     - -1.7 fA
      - 20 fA, missed
    * - ff_hot, 85 C
-     - +1.58 pA
-     - +0.31 pA
+     - +0.97 pA
+     - +0.03 pA
      - 1.75 pA
 
 Stage two's leakage has a share of 0.1 step of its exact-count margin (2.5 mV, 5 fC on 2 pF).
 A frame of T seconds keeps within that share while the net leakage stays under 5 fC / T, so
-20 fA allows frames of 0.25 s and 1.58 pA at ff_hot frames of 3.2 ms. The printed trip margins
-of ``count_low`` at 1.62 and 1.98 V leave at least 0.35 step below and above each threshold at
-tt, more than the share.
+20 fA allows frames of 0.25 s and 0.97 pA at ff_hot frames of 5.2 ms. The trip margins that
+``count_low`` and ``count_high`` print at 1.62 and 1.98 V at tt leave at least 0.34 step on
+each side of each threshold, more than the share.
+
+After each step, the cascode's source node gives the charge that lifted it back to HOLD over
+milliseconds, about 0.1 mV a decade of time (0.58 mV from 200 ns to 20 ms at tt and 37 C,
+``hold_tail``). A step is therefore up to 2 % larger when the next one comes much later, and a
+low-range frame at 1 kcps gains about 0.2 step over stage two's 11 steps. The model does not
+carry this, and it stands as an open item.
 
 Timing
 ------
@@ -429,10 +433,10 @@ Electrical
      - 2.9 uA (tt), 4.9 uA (ff_hot)
      - ``standby``, mean of the last 5 us of 19 us in standby; limit 7.7 uA
    * - Net hold-node leakage, 37 C
-     - 17.3 fA (tt), 9.4 fA (ss), 35.5 fA (ff) at worst, each stage
+     - 11.5 fA (tt), 9.9 fA (ss), 29.1 fA (ff) at worst, each stage
      - ``reset_leakage`` at 37 C (see Hold leakage)
    * - Net hold-node leakage, ff_hot
-     - 1.58 pA at worst, each stage
+     - 0.97 pA at worst, each stage
      - ``reset_leakage``
 
 The figures come from the CI run of 2026-12-21 (see Results), and the IBIAS pin range also from

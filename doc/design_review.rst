@@ -316,13 +316,14 @@ The cases below bear on dim frames, standby and stepped thresholds, and are buil
        frame lasts 1.9 s, and 0.1 pA of inflow lifts stage two by 3.8 steps over it.
      - serious
      - Leakage has a share of 0.1 step. Both sides were measured by device. The reset switch is
-       two fingers of 1 um, the bin with the least off current. The tt inflow was the slow
-       discharge of the cascode's source node, which the SH return switch now removes. The
-       leakage decks read each level after 15 ms.
-     - ``reset_leakage`` rows at 37 C and ff_hot: 17.3 fA (tt), 9.4 fA (ss) and 35.5 fA (ff) at
-       37 C against 20 fA, the ff figure pending; 1.58 pA at ff_hot against 1.75 pA.
-       ``doc/hold_leakage.rst`` (``make leakage``). The model's hold record at tt, tt_37 and
-       ff_hot and the long transistor frames in ``doc/model_records.rst``.
+       two fingers of 1 um, the bin with the least off current. The tt inflow was mostly the slow
+       discharge of the cascode's source node after a step, which is now measured on its own;
+       the leakage decks read each level after 15 ms.
+     - ``reset_leakage`` rows at 37 C and ff_hot: 11.5 fA (tt), 3.6 fA (ss) and 29.1 fA (ff) at
+       37 C against 20 fA, the ff figure pending; 0.97 pA at ff_hot against 1.75 pA.
+       ``doc/hold_leakage.rst`` (``make leakage``), where the discharge of 0.58 mV over 20 ms is
+       recorded and stands open. The model's hold record at tt, tt_37 and ff_hot and the long
+       transistor frames in ``doc/model_records.rst``.
    * - R28
      - Lowering VREF2 below stage two's level sets WE with no pulse, so what stage one holds is
        added and never reported. A VREF1 change mid-frame makes the total depend on when it came.

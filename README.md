@@ -196,7 +196,7 @@ to `make vref-ground`, except `make model`, run outside CI, and their results ar
 | File | Block | Ports |
 |---|---|---|
 | `cells/bias.spice` | Reference leg with replica switch and cascode, VBPC and VBN, decoupling | VDD VSS IBIAS VBP VBPC VBN |
-| `cells/current_switch.spice` | Main mirror device, steering pair, two matched cascodes, and the SH return switch that ties the HOLD-leg cascode's source to HOLD between pulses | VDD VSS VBP VBPC CHARGE CHARGE_B HOLD |
+| `cells/current_switch.spice` | Main mirror device, steering pair, two matched cascodes | VDD VSS VBP VBPC CHARGE CHARGE_B HOLD |
 | `cells/comparator.spice` | PMOS pair with diode loads, current-mirror gain stage, output stage, inverter | VDD VSS VBP VBN INP INM OUT |
 | `cells/range_select.spice` | RANGE latch, open only during the internal clear, and the threshold mux | VDD VSS RANGE CLRI CLRIB VREFL VREFH VREF |
 | `cells/steer_driver.spice` | NAND3 of the pulse, CLRIB and an enable, and the switch gate drivers | VDD VSS PULSE CLRIB ENABLE CHARGE CHARGEB |
