@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from countbench import channel  # noqa: E402
 from countbench.frames import Frame, difference, supplied_pulses  # noqa: E402
 from countbench.levels import largest_magnitude, step_difference  # noqa: E402
-from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
+from countbench.spice import Session, SpiceError, print_figure, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
 NOMINAL = {"low": 144, "high": 576}
@@ -46,15 +46,6 @@ def frames_after_clear(bench, supplied, nominal):
             count = int(first.count)
         progress("frame A counted %s, not %d: running the pair again" % (first.count, nominal))
     raise ValueError("frame A counted %s when cut at %d pulses" % (first.count, count))
-
-
-def print_figure(name, value, reason=""):
-    if math.isnan(value):
-        print("%s = nan" % name)
-        if reason:
-            print("# %s: %s" % (name, reason))
-    else:
-        print("%s = %.6g" % (name, value))
 
 
 def main():

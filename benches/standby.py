@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from countbench import channel, standby  # noqa: E402
 from countbench.frames import supplied_pulses  # noqa: E402
-from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
+from countbench.spice import Session, SpiceError, print_figure, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
 NOMINAL = 144
@@ -19,15 +19,6 @@ PERIOD = 50e-9
 WAITS = (0.5e-6, 0.75e-6, 1.0e-6, 2.0e-6)
 SEARCH_RUNS = 3
 SEARCH_CORNERS = ("tt", "ss_cold")
-
-
-def print_figure(name, value, reason=""):
-    if math.isnan(value):
-        print("%s = nan" % name)
-        if reason:
-            print("# %s: %s" % (name, reason))
-    else:
-        print("%s = %.6g" % (name, value))
 
 
 class Frames:

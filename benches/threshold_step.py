@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from countbench import channel  # noqa: E402
 from countbench.frames import Frame, rising_crossing, supplied_pulses  # noqa: E402
 from countbench.levels import sample  # noqa: E402
-from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
+from countbench.spice import Session, SpiceError, print_figure, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
 # The trim sets stage one's 22.5-step level to 562.5 mV at 1.8 V and 27 C, so a step is 25 mV
@@ -127,15 +127,6 @@ def run(session, header, cells, vdd, temperature, bias):
     waves = {name: session.vector(name) for name in ("time",) + SAVED}
     channel.check_pulses(Frame("fill", FILL_PERIOD, HELD_STEPS, first_rise=FILL_START), waves, vdd)
     return waves, frames, clears
-
-
-def print_figure(name, value, reason=""):
-    if math.isnan(value):
-        print("%s = nan" % name)
-        if reason:
-            print("# %s: %s" % (name, reason))
-    else:
-        print("%s = %.6g" % (name, value))
 
 
 def main():

@@ -2,6 +2,7 @@
 
 import ctypes
 import ctypes.util
+import math
 import os
 import sys
 
@@ -134,6 +135,16 @@ def progress(message):
     """Report progress on stderr, keeping stdout for figures."""
     sys.stderr.write(message + "\n")
     sys.stderr.flush()
+
+
+def print_figure(name, value, reason=""):
+    """Print a figure for signoff as "name = value", or nan with its reason on a comment line."""
+    if math.isnan(value):
+        print("%s = nan" % name)
+        if reason:
+            print("# %s: %s" % (name, reason))
+    else:
+        print("%s = %.6g" % (name, value))
 
 
 def signoff_environment(bench):

@@ -54,3 +54,10 @@ def test_signoff_environment_fails_on_a_missing_or_garbled_setting(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
     monkeypatch.setenv("SIGNOFF_VDD", "1.62V")
     assert signoff_environment("test") is None
+
+
+def test_print_figure_writes_a_number_or_nan_with_its_reason(capsys):
+    from countbench.spice import print_figure
+    print_figure("count", 144.0)
+    print_figure("delay_ns", float("nan"), "no WE")
+    assert capsys.readouterr().out.splitlines() == ["count = 144", "delay_ns = nan", "# delay_ns: no WE"]
