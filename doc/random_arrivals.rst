@@ -14,13 +14,10 @@ frame is kept. The script fails when a pulse that rose before WE never reached t
 the count benches do, and no frame failed that check.
 
 The figures come from ``signoff run corners/random.toml --only spec -v -j 2``, the command line
-of ``make random`` with two jobs (``benches/random_frames.py``), run on 2026-12-21 (log
-``build/random.log``, 714 s). Every frame simulates the flat extraction of the drawn channel
-macro (``build/gds/counter.gds``, extracted by Magic with its wiring capacitance), so stage two
-and the bias block are their extractions, where the earlier record used the extracted stage one
-with both as wire-loaded schematics. The run was made before the count benches took
-``abstol=1e-10``, so the frames ran with ``klu method=gear trtol=1`` at the default abstol of 1
-pA.
+of ``make random`` with two jobs (``benches/random_frames.py``), run on 2026-12-21 on commit
+78d2b67 (log ``build/random.log``). Every frame simulates the flat extraction of the drawn
+channel macro (``build/gds/counter.gds``, extracted by Magic with its wiring capacitance), with
+``klu method=gear trtol=1 abstol=1e-10``.
 
 Frames
 ------
@@ -42,9 +39,9 @@ seeds 2001 and 2005 have another shortest gap at ss_cold.
      - Trips with a pulse before Done, ss_cold
      - Shortest gap after a trip, ss_cold (ns)
    * - 2001
-     - 148
-     - 4
-     - 7.81
+     - 146
+     - 3
+     - 7.04
      - 146
      - 2
      - 7.04
@@ -73,7 +70,7 @@ seeds 2001 and 2005 have another shortest gap at ss_cold.
      - 148
      - 4
      - 2.51
-     - 148
+     - 147
      - 4
      - 4.99
    * - 2006
@@ -125,46 +122,41 @@ Summary
      - Mean window
      - Trips with a pulse before Done
    * - tt
-     - 4.950 uA
-     - 146.7
-     - 12.42 to 12.76 ns
-     - 12.55 ns
-     - 25 of 120
+     - 4.936 uA
+     - 146.5
+     - 11.84 to 12.19 ns
+     - 11.96 ns
+     - 24 of 120
    * - ss_cold
-     - 5.534 uA
-     - 146.3
-     - 10.96 to 11.20 ns
-     - 11.05 ns
+     - 5.520 uA
+     - 146.2
+     - 10.62 to 10.91 ns
+     - 10.71 ns
      - 21 of 120
 
-At a mean 20 Mcps the random frames count 2.3 to 2.7 more than 144 on average, 1.6 to 1.9 %,
+At a mean 20 Mcps the random frames count 2.2 to 2.5 more than 144 on average, 1.5 to 1.7 %,
 which stays well inside the specification's 10 %. A photon arrives inside the window after
-a trip with a probability of about 1 - exp(-20 Mcps x (12.5 - 2.5) ns) = 0.18, so the twelve
-trips of a frame add about 2.2 counts, close to what the frames show. In 16 of the 20 frames
+a trip with a probability of about 1 - exp(-20 Mcps x (12 - 2.5) ns) = 0.17, so the twelve
+trips of a frame add about 2.1 counts, close to what the frames show. In 14 of the 20 frames
 the extra count equals the number of trips with a pulse inside the window. Seed 2003 gained one
-more at both corners, seed 2010 at tt one more, and seed 2009 at ss_cold one more. The window is
-shorter at ss_cold, whose trim sets a larger bias current. The bias shrinks with the rate, since
-the window stays fixed while the gaps grow. The periodic counts of the sign-off benches stay
-exact, because a pulse at 20 Mcps comes 40 ns after the fall, well beyond the window.
+more at both corners, and seed 2010 at tt and seed 2009 at ss_cold one more each. Seed 2001 at
+tt and seed 2005 at ss_cold gained one less, because a pulse that rose inside a window charged
+stage one for only part of its width. The window is shorter at ss_cold, whose trim sets a larger
+bias current. The bias shrinks with the rate, since the window stays fixed while the gaps grow.
+The periodic counts of the sign-off benches stay exact, because a pulse at 20 Mcps comes 40 ns
+after the fall, well beyond the window.
 
 A frame can also count one more at its end. The count takes every pulse that rose before WE,
-and WE follows the rise of stage two's last step by stage two's decision time, 22.6 ns at tt and
-21.4 ns at ss_cold in seed 2010. In that frame the next pulse rose 21.46 ns after the last step's
-rise. WE rose 1.15 ns after that pulse at tt, so the frame counted 149, and 0.08 ns before it at
-ss_cold, so it counted 148. These times come from one frame of seed 2010 at each corner run
-again with the recorded trim and WE saved, only to find the cause, and they
-counted as recorded.
+and WE follows the rise of stage two's last step by stage two's decision time. In seed 2010 the
+next pulse rose 21.46 ns after the last step's rise, which the frame at tt counted (149) and the
+frame at ss_cold did not (148), as in the earlier record.
 
 Changes from the earlier record
 -------------------------------
 
-The earlier record, on the extracted stage one with stage two and the bias block as wire-loaded
-schematics, counted 148 for seed 2010 at tt. On the macro, with the extracted stage two in place
-of its wire-loaded schematic, WE comes at least 1.15 ns later after stage two's last step, so it
-now follows the next pulse's rise in that frame, as above. At ss_cold seeds 2005 and 2009 lost
-one trip with a pulse before Done each (5 to 4 and 3 to 2, 23 to 21 in all) with the same
-counts, because the window at ss_cold is 0.23 ns shorter than before (mean 11.28 to 11.05 ns)
-and a pulse that rose just inside it now rises just after Done. The trim on the macro is 4.950
-uA at tt and 5.534 uA at ss_cold, against 4.963 and 5.565 uA on stage one's extraction, because
-the trim now runs on the macro, with the extracted bias block and the macro's own wiring. The
-mean counts are 146.7 at tt (146.6 before) and 146.3 at ss_cold (unchanged).
+This run is on the macro with the reset switch of two 1 um fingers, whose drain junction on HOLD
+is about half the earlier 2 um fingers'. The trim moved from 4.950 to 4.936 uA at tt and from
+5.534 to 5.520 uA at ss_cold, and the mean decision window shrank from 12.55 to 11.96 ns at tt
+and from 11.05 to 10.71 ns at ss_cold. Each hold node is 0.26 fF lighter (``make loads``), and
+no run was made to separate that from the other changes of the reset switch. The mean counts moved from 146.7 to 146.5 at tt and
+from 146.3 to 146.2 at ss_cold. Seed 2001 at tt counts 146 in place of 148.
