@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from countbench import blocks, channel  # noqa: E402
 from countbench.levels import sample  # noqa: E402
 from countbench.model import (DECISION_CHECKS, DECISION_KNOTS, TripSearch, comparator_parameters, decision_lag,  # noqa: E402
-                              hold_parameters, leakage_parameters, output_rose, overdrive_tag, parameter_package,
+                              hold_parameters, LEAK_NAMES, leakage_parameters, output_rose, overdrive_tag, parameter_package,
                               switch_parameters, timing_parameters, trip_steps)
 from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
@@ -40,7 +40,7 @@ SWITCH_FIGURES = ["charge_0mv_fc", "charge_150mv_fc", "charge_300mv_fc", "charge
 OFFSET_FIGURES = ["offset_stage%d_%s_mv" % (stage, side) for stage in (1, 2) for side in ("low", "high")] + ["offset_gate_mv"]
 HOLD_FIGURES = (["v0_stage1_mv", "v0_stage2_mv", "level_seg1_mv", "level_seg6_mv"]
                 + ["cap_stage%d_seg%d_ff" % (stage, index) for stage in (1, 2) for index in range(1, 7)])
-LEAK_FIGURES = ["leak_stage%d_%s_pa" % (stage, level) for stage in (1, 2) for level in ("top", "step")]
+LEAK_FIGURES = ["leak_stage%d_%s_pa" % (stage, level) for stage in (1, 2) for level in LEAK_NAMES]
 GATE_FIGURES = ["clri_release_ns", "latch_close_ns", "latch_open_ns", "done_set_ns", "decision_window_ns", "steer_delay_ns",
                 "steer_width_ns", "reset_release_ns", "done_clear_ns", "we_set_ns", "clri_set_ns", "clri_after_comparator_ns",
                 "clri_after_clear_ns", "we_clear_ns", "cmp_after_rise_ns", "comp2_after_rise_ns"]

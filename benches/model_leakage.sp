@@ -34,11 +34,12 @@ C2H vref2h 0 1p
 XC vdd 0 ibias spad clear range vref1l vref1h vref2l vref2h we done1 hold1 hold2 counter
 CWE we 0 20f
 
-* hold nodes forced once the internal clear has released, at the high-range top, then one step
+* hold nodes forced once the internal clear has released, at four levels from the high-range top
+* down to one step, because the reset switch's leakage bends sharply below 0.15 V
 * Each level is held 20 ms, so that the HOLD-leg cascode's source node has finished its
 * discharge into HOLD, whose current falls as 1/t and reads 0.2 pA at 300 us and 37 C.
-VH1 hold1 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.025)
-VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.025)
+VH1 hold1 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.3 40m 0.3 40.001m 0.15 60m 0.15 60.001m 0.025)
+VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.3 40m 0.3 40.001m 0.15 60m 0.15 60.001m 0.025)
 
 .save i(vh1) i(vh2)
 
@@ -47,17 +48,26 @@ VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.025)
 
 .control
 set num_threads=1
-tran 100n 40m 0 20u
+tran 100n 80m 0 20u
 
 * current into each node over each level's last 5 ms, positive when the node droops
 meas tran top1 avg i(vh1) from=15m to=20m
-meas tran step1 avg i(vh1) from=35m to=40m
+meas tran mid1 avg i(vh1) from=35m to=40m
+meas tran low1 avg i(vh1) from=55m to=60m
+meas tran step1 avg i(vh1) from=75m to=80m
 meas tran top2 avg i(vh2) from=15m to=20m
-meas tran step2 avg i(vh2) from=35m to=40m
+meas tran mid2 avg i(vh2) from=35m to=40m
+meas tran low2 avg i(vh2) from=55m to=60m
+meas tran step2 avg i(vh2) from=75m to=80m
 let leak_stage1_top_pa = -top1*1e12
+let leak_stage1_mid_pa = -mid1*1e12
+let leak_stage1_low_pa = -low1*1e12
 let leak_stage1_step_pa = -step1*1e12
 let leak_stage2_top_pa = -top2*1e12
+let leak_stage2_mid_pa = -mid2*1e12
+let leak_stage2_low_pa = -low2*1e12
 let leak_stage2_step_pa = -step2*1e12
-print leak_stage1_top_pa leak_stage1_step_pa leak_stage2_top_pa leak_stage2_step_pa
+print leak_stage1_top_pa leak_stage1_mid_pa leak_stage1_low_pa leak_stage1_step_pa
+print leak_stage2_top_pa leak_stage2_mid_pa leak_stage2_low_pa leak_stage2_step_pa
 .endc
 .end

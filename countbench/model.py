@@ -55,13 +55,14 @@ def hold_parameters(figures, stage):
     return {"V0": figures["v0_stage%d_mv" % stage] * 1e-3, "C_HOLD": intercept, "C_SLOPE": slope}
 
 
+LEAK_LEVELS = (0.025, 0.15, 0.3, 0.575)
+LEAK_NAMES = ("step", "low", "mid", "top")
+
+
 def leakage_parameters(figures, stage):
-    """Return I_LEAK and LEAK_SLOPE of one stage from the net currents at two forced levels (pA)."""
-    low, high = 0.025, 0.575
-    bottom = figures["leak_stage%d_step_pa" % stage] * 1e-12
-    top = figures["leak_stage%d_top_pa" % stage] * 1e-12
-    slope = (top - bottom) / (high - low)
-    return {"I_LEAK": bottom - slope * low, "LEAK_SLOPE": slope}
+    """Return LEAK_0 to LEAK_3 of one stage, its net currents out of HOLD (A) at the four forced
+    levels of LEAK_LEVELS, from the bench's figures in pA."""
+    return {"LEAK_%d" % index: figures["leak_stage%d_%s_pa" % (stage, name)] * 1e-12 for index, name in enumerate(LEAK_NAMES)}
 
 
 def decision_time(overdrive, knots, times):
@@ -141,7 +142,7 @@ def timing_parameters(figures):
     return stage1, stage2
 
 
-COMMON_NAMES = (("V0", "C_HOLD", "C_SLOPE", "I_SWITCH", "I_SLOPE", "T_LOST", "I_LEAK", "LEAK_SLOPE", "OFFSET_LOW", "OFFSET_HIGH")
+COMMON_NAMES = (("V0", "C_HOLD", "C_SLOPE", "I_SWITCH", "I_SLOPE", "T_LOST", "LEAK_0", "LEAK_1", "LEAK_2", "LEAK_3", "OFFSET_LOW", "OFFSET_HIGH")
                 + tuple("DECISION_%s_%s" % (side, knot_name(knot)) for side in ("LOW", "HIGH") for knot in DECISION_KNOTS)
                 + ("T_RECOVER", "T_LAG"))
 STAGE1_NAMES = COMMON_NAMES + ("T_CLOSE", "T_OPEN", "T_SET", "T_STEER", "T_RELEASE", "T_CLRI_SET", "T_CLRI")

@@ -322,7 +322,7 @@ Timing
      - 40 Mcps
      - Low range at tt only
    * - Longest frame with an exact count at ff_hot
-     - 9.1 ms (low range), 5.3 ms (high range)
+     - 110 ms (low range), 46 ms (high range)
      - The model's hold record (see Model), periodic pulses at 85 C, with parameters from the macro's extraction
    * - CLEAR high after IBIAS returns from standby
      - at least 2 us
@@ -662,19 +662,19 @@ Their main results are these.
 
 - Random arrivals. The count error grows with the mean rate from about 1 Mcps on, because a
   pulse inside the decision window after a stage-one trip is taken by stage one once more. At
-  20 Mcps in the low range the model gives +2.0 counts at tt, +2.0 at ss_cold and +2.4 at
-  ff_hot, with a spread of 1.4 to 1.7. The high range, with twice as many trips of stage one a
-  frame, gives about twice that. On the ten transistor frames of ``make random`` at tt and
-  ss_cold, 18 of the 20 frames count the same in the model. Seed 2010 at ss_cold counts one more
-  in the model, from a pulse that follows stage two's last step by 21.5 ns, which the model's
-  later WE takes; the record's margin test looks at stage-one trips only, so it lists this frame
-  as a miss, and ``make records`` fails on it.
-- Hold time at ff_hot. Stage two holds its level for a whole frame, so its leakage sets the
-  slowest light at 85 C. With periodic pulses the count stays exact for periods up to 63.1 us in
-  the low range (frames of 9.1 ms) and 9.1 us in the high range (5.3 ms). Beyond that stage two
-  needs one more step and the count gains 12 (24). At tt and ss_cold the model's leakage is a
-  net inflow of 0.05 to 0.15 pA, and high-range frames at a mean 1 kcps end 24 counts early. No
-  transistor frame of that length was run.
+  20 Mcps in the low range the model gives +1.93 counts at tt, +1.75 at ss_cold, +2.20 at
+  ff_hot and +1.93 at tt and 37 C, with a spread of 1.2 to 1.6. The high range, with twice as
+  many trips of stage one a frame, gives about twice that. On the ten transistor frames of
+  ``make random`` at tt and ss_cold, 18 of the 20 frames count the same in the model. Seed 2010
+  at ss_cold counts one more in the model, from a pulse that follows stage two's last step
+  closely, which the model's later WE takes; the record's margin test looks at stage-one trips
+  only, so it lists this frame as a miss, and ``make records`` fails on it.
+- Hold time. Stage two holds its level for a whole frame, so its leakage sets the slowest light.
+  With periodic pulses the count stays exact for periods up to 767 us in the low range (frames
+  of 110 ms) and 80 us in the high range (46 ms) at ff_hot, and up to 25.7 ms and 12.2 ms at tt
+  and 47 ms and 24 ms at tt and 37 C. Beyond that stage two needs one more step and the count
+  gains 12 (24), or at tt loses them. The discharge of the cascode's source node after each step
+  (see Hold leakage) is not in the model.
 
 .. figure:: rate.png
 
@@ -682,6 +682,46 @@ Their main results are these.
    arrivals with 12.5 ns from rise to rise at least), with the transistor frames of ``make
    random`` at 20 Mcps. Rate record of ``make records`` on 2026-12-21. The scale is linear within
    one count and logarithmic beyond.
+
+Dynamic range
+-------------
+
+A frame counts correctly when it lies within one count of 144 (low range) or within 1 % of 576
+(high range). The dynamic range is 20 log10 of the highest over the lowest mean rate at which
+every frame of the model's records does so, periodic or Poisson (40 seeded frames a rate), from
+100 cps to 40 Mcps. The figures come from ``make records`` on 2026-12-21, with the packages that
+``make model-parameters`` wrote on commit 78d2b67 (``doc/model_records.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Periodic light
+     - Poisson light
+   * - tt, 37 C
+     - Low
+     - 100 cps or less to 40 Mcps or more, 112 dB or more
+     - 100 cps or less to 2.3 Mcps, 87 dB or more
+   * - tt, 37 C
+     - High
+     - 100 cps or less to 40 Mcps or more, 112 dB or more
+     - 100 cps or less to 5.9 Mcps, 95 dB or more
+   * - ff_hot
+     - Low
+     - 1.33 kcps to 40 Mcps or more, 89 dB or more
+     - 1.78 kcps to 2.3 Mcps, 62 dB
+   * - ff_hot
+     - High
+     - 13.3 kcps to 40 Mcps or more, 69 dB or more
+     - 17.8 kcps to 5.9 Mcps, 50 dB
+
+The low end is set by hold leakage, and the Poisson upper end by pulses that land inside the
+decision window after a stage-one trip. Periodic light counts exactly up to 40 Mcps, the top of
+the records, and at 37 C both ranges count exactly down to 100 cps, the bottom of the records,
+so those figures are lower bounds. The dim end at 37 C is the model's: the discharge of the
+cascode's source node after each step is not in the model, and it adds about 0.2 step to a
+low-range frame at 1 kcps on transistors.
 
 Stability and start-up
 ----------------------

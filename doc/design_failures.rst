@@ -279,3 +279,11 @@ block decks under ``benches/`` or of ``signoff sim`` and ``signoff run``.
     steering switch turns off only as it passes about 1.1 V, so node D can share charge with HOLD
     during each falling edge. The switch was removed. A return switch driven break-before-make
     (off before the steering switch turns on, on after it is off) is the fix that stays open.
+
+42. The model drooped each hold node by a leakage that was linear in the held level, fitted
+    through the net currents at 25 and 575 mV. At ff_hot the reset switch's channel current
+    rises steeply over the first 100 mV and then slowly, so the line gave 0.24 pA at 150 mV
+    where the macro leaks 0.49 pA. The model's hold record then kept the low range exact up to
+    767 us a pulse at ff_hot, while the transistor frame at 600 us counted 156. The model's
+    leakage is now piecewise linear through four forced levels (25, 150, 300 and 575 mV), and the
+    droop runs piece by piece, matching a fourth-order integration to 1 nV over 1 s.

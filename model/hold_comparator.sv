@@ -8,8 +8,11 @@ module hold_comparator #(
     parameter real I_SWITCH = 5.0e-6,         // switch current into HOLD at 0 V (A)
     parameter real I_SLOPE = 0.0,             // (A/V)
     parameter real T_LOST = 0.0,              // pulse time lost at the switching edges (s)
-    parameter real I_LEAK = 0.0,              // net current out of HOLD at 0 V (A)
-    parameter real LEAK_SLOPE = 0.0,          // (A/V)
+    // net current out of HOLD at 25, 150, 300 and 575 mV (A), joined by straight lines
+    parameter real LEAK_0 = 0.0,
+    parameter real LEAK_1 = 0.0,
+    parameter real LEAK_2 = 0.0,
+    parameter real LEAK_3 = 0.0,
     parameter real OFFSET_LOW = 0.0,          // comparator offset at the low thresholds (V)
     parameter real OFFSET_HIGH = 0.0,         // and at the high thresholds (V)
     // decision time from the threshold crossing at 0.5, 1.25, 5 and 20 mV of overdrive (s)
@@ -47,8 +50,32 @@ module hold_comparator #(
     return C_HOLD + C_SLOPE * level;
   endfunction
 
+  // Leakage, piecewise linear between its measured levels, the end pieces extended
+  localparam real LEAK_LEVEL_0 = 0.025;
+  localparam real LEAK_LEVEL_1 = 0.15;
+  localparam real LEAK_LEVEL_2 = 0.3;
+  localparam real LEAK_LEVEL_3 = 0.575;
+
+  function automatic integer piece(input real level);
+    if (level < LEAK_LEVEL_1) return 0;
+    if (level < LEAK_LEVEL_2) return 1;
+    return 2;
+  endfunction
+
+  function automatic real piece_slope(input integer index);
+    case (index)
+      0: return (LEAK_1 - LEAK_0) / (LEAK_LEVEL_1 - LEAK_LEVEL_0);
+      1: return (LEAK_2 - LEAK_1) / (LEAK_LEVEL_2 - LEAK_LEVEL_1);
+      default: return (LEAK_3 - LEAK_2) / (LEAK_LEVEL_3 - LEAK_LEVEL_2);
+    endcase
+  endfunction
+
   function automatic real leakage(input real level);
-    return I_LEAK + LEAK_SLOPE * level;
+    case (piece(level))
+      0: return LEAK_0 + piece_slope(0) * (level - LEAK_LEVEL_0);
+      1: return LEAK_1 + piece_slope(1) * (level - LEAK_LEVEL_1);
+      default: return LEAK_2 + piece_slope(2) * (level - LEAK_LEVEL_2);
+    endcase
   endfunction
 
   function automatic real threshold();
@@ -89,16 +116,38 @@ module hold_comparator #(
     join_none
   endtask
 
-  // Droop by the leakage since the last update. With a leakage that grows with the level, the
-  // node decays towards the level where the leakage is zero, so a long hold cannot overshoot it.
+  // Droop by the leakage since the last update, one linear piece at a time. Within a piece the
+  // node decays towards the level where that piece's leakage is zero, so a long hold cannot
+  // overshoot it; at a piece's edge the rest of the time goes to the next piece.
   task automatic droop();
-    real elapsed, rest;
-    elapsed = ($realtime - since) * 1e-9;
-    if (LEAK_SLOPE > 0.0) begin
-      rest = -I_LEAK / LEAK_SLOPE;
-      held = rest + (held - rest) * $exp(-LEAK_SLOPE * elapsed / capacitance(held));
-    end else
-      held = held - leakage(held) * elapsed / capacitance(held);
+    real left, slope, rest, bound, ratio, spent, current;
+    integer index, pieces;
+    left = ($realtime - since) * 1e-9;
+    for (pieces = 0; pieces < 6 && left > 0.0; pieces = pieces + 1) begin
+      index = piece(held);
+      slope = piece_slope(index);
+      current = leakage(held);
+      if (slope == 0.0 || current == 0.0) begin
+        held = held - current * left / capacitance(held);
+        left = 0.0;
+      end else begin
+        // the piece's edge that the level heads for, and the time to reach it
+        rest = held - current / slope;
+        if (current > 0.0)
+          bound = index == 0 ? -1.0e9 : (index == 1 ? LEAK_LEVEL_1 : LEAK_LEVEL_2);
+        else
+          bound = index == 2 ? 1.0e9 : (index == 1 ? LEAK_LEVEL_2 : LEAK_LEVEL_1);
+        ratio = (bound - rest) / (held - rest);
+        spent = ratio > 0.0 ? -$ln(ratio) * capacitance(held) / slope : -1.0;
+        if (spent > 0.0 && spent < left) begin
+          held = bound + (current > 0.0 ? -1.0e-9 : 1.0e-9);
+          left = left - spent;
+        end else begin
+          held = rest + (held - rest) * $exp(-slope * left / capacitance(held));
+          left = 0.0;
+        end
+      end
+    end
     since = $realtime;
   endtask
 

@@ -8,8 +8,10 @@ module stage1 #(
     parameter real I_SWITCH = counter_parameters::STAGE1_I_SWITCH,
     parameter real I_SLOPE = counter_parameters::STAGE1_I_SLOPE,
     parameter real T_LOST = counter_parameters::STAGE1_T_LOST,
-    parameter real I_LEAK = counter_parameters::STAGE1_I_LEAK,
-    parameter real LEAK_SLOPE = counter_parameters::STAGE1_LEAK_SLOPE,
+    parameter real LEAK_0 = counter_parameters::STAGE1_LEAK_0,
+    parameter real LEAK_1 = counter_parameters::STAGE1_LEAK_1,
+    parameter real LEAK_2 = counter_parameters::STAGE1_LEAK_2,
+    parameter real LEAK_3 = counter_parameters::STAGE1_LEAK_3,
     parameter real OFFSET_LOW = counter_parameters::STAGE1_OFFSET_LOW,
     parameter real OFFSET_HIGH = counter_parameters::STAGE1_OFFSET_HIGH,
     parameter real DECISION_LOW_0MV5 = counter_parameters::STAGE1_DECISION_LOW_0MV5,
@@ -74,7 +76,7 @@ module stage1 #(
 
   hold_comparator #(
       .V0(V0), .C_HOLD(C_HOLD), .C_SLOPE(C_SLOPE), .I_SWITCH(I_SWITCH), .I_SLOPE(I_SLOPE),
-      .T_LOST(T_LOST), .I_LEAK(I_LEAK), .LEAK_SLOPE(LEAK_SLOPE),
+      .T_LOST(T_LOST), .LEAK_0(LEAK_0), .LEAK_1(LEAK_1), .LEAK_2(LEAK_2), .LEAK_3(LEAK_3),
       .OFFSET_LOW(OFFSET_LOW), .OFFSET_HIGH(OFFSET_HIGH),
       .DECISION_LOW_0MV5(DECISION_LOW_0MV5), .DECISION_LOW_1MV25(DECISION_LOW_1MV25),
       .DECISION_LOW_5MV(DECISION_LOW_5MV), .DECISION_LOW_20MV(DECISION_LOW_20MV),

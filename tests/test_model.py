@@ -6,7 +6,7 @@ import pytest
 
 from countbench import blocks
 from countbench.model import (DECISION_CHECKS, DECISION_KNOTS, STAGE1_NAMES, STAGE2_NAMES, TripSearch, comparator_parameters,
-                              decision_lag, decision_time, fit_line, hold_parameters, knot_name, leakage_parameters, output_rose,
+                              decision_lag, decision_time, fit_line, hold_parameters, knot_name, LEAK_LEVELS, LEAK_NAMES, leakage_parameters, output_rose,
                               overdrive_tag, parameter_package, switch_parameters, timing_parameters, trip_steps)
 from countbench.spice import SpiceError
 
@@ -102,14 +102,22 @@ def test_hold_negative_capacitance_fails():
         hold_parameters(figures, 1)
 
 
-def test_leakage_line_both_orders():
-    rising = leakage_parameters({"leak_stage1_top_pa": 20.0, "leak_stage1_step_pa": 5.0}, 1)
-    falling = leakage_parameters({"leak_stage1_top_pa": 5.0, "leak_stage1_step_pa": 20.0}, 1)
-    assert rising["LEAK_SLOPE"] == pytest.approx(15e-12 / 0.55)
-    assert falling["LEAK_SLOPE"] == pytest.approx(-15e-12 / 0.55)
-    assert rising["I_LEAK"] + rising["LEAK_SLOPE"] * 0.575 == pytest.approx(20e-12)
-    assert falling["I_LEAK"] + falling["LEAK_SLOPE"] * 0.025 == pytest.approx(20e-12)
+def test_leakage_points_in_level_order_and_in_amperes():
+    print("four forced levels map to LEAK_0 (25 mV) up to LEAK_3 (575 mV), pA to A")
+    figures = {"leak_stage2_step_pa": 0.02, "leak_stage2_low_pa": 0.5, "leak_stage2_mid_pa": 0.66,
+               "leak_stage2_top_pa": 0.97, "leak_stage1_step_pa": 9.0, "leak_stage1_low_pa": 9.0,
+               "leak_stage1_mid_pa": 9.0, "leak_stage1_top_pa": 9.0}
+    points = leakage_parameters(figures, 2)
+    assert [points["LEAK_%d" % index] for index in range(4)] == pytest.approx([0.02e-12, 0.5e-12, 0.66e-12, 0.97e-12])
+    assert LEAK_LEVELS == (0.025, 0.15, 0.3, 0.575)
+    reversed_points = leakage_parameters({"leak_stage1_%s_pa" % name: value for name, value in
+                                          zip(LEAK_NAMES, (0.97, 0.66, 0.5, 0.02))}, 1)
+    assert reversed_points["LEAK_0"] == pytest.approx(0.97e-12) and reversed_points["LEAK_3"] == pytest.approx(0.02e-12)
 
+
+def test_leakage_needs_every_level():
+    with pytest.raises(KeyError):
+        leakage_parameters({"leak_stage1_top_pa": 1.0, "leak_stage1_step_pa": 0.1}, 1)
 
 def law(overdrive, stage=1, side="low"):
     """A decision time that follows 1/sqrt of the overdrive, scaled per stage and side."""

@@ -268,8 +268,10 @@ The real-number SystemVerilog model under `model/` has one module a stage, `stag
 
     step = i(V) (t_pulse - t_lost) / C_H(V),   i(V) = I_SWITCH + I_SLOPE V,   C_H(V) = C_HOLD + C_SLOPE V
 
-with the reset level V0 after a reset and a droop of (I_LEAK + LEAK_SLOPE V) / C_H between
-updates. The comparator switches at VREF plus its offset, after a decision time that is
+with the reset level V0 after a reset and, between updates, a droop dV/dt = -i_leak(V) / C_H(V),
+where i_leak is piecewise linear through the net leakage measured at 25, 150, 300 and 575 mV
+(LEAK_0 to LEAK_3). The reset switch's leakage rises steeply over the first 100 mV, so a straight
+line through the two end levels understated it by half at 150 mV at ff_hot. The comparator switches at VREF plus its offset, after a decision time that is
 interpolated between its values at 0.5, 1.25, 5 and 20 mV of overdrive. Stage one adds the Done
 latch's window around a SPAD edge (closed after SPAD rises, open after it falls), the delay from
 the comparator to Done, the reset's release after the steered pulse and CLRI's release after
