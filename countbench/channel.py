@@ -178,7 +178,8 @@ def check_pulses(frame, waves, vdd):
 def stage_margins(frame, waves, thresholds):
     """Return {stage: (trips, step, overdrive, margin)} from a frame's first stage-one cycle and its stage-two staircase."""
     time = waves["time"]
-    ends = [rise + PULSE_WIDTH + LEVEL_DELAY for rise in frame.rises() if rise <= frame.we_time]
+    # a frame that stops at WE may end before its last pulse's reading time
+    ends = [min(rise + PULSE_WIDTH + LEVEL_DELAY, time[-1]) for rise in frame.rises() if rise <= frame.we_time]
     if len(ends) < 3:
         raise ValueError("frame %s has too few pulses before WE for margins" % frame.name)
     before = frame.first_rise - 2e-9

@@ -119,6 +119,27 @@ def test_margins_read_a_stage_two_step_that_ends_late():
     assert margins["stage1"][1] == pytest.approx(0.025)
 
 
+def test_margins_of_a_frame_that_stops_soon_after_its_last_pulse():
+    print("the waveform ends 12 ns after the last pulse's rise, as a frame that stops at WE does")
+    frame = frame_of(166)
+    last = frame.rises()[143]
+    frame.we_time = last + 11e-9
+    times = numpy.arange(0.0, last + 12e-9, 0.5e-9)
+    hold1 = numpy.full_like(times, -0.002)
+    hold2 = numpy.full_like(times, -0.002)
+    level1, level2 = -0.002, -0.002
+    for index, rise in enumerate(frame.rises()[:144]):
+        if index % 12 == 11:
+            level1 = -0.002
+            level2 += 0.025
+        else:
+            level1 += 0.025
+        hold1[times >= rise + 10e-9] = level1
+        hold2[times >= rise + 10e-9] = level2
+    margins = stage_margins(frame, {"time": times, "v(hold1)": hold1, "v(hold2)": hold2}, (0.2625, 0.2875))
+    assert margins["stage2"][0] == 12 and margins["stage2"][1] == pytest.approx(0.025)
+
+
 def test_wiring_is_left_out_where_the_netlist_holds_the_drawn_counter(tmp_path):
     from countbench.channel import TOP, wiring
     drawn = tmp_path / "drawn.spice"
