@@ -89,6 +89,33 @@ not built yet.
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, layout, timing,
 electrical figures, noise and every row with its source and run.
 
+## Light range
+
+The channel serves fluorescence-lifetime frames at tens of Mcps and bioluminescence frames at a
+few hundred counts a second, near 37 C on a wearable. Stage two holds its level for the whole
+frame, so its hold node's leakage sets the dimmest light. The reset switch is two fingers of
+1 um at 0.18 um, the model bin with the least off current, and each hold node leaks 11.5 fA net
+at tt and 37 C and 0.97 pA at ff_hot, where the first design leaked 7.48 pA
+(`reset_leakage`, `doc/hold_leakage.rst`). At ff and 37 C it leaks 29.1 fA against the 20 fA
+aim, an open item. After each step the HOLD-leg cascode's source node returns part of the step's
+charge over milliseconds, about 0.1 mV a decade of time, which the model does not carry and which
+stands open as well.
+
+| Figure | Value | Source |
+|---|---|---|
+| Net hold leakage, 37 C, at 0.575 and 0.025 V | tt +11.5 and -7.9 fA, ss +3.6 and -9.9 fA, ff +29.1 and -1.7 fA | `reset_leakage` at 37 C |
+| Net hold leakage, ff_hot | +0.97 and +0.03 pA | `reset_leakage` |
+| Standby supply current, IBIAS sink off, CLEAR high | 2.9 uA (tt), 4.9 uA (ff_hot) | `standby` |
+| Wait from IBIAS's return to CLEAR's fall | 2 us (144 counted after 0.75 us at tt, 0.5 us at ss_cold) | `standby` |
+| WE after VREF2 is lowered below stage two's level, no pulse | 31 to 35 ns, limit 60 ns | `threshold_step` |
+| Dynamic range at tt and 37 C, periodic and Poisson light | 112 dB or more, and 87 dB or more (low range) | model records |
+| Dynamic range at ff_hot, periodic and Poisson light | 89 dB or more and 62 dB (low range), 69 dB or more and 50 dB (high range) | model records |
+
+A global timer can lower the count by lowering VREF2 within a frame. WE then comes at
+(n1 + 1) x n2 + j pulses, where j is what stage one holds at that moment. The datasheet gives
+the rule, the counts that the VREF levels allow and the simulated points. For standby, hold CLEAR
+high from before IBIAS is removed until 2 us after it returns.
+
 ## Layout
 
 ![The channel macro, drawn](doc/channel_layout.png)
