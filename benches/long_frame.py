@@ -23,6 +23,7 @@ GMIN = " gmin=1e-15"
 LONG_STEP = 2e-6
 LEVEL_BEFORE = 2e-9
 DECISION_SPAN = 300e-9
+LEAD_SPAN = 100e-9
 
 # short check: 30 pulses at 20 us, long enough for the leakage to move the held levels
 CHECK_PULSES = 30
@@ -41,11 +42,12 @@ LONG_OPTIONS = channel.OPTIONS + GMIN
 
 class HeldTrain(RandomTrain):
     """SPAD pulses as one PWL source, with a flat point every count-bench step through the
-    decision span after each pulse.
+    decision span after each pulse and through a lead-in before it.
 
     PWL corners are breakpoints, so the solver keeps the count benches' step while the comparators
     decide and the latches set. With the long step there, one run set WE in a single 1 ns step
-    with stage two's comparator still low.
+    with stage two's comparator still low. Another, at 350 us a pulse, set it at the rise of the
+    last pulse after a 2 us step, so each pulse is now approached at that step as well.
     """
 
     def source(self, name, positive, negative, vdd):
@@ -53,6 +55,8 @@ class HeldTrain(RandomTrain):
         for index, rise in enumerate(self.rises):
             start = rise - EDGE / 2
             end = start + PULSE_WIDTH + EDGE
+            lead = [start - step * channel.MAX_STEP for step in range(int(LEAD_SPAN / channel.MAX_STEP), 0, -1)]
+            points += [(time, 0.0) for time in lead if time > points[-1][0] + channel.MAX_STEP / 2]
             points += [(start, 0.0), (start + EDGE, vdd), (start + PULSE_WIDTH, vdd), (end, 0.0)]
             following = self.rises[index + 1] - EDGE / 2 if index + 1 < len(self.rises) else math.inf
             flat = [end + step * channel.MAX_STEP for step in range(1, int(DECISION_SPAN / channel.MAX_STEP) + 1)]

@@ -322,7 +322,7 @@ Timing
      - 40 Mcps
      - Low range at tt only
    * - Longest frame with an exact count at ff_hot
-     - 110 ms (low range), 46 ms (high range)
+     - 65 ms (low range), 37 ms (high range)
      - The model's hold record (see Model), periodic pulses at 85 C, with parameters from the macro's extraction
    * - CLEAR high after IBIAS returns from standby
      - at least 2 us
@@ -670,11 +670,12 @@ Their main results are these.
   closely, which the model's later WE takes; the record's margin test looks at stage-one trips
   only, so it lists this frame as a miss, and ``make records`` fails on it.
 - Hold time. Stage two holds its level for a whole frame, so its leakage sets the slowest light.
-  With periodic pulses the count stays exact for periods up to 767 us in the low range (frames
-  of 110 ms) and 80 us in the high range (46 ms) at ff_hot, and up to 25.7 ms and 12.2 ms at tt
-  and 47 ms and 24 ms at tt and 37 C. Beyond that stage two needs one more step and the count
-  gains 12 (24), or at tt loses them. The discharge of the cascode's source node after each step
-  (see Hold leakage) is not in the model.
+  With periodic pulses the count stays exact for periods up to 452 us in the low range (frames
+  of 65 ms) and 65 us in the high range (37 ms) at ff_hot, and for tens of ms or more at tt and
+  at tt and 37 C. Beyond that stage two needs one more step and the count gains 12 (24), or at tt
+  loses them. Low-range transistor frames at ff_hot count 156 at 600 us and 1 ms a pulse, as the
+  model does (see Hold leakage for the frames below the limit). The discharge of the cascode's
+  source node after each step is not in the model.
 
 .. figure:: rate.png
 
@@ -690,7 +691,7 @@ A frame counts correctly when it lies within one count of 144 (low range) or wit
 (high range). The dynamic range is 20 log10 of the highest over the lowest mean rate at which
 every frame of the model's records does so, periodic or Poisson (40 seeded frames a rate), from
 100 cps to 40 Mcps. The figures come from ``make records`` on 2026-12-21, with the packages that
-``make model-parameters`` wrote on commit 78d2b67 (``doc/model_records.rst``).
+``make model-parameters`` wrote on commit 5223c13 (``doc/model_records.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -709,11 +710,11 @@ every frame of the model's records does so, periodic or Poisson (40 seeded frame
      - 100 cps or less to 5.9 Mcps, 95 dB or more
    * - ff_hot
      - Low
-     - 1.33 kcps to 40 Mcps or more, 89 dB or more
-     - 1.78 kcps to 2.3 Mcps, 62 dB
+     - 2.37 kcps to 40 Mcps or more, 84 dB or more
+     - 2.6 kcps to 2.3 Mcps, 59 dB
    * - ff_hot
      - High
-     - 13.3 kcps to 40 Mcps or more, 69 dB or more
+     - 17.8 kcps to 40 Mcps or more, 67 dB or more
      - 17.8 kcps to 5.9 Mcps, 50 dB
 
 The low end is set by hold leakage, and the Poisson upper end by pulses that land inside the

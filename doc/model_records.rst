@@ -114,7 +114,7 @@ Model parameters
 ----------------
 
 The packages of these records come from ``signoff run corners/model.toml --only spec -v -j 2``,
-the command line of ``make model-parameters`` with two jobs, run on 2026-12-21 on commit 78d2b67
+the command line of ``make model-parameters`` with two jobs, run on 2026-12-21 on commit 5223c13
 (log ``build/model-parameters.log``). The model bench's trim, its gates, hold and leakage decks,
 and each stage's trip on transistors simulate the flat extraction of the drawn channel macro
 (``build/gds/counter.gds``, extracted by Magic with its wiring capacitance). Its switch,
@@ -145,21 +145,21 @@ nominal count, 720 or 2880 pulses. The error is the count less 144 (576).
 The table gives the mean error of the 40 frames with their standard deviation in brackets.
 
 ============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============
-Mean rate     tt low           tt high          ss_cold low      ss_cold high     ff_hot low       ff_hot high      tt_37 low        tt_37 high     
+Mean rate     tt low           tt high          ss_cold low      ss_cold high     ff_hot low       ff_hot high      tt_37 low        tt_37 high
 ============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============
-1 kcps        +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +11.70 (1.90)    +216.60 (19.21)  +0.00 (0.00)     +0.00 (0.00)   
-2.6 kcps      +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +64.80 (11.14)   +0.00 (0.00)     +0.00 (0.00)   
-6.9 kcps      +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)     +24.00 (0.00)    +0.03 (0.16)     +0.00 (0.00)   
-18 kcps       +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)   
-47 kcps       +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)   
-120 kcps      +0.00 (0.00)     +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)   
-330 kcps      +0.03 (0.16)     +0.10 (0.30)     +0.03 (0.16)     +0.10 (0.30)     +0.03 (0.16)     +0.10 (0.30)     +0.03 (0.16)     +0.10 (0.30)   
-860 kcps      +0.07 (0.27)     +0.23 (0.48)     +0.05 (0.22)     +0.23 (0.48)     +0.07 (0.27)     +0.23 (0.48)     +0.07 (0.27)     +0.23 (0.48)   
-2.3 Mcps      +0.15 (0.36)     +0.50 (0.64)     +0.12 (0.33)     +0.65 (0.74)     +0.15 (0.36)     +0.55 (0.64)     +0.15 (0.36)     +0.55 (0.64)   
-5.9 Mcps      +0.57 (0.64)     +1.45 (1.22)     +0.57 (0.64)     +1.82 (1.20)     +0.72 (0.93)     +1.52 (1.26)     +0.57 (0.64)     +1.48 (1.26)   
-15 Mcps       +1.80 (1.20)     +3.80 (1.71)     +1.68 (1.14)     +4.78 (2.24)     +2.05 (1.26)     +4.30 (1.81)     +1.85 (1.19)     +3.92 (1.75)   
-20 Mcps       +1.93 (1.46)     +4.75 (1.97)     +1.75 (1.21)     +5.53 (2.11)     +2.20 (1.59)     +4.95 (1.96)     +1.93 (1.46)     +4.88 (2.00)   
-40 Mcps       +4.30 (1.83)     +8.03 (2.60)     +4.08 (1.83)     +10.00 (2.65)    +4.88 (1.70)     +8.55 (2.83)     +4.35 (1.87)     +8.07 (2.56)   
+1 kcps        +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +12.00 (0.00)    +287.05 (23.02)  +0.00 (0.00)     +0.00 (0.00)
+2.6 kcps      +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +75.60 (8.68)    +0.00 (0.00)     +0.00 (0.00)
+6.9 kcps      +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)     +24.00 (0.00)    +0.03 (0.16)     +0.00 (0.00)
+18 kcps       +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)
+47 kcps       +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)     +0.00 (0.00)
+120 kcps      +0.00 (0.00)     +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)     +0.00 (0.00)     +0.03 (0.16)
+330 kcps      +0.03 (0.16)     +0.10 (0.30)     +0.03 (0.16)     +0.10 (0.30)     +0.03 (0.16)     +0.10 (0.30)     +0.03 (0.16)     +0.10 (0.30)
+860 kcps      +0.07 (0.27)     +0.23 (0.48)     +0.05 (0.22)     +0.23 (0.48)     +0.07 (0.27)     +0.23 (0.48)     +0.07 (0.27)     +0.23 (0.48)
+2.3 Mcps      +0.15 (0.36)     +0.50 (0.64)     +0.12 (0.33)     +0.65 (0.74)     +0.15 (0.36)     +0.55 (0.64)     +0.15 (0.36)     +0.55 (0.64)
+5.9 Mcps      +0.57 (0.64)     +1.45 (1.22)     +0.57 (0.64)     +1.82 (1.20)     +0.72 (0.93)     +1.52 (1.26)     +0.57 (0.64)     +1.48 (1.26)
+15 Mcps       +1.80 (1.20)     +3.80 (1.71)     +1.68 (1.14)     +4.78 (2.24)     +2.05 (1.26)     +4.30 (1.81)     +1.85 (1.19)     +3.92 (1.75)
+20 Mcps       +1.93 (1.46)     +4.75 (1.97)     +1.75 (1.21)     +5.53 (2.11)     +2.20 (1.59)     +4.95 (1.96)     +1.93 (1.46)     +4.88 (2.00)
+40 Mcps       +4.30 (1.83)     +8.03 (2.60)     +4.08 (1.83)     +10.00 (2.65)    +4.88 (1.70)     +8.55 (2.83)     +4.35 (1.87)     +8.07 (2.56)
 ============  ===============  ===============  ===============  ===============  ===============  ===============  ===============  ===============
 
 This record was made by ``make records`` (``python3 benches/model_records.py rate``) on
@@ -171,9 +171,9 @@ range the model gives +1.93 at tt and +1.75 at ss_cold over its 40 frames. On th
 ``make random`` the model's mean counts are 146.5 at tt and 146.4 at ss_cold, against 146.5 and
 146.2 on transistors (see the frames below).
 
-At ff_hot the hold leakage sets the low end. Stage two leaks about 1 pA out at 0.575 V and
-holds its level for the whole frame, so at 1 kcps the low range needs about one stage-one cycle
-more (+11.70) and the high range nine more (+216.60). From 18 kcps up every corner counts
+At ff_hot the hold leakage sets the low end. Stage two leaks 0.5 to 1 pA out above 150 mV and
+holds its level for the whole frame, so at 1 kcps the low range needs one stage-one cycle more
+(+12.00) and the high range about twelve more (+287.05). From 18 kcps up every corner counts
 exactly in both ranges apart from the random-arrival gain. The earlier record, with 2 um reset
 fingers, had 37 low-range and 40 high-range frames without WE at 1 kcps.
 
@@ -190,16 +190,16 @@ these counts.
 Period   Low    High
 =======  =====  =====
 100 ns   144    576
-75.0 us  144    576
-100 us   144    600
+56.2 us  144    576
+75.0 us  144    600
 237 us   144    624
-562 us   144    672
-750 us   144    720
-1 ms     156    792
-1.78 ms  156    1512
-2.37 ms  168    no WE
-5.62 ms  228    no WE
-10 ms    no WE  no WE
+422 us   144    672
+562 us   156    696
+1 ms     156    864
+1.33 ms  168    1080
+2.37 ms  192    no WE
+5.62 ms  564    no WE
+7.50 ms  no WE  no WE
 =======  =====  =====
 
 The first error is a whole stage-one cycle more, 12 pulses in the low range and 24 in the high
@@ -223,13 +223,14 @@ non-paralysable front end of the rate record (10 ns dead time, 12.5 ns in all), 
 ranges. Each frame is supplied five times the nominal count. Before the rates, the hold sweep
 above runs at each of the three corners, from 100 ns to 1 s a period.
 
-The figures come from ``make records`` (``python3 benches/model_records.py rate``, ``hold`` and
-``range``, each of which passed), run on 2026-12-21 after ``make model-parameters`` had written
-the packages of all four corners on commit 78d2b67 (``signoff run corners/model.toml --only
-spec -v -j 2``, log ``build/model-parameters.log``). That commit holds the reset switch of two
-1 um fingers and the leakage decks that read each level after 15 ms. The trim of tt_37 is the
-trim of tt at 27 C and 1.8 V: the model bench calls the count benches' trim, which sets 1.8 V
-and 27 C whatever the corner. The block decks then run at 37 C.
+The figures come from ``make records`` (``python3 benches/model_records.py rate``, ``hold``,
+``range`` and ``frames``), run on 2026-12-21 after ``make model-parameters`` had written the
+packages of all four corners on commit 5223c13 (``signoff run corners/model.toml --only spec -v
+-j 2``, log ``build/model-parameters.log``). That commit holds the reset switch of two 1 um
+fingers, the leakage deck that reads four levels after 15 ms each, and the model's piecewise
+linear leakage. The trim of tt_37 is the trim of tt at 27 C and 1.8 V: the model bench calls the
+count benches' trim, which sets 1.8 V and 27 C whatever the corner. The block decks then run at
+37 C.
 
 .. list-table::
    :header-rows: 1
@@ -237,31 +238,32 @@ and 27 C whatever the corner. The block decks then run at 37 C.
    * - Corner
      - Trip error, stage one and two
      - Comparator lag in the stage, stage one and two
-     - Stage two's leakage at 0 V and its slope
+     - Stage two's net leakage at 25, 150, 300 and 575 mV
      - CPU-minutes
    * - tt
      - 0.0001 and 0.022 step
      - 3.25 and 3.05 ns
-     - -10.4 fA (inflow), 21.8 fA/V
-     - 6.6
+     - -5.7, -3.9, -5.2 and +2.2 fA
+     - 6.0
    * - tt_37
      - 0.0002 and 0.022 step
      - 3.20 and 3.05 ns
-     - -8.8 fA (inflow), 35.4 fA/V
-     - 5.9
+     - -4.0, +1.3, +1.7 and +11.5 fA
+     - 6.1
    * - ss_cold
      - 0.073 and 0.107 step
      - 2.34 and 2.11 ns
-     - -10.0 fA (inflow), 10.2 fA/V
-     - 8.6
+     - -6.2, -6.5, -8.7 and -4.1 fA
+     - 8.1
    * - ff_hot
      - 0.023 and 0.017 step
      - 4.53 and 4.39 ns
-     - -17.5 fA (inflow), 1.71 pA/V
-     - 6.7
+     - +0.025, +0.49, +0.66 and +0.97 pA
+     - 7.0
 
-The leakage deck now holds each level 20 ms and averages its last 5 ms. Its earlier window, 300
-to 400 us after the level was set, read the slow discharge of the HOLD-leg cascode's source node
+The leakage deck now holds each of four levels 20 ms and averages its last 5 ms, and the model
+joins the four currents by straight lines (negative flows in). Its earlier deck forced two levels,
+and its window, 300 to 400 us after the level was set, read the slow discharge of the HOLD-leg cascode's source node
 as an inflow of 0.1 to 0.2 pA at tt, and the earlier record therefore had frames at 1 kcps end
 12 to 24 counts early. That discharge is real but it is not a leakage: it returns part of each
 step over milliseconds (``doc/hold_leakage.rst``), and the model does not carry it, so the dim
@@ -281,45 +283,46 @@ Hold limits
      - Count there
    * - tt
      - Low
-     - 25.7 ms (38.9 cps)
-     - 3.7 s
-     - 26.0 ms
+     - 40.3 ms (24.8 cps)
+     - 5.8 s
+     - 40.7 ms
      - 132
    * - tt
      - High
-     - 12.2 ms (82.2 cps)
-     - 7.0 s
-     - 12.3 ms
+     - 15.7 ms (63.8 cps)
+     - 9.0 s
+     - 15.9 ms
      - 552
    * - tt_37
      - Low
-     - 47.3 ms (21.1 cps)
-     - 6.8 s
-     - 47.9 ms
-     - 132
+     - 803 ms (1.25 cps)
+     - 116 s
+     - 813 ms
+     - 156
    * - tt_37
      - High
-     - 24.3 ms (41.2 cps)
-     - 14.0 s
-     - 24.6 ms
+     - 12.6 ms (79.4 cps)
+     - 7.3 s
+     - 12.7 ms
      - 600
    * - ff_hot
      - Low
-     - 767 us (1.30 kcps)
-     - 110 ms
-     - 776 us
+     - 452 us (2.21 kcps)
+     - 65 ms
+     - 457 us
      - 156
    * - ff_hot
      - High
-     - 80.4 us (12.4 kcps)
-     - 46.3 ms
-     - 81.3 us
+     - 64.6 us (15.5 kcps)
+     - 37 ms
+     - 65.3 us
      - 600
 
 The first design's limits at ff_hot were 63.1 us and 9.12 us, so the 1 um reset fingers hold the
-level twelve and nine times longer there. At tt and tt_37 the net leakage flows in at low levels
-and out at high ones, so stage two drifts towards the level where it balances (0.48 V at tt,
-0.25 V at tt_37 in the model) and both ranges hold for seconds.
+level seven times longer there. At tt and tt_37 the net leakage is a few fA, flowing in at some
+levels and out at others, so stage two drifts towards the level where it balances and both
+ranges hold for seconds. At tt stage two gains a step first (132, 552), and at tt_37 it loses one
+(156, 600).
 
 Count error against rate
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -336,17 +339,18 @@ means are +0.12 (low range) and +0.23 (high range), with the most +1 and +2.
 ========  ====================  ========================  =====================  ===========================
 ff_hot    Low, periodic         Low, Poisson              High, periodic         High, Poisson
 ========  ====================  ========================  =====================  ===========================
-100 cps   no WE                 no WE                     no WE                  no WE
-133 cps   +204                  +194.70 (+97 to +406)     no WE                  no WE
-316 cps   +36                   +33.30 (+24 to +48)       no WE                  no WE
-562 cps   +12                   +14.10 (+12 to +24)       +936                   +993.18 (+757 to +1754),
+133 cps   no WE                 no WE                     no WE                  no WE
+178 cps   +420                  +421.07 (+260 to +561),   no WE                  no WE
+                                12 without WE
+316 cps   +72                   +71.70 (+60 to +110)      no WE                  no WE
+562 cps   +24                   +29.70 (+24 to +36)       +1899                  +1553.95 (+986 to +2088),
                                                                                  1 without WE
-1 kcps    +12                   +11.70 (+0 to +12)        +216                   +219.62 (+168 to +264)
-1.33 kcps +0                    +5.10 (+0 to +12)         +144                   +145.22 (+120 to +168)
-1.78 kcps +0                    +0.00 (+0 to +0)          +96                    +98.40 (+96 to +120)
-3.16 kcps +0                    +0.00 (+0 to +0)          +48                    +48.00 (+48 to +48)
+1 kcps    +12                   +12.00 (+12 to +12)       +288                   +289.40 (+216 to +337)
+1.78 kcps +12                   +11.10 (+0 to +12)        +120                   +127.80 (+120 to +144)
+2.37 kcps +0                    +2.40 (+0 to +12)         +96                    +88.80 (+72 to +96)
+3.16 kcps +0                    +0.00 (+0 to +0)          +72                    +69.60 (+48 to +72)
 10 kcps   +0                    +0.00 (+0 to +0)          +24                    +24.00 (+24 to +24)
-13.3 kcps +0                    +0.00 (+0 to +0)          +0                     +0.60 (+0 to +24)
+13.3 kcps +0                    +0.00 (+0 to +0)          +24                    +24.02 (+24 to +25)
 17.8 kcps +0                    +0.00 (+0 to +0)          +0                     +0.00 (+0 to +0)
 100 kcps  +0                    +0.00 (+0 to +0)          +0                     +0.00 (+0 to +0)
 1 Mcps    +0                    +0.15 (+0 to +1)          +0                     +0.23 (+0 to +2)
@@ -398,11 +402,11 @@ its figure is a lower bound. ``countbench/records.py`` computes it (``dynamic_ra
      - 100 cps or less to 5.9 Mcps, 95.4 dB or more
    * - ff_hot
      - Low
-     - 1.33 kcps to 40 Mcps or more, 89.5 dB or more
-     - 1.78 kcps to 2.3 Mcps, 62.2 dB
+     - 2.37 kcps to 40 Mcps or more, 84.5 dB or more
+     - 2.6 kcps to 2.3 Mcps, 58.9 dB
    * - ff_hot
      - High
-     - 13.3 kcps to 40 Mcps or more, 69.5 dB or more
+     - 17.8 kcps to 40 Mcps or more, 67.0 dB or more
      - 17.8 kcps to 5.9 Mcps, 50.4 dB
 
 The low end is set by the hold leakage, and the Poisson upper end by the pulses that land inside

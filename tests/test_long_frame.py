@@ -57,7 +57,8 @@ def test_periodic_rises_start_at_the_first_pulse():
 
 
 def test_held_train_keeps_the_pulses_and_adds_flat_points_after_each():
-    from long_frame import DECISION_SPAN, HeldTrain
+    from long_frame import DECISION_SPAN, LEAD_SPAN, HeldTrain
+    print("two pulses 20 us apart: a lead-in before each, the pulse, and the flat points after it")
     rises = periodic_rises(20e-6, 2)
     line, = HeldTrain(rises).source("Vsp", "a", "0", 1.8)
     values = [float(word) for word in line[line.index("(") + 1:line.rindex(")")].split()]
@@ -65,6 +66,9 @@ def test_held_train_keeps_the_pulses_and_adds_flat_points_after_each():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert sum(1 for level in levels if level == 1.8) == 4
     flat = int(DECISION_SPAN / channel.MAX_STEP)
-    assert len(times) == 1 + 2 * (4 + flat)
+    lead = int(LEAD_SPAN / channel.MAX_STEP)
+    assert len(times) == 1 + 2 * (lead + 4 + flat)
+    start = rises[0] - 0.25e-9
+    assert times[1] == pytest.approx(start - LEAD_SPAN) and levels[1] == 0.0
     fall = rises[0] + 10e-9 + 0.25e-9
-    assert times[5] == pytest.approx(fall + channel.MAX_STEP) and levels[5] == 0.0
+    assert times[1 + lead + 4] == pytest.approx(fall + channel.MAX_STEP) and levels[1 + lead + 4] == 0.0

@@ -109,7 +109,7 @@ stands open as well.
 | Wait from IBIAS's return to CLEAR's fall | 2 us (144 counted after 0.75 us at tt, 0.5 us at ss_cold) | `standby` |
 | WE after VREF2 is lowered below stage two's level, no pulse | 31 to 35 ns, limit 60 ns | `threshold_step` |
 | Dynamic range at tt and 37 C, periodic and Poisson light | 112 dB or more, and 87 dB or more (low range) | model records |
-| Dynamic range at ff_hot, periodic and Poisson light | 89 dB or more and 62 dB (low range), 69 dB or more and 50 dB (high range) | model records |
+| Dynamic range at ff_hot, periodic and Poisson light | 84 dB or more and 59 dB (low range), 67 dB or more and 50 dB (high range) | model records |
 
 A global timer can lower the count by lowering VREF2 within a frame. WE then comes at
 (n1 + 1) x n2 + j pulses, where j is what stage one holds at that moment. The datasheet gives
