@@ -674,8 +674,8 @@ Their main results are these.
   of 65 ms) and 65 us in the high range (37 ms) at ff_hot, and for tens of ms or more at tt and
   at tt and 37 C. Beyond that stage two needs one more step and the count gains 12 (24), or at tt
   loses them. Low-range transistor frames at ff_hot count 156 at 600 us and 1 ms a pulse, as the
-  model does (see Hold leakage for the frames below the limit). The discharge of the cascode's
-  source node after each step is not in the model.
+  model does. The frame below the limit, at 350 us, was refused by its bench's solver check and
+  stands open. The discharge of the cascode's source node after each step is not in the model.
 
 .. figure:: rate.png
 

@@ -423,15 +423,15 @@ checks the hold record on the macro's extraction with ``benches/long_frame.py``.
 trimmed at 27 C and 1.8 V as the count benches are, runs low-range periodic pulses from one PWL
 source with ``gmin=1e-15``, stops at WE, and fails when any pulse up to WE is missing at the
 SPAD pin at its middle or when WE rises before stage two's comparator. Between pulses the solver
-may take steps of up to 2 us. The PWL source holds a flat corner every 20 ns for 300 ns after
-each pulse, so the comparators decide and the latches set at the count benches' 20 ns step. An
-earlier version without these corners set WE in one 1 ns step at ff_hot, 50 us a pulse, with
-stage two's comparator still low, and the bench's comparator check stopped it.
+may take steps of up to 2 us. The PWL source holds a flat corner every 20 ns for 100 ns before
+and 300 ns after each pulse, so the comparators decide and the latches set at the count benches'
+20 ns step.
 
 The check bench (``long_frame_check``) runs 30 pulses at 20 us and reads both stages' held
 levels 2 ns before each next pulse, under the count benches' options with ``gmin=1e-15`` at
 their 20 ns step (reference), at the 2 us step, and at the 2 us step with ``abstol=1e-12``,
-with ``gmin=1e-16`` and with the default gmin of 1 pS.
+with ``gmin=1e-16`` and with the default gmin of 1 pS. It ran with ``signoff sim
+corners/long_frames.toml long_frame_check`` on commit c7bee1f on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -440,24 +440,24 @@ with ``gmin=1e-16`` and with the default gmin of 1 pS.
      - ff_hot, stage one and two
      - tt_37, stage one and two
    * - 2 us step, against the 20 ns step
-     - 0.0009 and 0.0002 step
+     - 0.0005 and 0.0003 step
      - 0.0004 and 0.0002 step
    * - ``abstol=1e-12``, against ``1e-10``
-     - 0.0003 and 0.0001 step
-     - 0.0004 and 0.0000 step
+     - 0.0001 and 0.0002 step
+     - 0.0004 and 0.0001 step
    * - ``gmin=1e-16``, against ``1e-15``
-     - 0.0000 and 0.0001 step
-     - 0.0000 and 0.0002 step
+     - 0.0001 step (stage two)
+     - 0.0001 step (stage two)
    * - default gmin, against ``1e-15``
-     - 0.038 and 0.100 step
-     - 0.031 and 0.082 step
+     - 0.101 step (stage two)
+     - 0.082 step (stage two)
 
 Every setting that the long frames use moves no held level by more than 0.001 step, and the
 default gmin moves stage two by 0.1 step in the same 0.6 ms, so the check does see an error of
 the kind that R37 met. From 2 us after each pulse to the next, each held level still rises by
-up to 0.15 mV at ff_hot and 0.13 mV at tt_37 at every setting. That is far more than the
-leakage and it repeats after every pulse, so it is part of the step at these periods, which the
-trim at 50 ns a pulse does not see.
+up to 0.16 mV at ff_hot and 0.13 mV at tt_37 at every setting. That is the discharge of the
+cascode's source node after each step (``doc/hold_leakage.rst``), which the model does not
+carry.
 
 .. list-table::
    :header-rows: 1
@@ -469,28 +469,44 @@ trim at 50 ns a pulse does not see.
      - Frame to WE
      - CPU-minutes
    * - ff_hot, below the hold limit
-     - 50 us
+     - 350 us
      - 144
-     - 144
-     - 7.15 ms
-     - 2.9
+     - not measured
+     -
+     -
    * - ff_hot, above the hold limit
-     - 80 us
+     - 600 us
      - 156
      - 156
-     - 12.4 ms
-     - 2.4
+     - 93 ms
+     - 6.7
+   * - ff_hot, above the hold limit
+     - 1 ms
+     - 156
+     - 156
+     - 155 ms
+     - 8.0
+   * - tt_37
+     - 2 ms
+     - 144
+     - 144
+     - 286 ms
+     - 10.6
 
-These runs were made with ``signoff sim corners/long_frames.toml BENCH --corner CORNER`` on
-2026-12-21, the check and the 50 us frame on commit b2829f2. The 80 us frame ran on commit
-b6870e5, before the flat corners were added, and passed its pulse and comparator checks. At
-ff_hot the transistors agree with the model on both sides of its hold limit, so the limit lies
-between 50 and 80 us a pulse on transistors as in the model (63.1 to 63.8 us).
+The frames ran with ``signoff sim corners/long_frames.toml BENCH --corner CORNER`` on
+2026-12-21: the 600 us, 1 ms and 2 ms frames on commit 5300344, whose PWL source had the flat
+corners after each pulse only, and the 350 us frame on commits 21b0058 and c7bee1f. The model
+counts are those of the hold record above. At 600 us and 1 ms the transistors count as the
+model does. The 350 us frame stopped twice with WE rising at the rise of the 144th pulse while
+stage two's comparator still read -0.01 V, once without and once with the lead-in corners, so
+the bench refused it and no count was taken. WE cannot rise that way through its latch, so the
+run is taken as a solver error, and the frame below the limit stands open. At tt_37 the frame at
+2 ms a pulse (0.29 s), the longest that about 10 CPU-minutes allow, counts exactly. The model's
+limit there is 803 ms a pulse, a frame of 116 s, which no transistor run can reach.
 
-A tt_37 frame at 5 ms a pulse (0.72 s), where the model counts 132 (at 4.2 and 5.6 ms), was
-started on commit b2829f2 and stopped unfinished after about 5 CPU-minutes, so the model's
-inflow error at 37 C has no transistor check yet. At the 2 us step such a frame takes about 2500
-time points a pulse, some 20 to 30 CPU-minutes in all.
+An earlier model with a leakage straight between 25 and 575 mV put the ff_hot limit at 767 us,
+and the transistors counted 156 at 600 us, which led to the piecewise leakage
+(``doc/design_failures.rst``, note 42).
 
 Transistor frames
 -----------------
@@ -559,7 +575,8 @@ What was not run
 - The transistor frames at ff_hot, since ``make random`` runs tt and ss_cold only, and any
   transistor frame in the high range.
 - The hold record at ss_cold.
-- A transistor check of the rate record away from 20 Mcps, of the hold record at tt and tt_37,
-  or of any high-range hold limit.
+- A transistor check of the rate record away from 20 Mcps, of the hold record at tt, of the
+  ff_hot low-range limit from below (the 350 us frame was refused twice), or of any high-range
+  hold limit.
 - The model bench's switch, comparator decision and offset decks on the macro's extraction, since
   they run the blocks alone.
