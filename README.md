@@ -31,10 +31,10 @@ pulse's own width. Stage two trips on its 12th (24th) step and sets WE, which ho
 The channel is drawn as one macro, and every transistor figure of the channel below comes from
 the flat extraction of that macro (Magic, wiring capacitance). The figures were made by `signoff
 run` on the five configurations as `.ci/run` ran them on a clean clone with an empty HOME on
-2026-12-21, on commits 280abc7 and 361232f, which gave the same figures, at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+2026-12-21, on commit 21b0058, at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Counts are taken after the
-IBIAS trim at 27 C and 1.8 V of each process corner, which lands at 4.950 uA at tt, 5.534 uA at
-ss and 4.394 uA at ff. "Worst" is the worst value over the corners, or the statistic over 30
+IBIAS trim at 27 C and 1.8 V of each process corner, which lands at 4.936 uA at tt, 5.520 uA at
+ss and 4.379 uA at ff. "Worst" is the worst value over the corners, or the statistic over 30
 mismatch samples.
 
 | Figure | Limit | Worst | Where | Source |
@@ -46,12 +46,12 @@ mismatch samples.
 | Count at 40 Mcps less count at 5 Mcps, low range (goal) | 0 | 0 | tt | extracted channel |
 | Frame right after a 10 ns CLEAR less the first frame | 0 | 0 | every corner | extracted channel |
 | Count at 1.62 V and 1.98 V, low and high range | 144, 576 | 144, 576 | tt | extracted channel |
-| Trip point sigma, stage one, untrimmed | 0.35 step | 0.202 step | tt, 30 samples | extracted channel |
-| Trip point sigma, stage two, untrimmed | 0.35 step | 0.202 step | tt, 30 samples | extracted channel |
-| Held voltage droop over 200 us, stage one and two | 0.5 step | 0.021, 0.028 step | ff_hot | extracted channel |
+| Trip point sigma, stage one, untrimmed | 0.35 step | 0.220 step | tt, 30 samples | extracted channel |
+| Trip point sigma, stage two, untrimmed | 0.35 step | 0.137 step | tt, 30 samples | extracted channel |
+| Held voltage droop over 200 us, stage one and two | 0.5 step | 0.010, 0.008 step | ff_hot | extracted channel |
 | Supply current at 1 Mcps, IBIAS included | 100 uA | 82.6 uA | tt | extracted channel |
 | Model trip point against transistors, stage one, low range | 0.2 step | 0.0001 step | tt | model bench: block benches, Icarus, extracted channel |
-| Model trip point against transistors, stage two, low range | 0.2 step | 0.017 step | tt | model bench: block benches, Icarus, extracted channel |
+| Model trip point against transistors, stage two, low range | 0.2 step | 0.022 step | tt | model bench: block benches, Icarus, extracted channel |
 | SPAD pulses from CLEAR to WE, 20 Mcps, low range | 144 | 144 | every corner | extracted channel (`signoff/channel.toml`) |
 | SPAD pulses from CLEAR to stage one's second Done, 20 Mcps | 23 | 23 | every corner | extracted stage one alone |
 | Steered pulses from CLEAR to WE, 20 Mcps, low range | 12 | 12 | every corner | extracted stage two alone |
@@ -61,30 +61,31 @@ The macro's configuration shows zero DRC errors in the kit's KLayout deck and in
 an LVS match, and a LEF that passes signoff's lef group, for the macro and for the two-channel
 cell. Stage one, stage two and the bias block each pass DRC and LVS alone as well. The project
 row `step_match` holds the two stages' measured steps within 0.4 % of each other: the worst is
-0.150 % at ff_hot (`count_low`), against 0.36 % when stage two was a schematic beside the
-extracted stage one. At tt, stage one's step is 25.00 mV and stage two's 25.02 mV, and stage one
-holds 0.40 step above its threshold after its tripping pulse in the low range.
+0.190 % at ff_hot (`count_low`). At tt, stage one's step is 25.00 mV and stage two's 25.04 mV,
+and stage one holds 0.45 step above its threshold after its tripping pulse in the low range. The
+count benches now read each held level 20 ns after its pulse, where they read it 1 ns after, and
+stage two's later pulse then lands in full, so `step_match` reads 0.18 % at tt against 0.09 %
+before.
 
 The block benches hold these project rows at every corner, on the bias schematic and the
 wire-loaded views: comparator decision 21.9 ns at 5 mV and 35.7 ns at 1.25 mV of overdrive
 (worst at ss_cold, limits 35 and 40 ns), recovery from one step above the threshold 5.1 ns
 (limit 6 ns), first stage 12.4 uA and main mirror VSD 237 mV above saturation at ss_cold (limit
-50 mV). On the macro, each hold node leaks 7.5 pA net at ff_hot (limit 80 pA). The schematic
-stage two had shown 17.5 pA, because the kit's models bin its single 4 um reset switch apart
-from the drawn two fingers of 2 um.
+50 mV). On the macro, each hold node leaks 0.97 pA net at ff_hot (limit 80 pA, aim 1.75 pA), and
+stage one's reset settles to within 0.06 mV before it releases after the steered pulse
+(`reset_settle`, limit 0.5 mV).
 
-No figure of the sign-off moved by more than 0.05 step from the extraction of stage one alone.
-The largest moves are stage two's trip sigma (0.177 to 0.202 step) and its droop (0.061 to
-0.028 step), both from the extracted stage two in place of its wire-loaded schematic. Of the
-records, the model's trip errors at ss_cold moved from at most 0.056 to 0.073 and 0.107 step,
-because the model's switch deck still drives the wire-loaded current switch, whose step is 0.6 %
-shorter than the macro's staircase (`doc/model_records.rst`).
+The reset switch of two 1 um fingers in place of two 2 um fingers moved the trip sigmas from 0.202
+and 0.202 step to 0.220 and 0.137 step, and the droops from 0.021 and 0.028 step to 0.010 and
+0.008 step. The same 30 seeds were drawn, and the trip sigmas of 30 samples carry a statistical
+spread of about 13 %. Every count is unchanged.
 
 `signoff/pending` lists what is not met yet, with its reason. Only `SIGNOFF PASS` on the last
-line of `signoff run` is signed off. In the clean-clone runs of `.ci/run` on commits 280abc7 and
-361232f the five configurations ended `SIGNOFF PASS`. The open items are the project's CPU budget, which
-`signoff` does not judge (see CPU time), the pitch, and the light range and modes, which are
-not built yet.
+line of `signoff run` is signed off. In the clean-clone run of `.ci/run` on commit 21b0058 the
+configurations `channel`, `stage1`, `stage2` and `bias` ended `SIGNOFF PASS`, and `counter`
+ended `SIGNOFF OPEN`, whose only failing rows are the two hold-leakage rows at ff and 37 C that
+stand in `signoff/pending`. The other open items are the project's CPU budget, which `signoff`
+does not judge (see CPU time), the pitch, and the items of the light range below.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, layout, timing,
 electrical figures, noise and every row with its source and run.
@@ -326,26 +327,26 @@ against rate, count against hold time at ff_hot and the random frames seed by se
 ## CPU time
 
 `make test` runs the five configurations side by side. `signoff/counter.toml` takes all eight
-cores, and the other four need about a tenth of its CPU time. The trip deck ramps both thresholds
-together and fills stage two through the channel's own SPAD path. Each command bench prints
-`cpu_minutes`. The clean-clone run of `.ci/run` on commit 68a2026 (2026-12-21), with an empty
-HOME on eight cores and nothing else running, took 25.2 minutes and 143.8 CPU-minutes, and no
-job took more than 8 CPU-minutes.
+cores, and the other four need about a tenth of its CPU time. Each command bench prints
+`cpu_minutes`. The clean-clone run of `.ci/run` on commit 21b0058 (2026-12-21), with an empty
+HOME on eight cores, took 30.5 minutes and 179.6 CPU-minutes (178.5 user, 1.2 system). For its
+first 25 minutes the model's records and two long transistor frames shared the machine, on one
+to three cores.
 
 | Jobs | Runs | CPU-minutes in all | Largest job |
 |---|---|---|---|
-| `count_low` | 5 | 32.9 | 7.3 (tt) |
-| `count_high` | 5 | 27.3 | 5.7 |
-| `count_high_rate` | 2 | 9.9 | 5.0 |
-| `trip` | 30 samples | about 30 | about 1 a sample |
-| `model`, and its rerun under the planted fault | 2 | 9.8 | 5.0 |
-| `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 6.2, 5.8, 2.8 | 2.5 |
+| `count_low` | 5 | 40.5 | 9.2 (tt) |
+| `count_high` | 5 | 31.2 | 6.8 |
+| `count_high_rate` | 2 | 9.2 | 4.7 |
+| `standby` | 3 | 7.0 | 2.9 |
+| `threshold_step`, and its rerun under the planted fault | 3 and 3 | 6.8 and 5.7 | 2.3 |
+| `model`, and its rerun under the planted fault | 1 and 1 | 4.7 and 4.0 | 4.7 |
+| `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 8.1, 7.4, 3.8 | 3.0 |
 
-The other decks take under 2 CPU-minutes each. The two clean-clone runs before it, on commits
-280abc7 and 361232f with the same circuits and benches, took 31.5 and 28.8 minutes and 169 and
-167.6 CPU-minutes, with `count_low` at tt at 8.5 and 8.8 CPU-minutes. For the first 20 minutes
-of the first, another record run shared the machine. The budget is 8 CPU-minutes a job and 120
-for all of CI, so the total, and `count_low` at tt in two runs of three, stay an open item in
+The command benches took 131.3 CPU-minutes, and the decks, the trip deck's 30 samples among
+them, the rest. The light range added the `standby`, `threshold_step`, `reset_settle` and longer
+`reset_leakage` runs and one planted fault, about 22 CPU-minutes. The budget is 8 CPU-minutes a
+job and 120 for all of CI, so the total and `count_low` at tt stay an open item in
 `signoff/pending` with these figures. A pulse costs about 100 time points at the accuracy that
 the step needs, and no looser setting held every level within 0.01 step on both netlists
 (`doc/simulation_settings.rst`).
