@@ -283,8 +283,8 @@ gives the net current out of each hold node on the macro, 15 ms after the level 
 Stage two's leakage has a share of 0.1 step of its exact-count margin (2.5 mV, 5 fC on 2 pF).
 A frame of T seconds keeps within that share while the net leakage stays under 5 fC / T, so
 20 fA allows frames of 0.25 s and 0.97 pA at ff_hot frames of 5.2 ms. The trip margins that
-``count_low`` and ``count_high`` print at 1.62 and 1.98 V at tt leave at least 0.34 step on
-each side of each threshold, more than the share.
+``count_low`` and ``count_high`` print at 1.62 and 1.98 V at tt leave at least 0.41 step on
+each side of each threshold, more than the share (CI run on commit 21b0058).
 
 After each step, the cascode's source node gives the charge that lifted it back to HOLD over
 milliseconds, about 0.1 mV a decade of time (0.58 mV from 200 ns to 20 ms at tt and 37 C,
@@ -415,14 +415,14 @@ Electrical
      - 3.5 to 6.5 uA
      - The trim fails outside it
    * - IBIAS after trim
-     - 4.950 uA (tt), 5.534 uA (ss), 4.394 uA (ff)
+     - 4.936 uA (tt), 5.520 uA (ss), 4.379 uA (ff)
      - ``count_low`` at each corner
    * - IBIAS pin voltage at 5 uA
      - 0.667 V (ss, -40 C) to 1.307 V (ff, 85 C)
      - ``bias_headroom``, corners and crossings
    * - Step after trim
-     - 25.00 mV (stage one), 25.02 mV (stage two)
-     - ``count_low`` at tt, 0.09 % apart; at most 0.15 % (ff_hot) against 0.4 % (row ``step_match``)
+     - 25.00 mV (stage one), 25.04 mV (stage two)
+     - ``count_low`` at tt, 0.18 % apart; at most 0.19 % (ff_hot) against 0.4 % (row ``step_match``)
    * - Comparator decision, 1.25 mV overdrive
      - 35.7 ns at worst (ss_cold)
      - ``comparator_block``
@@ -486,9 +486,10 @@ corner" means tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capaci
 ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The channel is simulated from the flat
 extraction of the drawn macro (Magic, wiring capacitance). The block rows simulate each drawn
 block's own extraction, with the others as its fixture. Every figure comes from the clean-clone
-run of ``.ci/run`` on 2026-12-21 (commit 280abc7), which ran ``signoff run`` on
+run of ``.ci/run`` on 2026-12-21 (commit 21b0058), which ran ``signoff run`` on
 ``signoff/counter.toml``, ``signoff/channel.toml``, ``signoff/stage1.toml``,
-``signoff/stage2.toml`` and ``signoff/bias.toml``, and each ended ``SIGNOFF PASS``.
+``signoff/stage2.toml`` and ``signoff/bias.toml``. The last four ended ``SIGNOFF PASS``, and
+``signoff/counter.toml`` ended ``SIGNOFF OPEN`` on the two hold-leakage rows at ff and 37 C only.
 
 .. list-table::
    :header-rows: 1
@@ -551,25 +552,25 @@ run of ``.ci/run`` on 2026-12-21 (commit 280abc7), which ran ``signoff run`` on
    * - ``trip_sigma_stage1``
      - Trip point sigma, stage one, high range, untrimmed
      - at most 0.35 step
-     - 0.202 step
+     - 0.220 step
      - tt, 30 samples
      - extracted channel
    * - ``trip_sigma_stage2``
      - Trip point sigma, stage two, high range, untrimmed
      - at most 0.35 step
-     - 0.202 step
+     - 0.137 step
      - tt, 30 samples
      - extracted channel
    * - ``droop_stage1``
      - Held voltage droop over 200 us, stage one
      - at most 0.5 step
-     - 0.021 step
+     - 0.010 step
      - ff_hot
      - extracted channel
    * - ``droop_stage2``
      - Held voltage droop over 200 us, stage two
      - at most 0.5 step
-     - 0.028 step
+     - 0.008 step
      - ff_hot
      - extracted channel
    * - ``supply_current``
@@ -609,12 +610,13 @@ run of ``.ci/run`` on 2026-12-21 (commit 280abc7), which ran ``signoff run`` on
      - ss_cold
      - extracted bias block
 
-The project rows hold at every corner as well. Stage two's measured step lies within 0.15 % of
-stage one's (``step_match``, limit 0.4 %). Each hold node leaks 7.5 pA net at ff_hot at the
-high-range top (limit 80 pA). The comparator decides in 21.9 ns at 5 mV and in 35.7 ns at 1.25 mV
-of overdrive, recovers in 5.1 ns and has a first stage of 12.4 uA (worst at ss_cold). These
-block benches simulate the comparator's wire-loaded view and the bias schematic. The two model
-rows are under Model.
+The project rows hold at every corner as well, but for the hold leakage at ff and 37 C (see Hold
+leakage). Stage two's measured step lies within 0.19 % of stage one's (``step_match``, limit
+0.4 %). Each hold node leaks 0.97 pA net at ff_hot at the high-range top (limit 80 pA, aim
+1.75 pA). The comparator decides in 21.9 ns at 5 mV and in 35.7 ns at 1.25 mV of overdrive,
+recovers in 5.1 ns and has a first stage of 12.4 uA (worst at ss_cold). These block benches
+simulate the comparator's wire-loaded view and the bias schematic. The two model rows are under
+Model.
 
 Model
 -----
@@ -650,15 +652,16 @@ others from ``make model-parameters`` (``signoff run corners/model.toml --only s
    * - ``model_trip_stage2``
      - Model trip point against transistors, stage two, low range
      - at most 0.2 step
-     - 0.017 step
+     - 0.022 step
      - tt
      - model against the extracted channel
 
-The same figures are 0.073 and 0.107 step at ss_cold and 0.006 and 0.017 step at ff_hot (``make
-model-parameters``, 2026-12-21). At ss_cold the model's step, from its switch deck on the
-wire-loaded current switch and the bias schematic, is 0.6 % shorter than the macro's staircase,
-so its trips lie late. The model's records are in ``doc/model_records.rst`` (``make records``, 2026-12-21).
-Their main results are these.
+The same figures are 0.073 and 0.107 step at ss_cold, 0.023 and 0.017 step at ff_hot, and 0.0002
+and 0.022 step at tt and 37 C (``make model-parameters`` on commit 5223c13, 2026-12-21). At ss_cold
+the model's step, from its switch deck on the wire-loaded current switch and the bias schematic,
+is 0.6 % shorter than the macro's staircase, so its trips lie late. The model's hold leakage is
+piecewise linear through the net currents at 25, 150, 300 and 575 mV. The model's records are in
+``doc/model_records.rst`` (``make records``, 2026-12-21). Their main results are these.
 
 - Random arrivals. The count error grows with the mean rate from about 1 Mcps on, because a
   pulse inside the decision window after a stage-one trip is taken by stage one once more. At

@@ -345,7 +345,7 @@ to three cores.
 
 The command benches took 131.3 CPU-minutes, and the decks, the trip deck's 30 samples among
 them, the rest. The light range added the `standby`, `threshold_step`, `reset_settle` and longer
-`reset_leakage` runs and one planted fault, about 22 CPU-minutes. The budget is 8 CPU-minutes a
+`reset_leakage` runs and one planted fault, about 23 CPU-minutes. The budget is 8 CPU-minutes a
 job and 120 for all of CI, so the total and `count_low` at tt stay an open item in
 `signoff/pending` with these figures. A pulse costs about 100 time points at the accuracy that
 the step needs, and no looser setting held every level within 0.01 step on both netlists
