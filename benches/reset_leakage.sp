@@ -39,8 +39,8 @@ CWE we 0 20f
 * Each level is held 20 ms, because the HOLD-leg cascode's source node discharges into HOLD
 * with a current that falls as 1/t after any change. At 300 us that tail is still 0.2 pA
 * at 37 C; from 15 ms on it is under 5 fA, so the averages read the steady leakage.
-VH1 hold1 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.025)
-VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 20.001m 0.025)
+VH1 hold1 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 21m 0.025)
+VH2 hold2 0 PWL(0 0 4u 0 5u 0.575 20m 0.575 21m 0.025)
 
 .save i(vh1) i(vh2)
 
@@ -66,9 +66,18 @@ let hold_leak_stage2_top_pa = -top2*1e12
 let hold_leak_stage2_step_pa = -step2*1e12
 print hold_leak_stage1_top_pa hold_leak_stage1_step_pa hold_leak_stage2_top_pa hold_leak_stage2_step_pa
 
+* print the charge that each source took from its node as the level fell to one step, about
+* 2 pF x 0.55 V, so a pin that did not reach its hold node cannot pass the leakage rows
+* The fall takes 1 ms, so that the 20 us time steps integrate its 1 nA closely.
+meas tran fall1 integ i(vh1) from=19.99m to=21.01m
+meas tran fall2 integ i(vh2) from=19.99m to=21.01m
+let forced_charge_stage1_pc = fall1*1e12
+let forced_charge_stage2_pc = fall2*1e12
+print forced_charge_stage1_pc forced_charge_stage2_pc
+
 * print stage two's current 300 to 400 us after the fall to one step, which still holds the source
 * node's discharge, for the datasheet
-meas tran early2 avg i(vh2) from=20.3m to=20.4m
+meas tran early2 avg i(vh2) from=21.3m to=21.4m
 let hold_early_stage2_step_pa = -early2*1e12
 print hold_early_stage2_step_pa
 .endc
