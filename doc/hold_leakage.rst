@@ -26,7 +26,9 @@ Net leakage on the macro
 ------------------------
 
 ``reset_leakage`` forces each hold node through its observation pin, 20 ms at 0.575 V (the
-high-range top) and then 20 ms at 0.025 V (one step), and averages the last 5 ms of each level.
+high-range top), then over 1 ms down to 0.025 V (one step) and 19 ms there, and averages the
+last 5 ms of each level. The charge that the source takes from the node during the fall, 1.0 to
+1.25 pC at the three corners, shows that it reached the hold capacitor.
 Positive current leaves HOLD. The figures come from ``signoff sim signoff/counter.toml
 reset_leakage`` on the macro's extraction on 2026-12-21, with stage one and stage two alike to
 0.1 fA.
@@ -69,9 +71,11 @@ Discharge after a step
 
 That first window mostly saw SH discharging into HOLD. SH holds the charge that lifted it to the
 cascode's source level during a pulse, and gives it back through the cascode's subthreshold
-channel for milliseconds, with a current that falls as 1/t. From 300 to 400 us after the fall to
-one step, stage two reads -0.126 pA at tt, -0.194 pA at tt and 37 C and -0.297 pA at ss and 37 C
-(``hold_early_stage2_step_pa``), against -7.9 fA from 35 to 40 ms at tt and 37 C.
+channel for milliseconds, with a current that falls as 1/t. From 300 to 400 us after a fall to
+one step within 1 us, stage two read -0.126 pA at tt, -0.194 pA at tt and 37 C and -0.297 pA at
+ss and 37 C (``hold_early_stage2_step_pa`` of the deck on commit 78d2b67), against -7.9 fA from
+35 to 40 ms at tt and 37 C. The deck now lowers the level over 1 ms, so that its charge check
+integrates the fall closely, and much of the discharge then falls within the ramp.
 
 ``benches/hold_tail.sp`` steers four pulses into stage two and follows its level for 20 ms at tt
 and 37 C. Stage two rises 0.24 mV by 10 us, 0.46 mV by 1 ms and 0.58 mV by 20 ms after the last
