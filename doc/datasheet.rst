@@ -260,12 +260,12 @@ gives the net current out of each hold node on the macro, 15 ms after the level 
      - At 0.025 V
      - Limit
    * - tt, 27 C
-     - +2.2 fA
-     - -9.8 fA
+     - +2.1 fA
+     - -9.6 fA
      -
    * - tt, 37 C
      - +11.5 fA
-     - -7.9 fA
+     - -7.8 fA
      - 20 fA
    * - ss, 1.62 V, 37 C
      - +3.6 fA
@@ -273,7 +273,7 @@ gives the net current out of each hold node on the macro, 15 ms after the level 
      - 20 fA
    * - ff, 1.98 V, 37 C
      - +29.1 fA
-     - -1.7 fA
+     - -1.5 fA
      - 20 fA, missed
    * - ff_hot, 85 C
      - +0.97 pA
@@ -486,7 +486,8 @@ corner" means tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capaci
 ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). The channel is simulated from the flat
 extraction of the drawn macro (Magic, wiring capacitance). The block rows simulate each drawn
 block's own extraction, with the others as its fixture. Every figure comes from the clean-clone
-run of ``.ci/run`` on 2026-12-21 (commit 21b0058), which ran ``signoff run`` on
+runs of ``.ci/run`` on 2026-12-21 (commits 21b0058 and bf2b05f, the same figures), which ran
+``signoff run`` on
 ``signoff/counter.toml``, ``signoff/channel.toml``, ``signoff/stage1.toml``,
 ``signoff/stage2.toml`` and ``signoff/bias.toml``. The last four ended ``SIGNOFF PASS``, and
 ``signoff/counter.toml`` ended ``SIGNOFF OPEN`` on the two hold-leakage rows at ff and 37 C only.

@@ -29,9 +29,10 @@ Net leakage on the macro
 high-range top), then over 1 ms down to 0.025 V (one step) and 19 ms there, and averages the
 last 5 ms of each level. The charge that the source takes from the node during the fall, 1.0 to
 1.25 pC at the three corners, shows that it reached the hold capacitor.
-Positive current leaves HOLD. The figures come from ``signoff sim signoff/counter.toml
-reset_leakage`` on the macro's extraction on 2026-12-21, with stage one and stage two alike to
-0.1 fA.
+Positive current leaves HOLD. The figures at 37 C and at ff_hot come from the clean-clone run of
+``.ci/run`` on commit bf2b05f, and those at tt and 27 C from ``signoff sim signoff/counter.toml
+reset_leakage --corner tt`` on the same commit, on the macro's extraction on 2026-12-21, with
+stage one and stage two alike to 0.1 fA.
 
 .. list-table::
    :header-rows: 1
@@ -42,12 +43,12 @@ reset_leakage`` on the macro's extraction on 2026-12-21, with stage one and stag
      - At 0.025 V
      - Limit
    * - tt, 27 C
-     - +2.2 fA
-     - -9.8 fA
+     - +2.1 fA
+     - -9.6 fA
      -
    * - tt, 37 C
      - +11.5 fA
-     - -7.9 fA
+     - -7.8 fA
      - 20 fA
    * - ss, 1.62 V, 37 C
      - +3.6 fA
@@ -55,7 +56,7 @@ reset_leakage`` on the macro's extraction on 2026-12-21, with stage one and stag
      - 20 fA
    * - ff, 1.98 V, 37 C
      - +29.1 fA
-     - -1.7 fA
+     - -1.5 fA
      - 20 fA, missed
    * - ff_hot, 85 C
      - +0.97 pA

@@ -31,7 +31,7 @@ pulse's own width. Stage two trips on its 12th (24th) step and sets WE, which ho
 The channel is drawn as one macro, and every transistor figure of the channel below comes from
 the flat extraction of that macro (Magic, wiring capacitance). The figures were made by `signoff
 run` on the five configurations as `.ci/run` ran them on a clean clone with an empty HOME on
-2026-12-21, on commit 21b0058, at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+2026-12-21, on commits 21b0058 and bf2b05f, which gave the same figures, at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Counts are taken after the
 IBIAS trim at 27 C and 1.8 V of each process corner, which lands at 4.936 uA at tt, 5.520 uA at
 ss and 4.379 uA at ff. "Worst" is the worst value over the corners, or the statistic over 30
@@ -81,8 +81,8 @@ and 0.202 step to 0.220 and 0.137 step, and the droops from 0.021 and 0.028 step
 spread of about 13 %. Every count is unchanged.
 
 `signoff/pending` lists what is not met yet, with its reason. Only `SIGNOFF PASS` on the last
-line of `signoff run` is signed off. In the clean-clone run of `.ci/run` on commit 21b0058 the
-configurations `channel`, `stage1`, `stage2` and `bias` ended `SIGNOFF PASS`, and `counter`
+line of `signoff run` is signed off. In the clean-clone runs of `.ci/run` on commits 21b0058 and
+bf2b05f the configurations `channel`, `stage1`, `stage2` and `bias` ended `SIGNOFF PASS`, and `counter`
 ended `SIGNOFF OPEN`, whose only failing rows are the two hold-leakage rows at ff and 37 C that
 stand in `signoff/pending`. The other open items are the project's CPU budget, which `signoff`
 does not judge (see CPU time), the pitch, and the items of the light range below.
@@ -104,7 +104,7 @@ stands open as well.
 
 | Figure | Value | Source |
 |---|---|---|
-| Net hold leakage, 37 C, at 0.575 and 0.025 V | tt +11.5 and -7.9 fA, ss +3.6 and -9.9 fA, ff +29.1 and -1.7 fA | `reset_leakage` at 37 C |
+| Net hold leakage, 37 C, at 0.575 and 0.025 V | tt +11.5 and -7.8 fA, ss +3.6 and -9.9 fA, ff +29.1 and -1.5 fA | `reset_leakage` at 37 C |
 | Net hold leakage, ff_hot | +0.97 and +0.03 pA | `reset_leakage` |
 | Standby supply current, IBIAS sink off, CLEAR high | 2.9 uA (tt), 4.9 uA (ff_hot) | `standby` |
 | Wait from IBIAS's return to CLEAR's fall | 2 us (144 counted after 0.75 us at tt, 0.5 us at ss_cold) | `standby` |
@@ -328,28 +328,28 @@ against rate, count against hold time at ff_hot and the random frames seed by se
 
 `make test` runs the five configurations side by side. `signoff/counter.toml` takes all eight
 cores, and the other four need about a tenth of its CPU time. Each command bench prints
-`cpu_minutes`. The clean-clone run of `.ci/run` on commit 21b0058 (2026-12-21), with an empty
-HOME on eight cores, took 30.5 minutes and 179.6 CPU-minutes (178.5 user, 1.2 system). For its
-first 25 minutes the model's records and two long transistor frames shared the machine, on one
-to three cores.
+`cpu_minutes`. The clean-clone run of `.ci/run` on commit bf2b05f (2026-12-21), with an empty
+HOME on eight cores and nothing else running, took 18.1 minutes and 112.0 CPU-minutes (111.2
+user, 0.8 system), and no job took more than 8 CPU-minutes.
 
 | Jobs | Runs | CPU-minutes in all | Largest job |
 |---|---|---|---|
-| `count_low` | 5 | 40.5 | 9.2 (tt) |
-| `count_high` | 5 | 31.2 | 6.8 |
-| `count_high_rate` | 2 | 9.2 | 4.7 |
-| `standby` | 3 | 7.0 | 2.9 |
-| `threshold_step`, and its rerun under the planted fault | 3 and 3 | 6.8 and 5.7 | 2.3 |
-| `model`, and its rerun under the planted fault | 1 and 1 | 4.7 and 4.0 | 4.7 |
-| `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 8.1, 7.4, 3.8 | 3.0 |
+| `count_low` | 5 | 22.7 | 5.2 (tt) |
+| `count_high` | 5 | 18.1 | 3.8 |
+| `count_high_rate` | 2 | 6.4 | 3.2 |
+| `standby` | 3 | 5.3 | 2.1 |
+| `threshold_step`, and its rerun under the planted fault | 3 and 3 | 4.7 and 4.8 | 1.7 |
+| `model`, and its rerun under the planted fault | 1 and 1 | 3.3 and 3.4 | 3.4 |
+| `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 4.5, 4.2, 2.1 | 1.6 |
 
-The command benches took 131.3 CPU-minutes, and the decks, the trip deck's 30 samples among
-them, the rest. The light range added the `standby`, `threshold_step`, `reset_settle` and longer
-`reset_leakage` runs and one planted fault, about 23 CPU-minutes. The budget is 8 CPU-minutes a
-job and 120 for all of CI, so the total and `count_low` at tt stay an open item in
-`signoff/pending` with these figures. A pulse costs about 100 time points at the accuracy that
-the step needs, and no looser setting held every level within 0.01 step on both netlists
-(`doc/simulation_settings.rst`).
+The command benches took 81.2 CPU-minutes, and the decks, the trip deck's 30 samples among them,
+the rest. The same jobs take far longer when the machine is shared: the run on commit 21b0058,
+with the model's records and two long transistor frames on one to three more cores for its
+first 25 minutes, took 30.5 minutes and 179.6 CPU-minutes, with `count_low` at tt at 9.2. The
+budget is 8 CPU-minutes a job and 120 for all of CI, so the item stays open in
+`signoff/pending` with both figures, because a slower or busier machine passes it. A pulse costs
+about 100 time points at the accuracy that the step needs, and no looser setting held every
+level within 0.01 step on both netlists (`doc/simulation_settings.rst`).
 
 ## Documents
 
