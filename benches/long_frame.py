@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from countbench import channel  # noqa: E402
 from countbench.arrivals import RandomTrain  # noqa: E402
 from countbench.frames import EDGE, PULSE_WIDTH, Frame, supplied_pulses  # noqa: E402
-from countbench.levels import sample  # noqa: E402
+from countbench.levels import sample, worst_change  # noqa: E402
 from countbench.spice import Session, SpiceError, progress, signoff_environment  # noqa: E402
 from countbench.trim import TrimError  # noqa: E402
 
@@ -66,13 +66,6 @@ class HeldTrain(RandomTrain):
 
 def periodic_rises(period, pulses):
     return [channel.FIRST_PULSE + index * period for index in range(pulses)]
-
-
-def worst_change(reference, trial):
-    """Return the largest magnitude of trial - reference, level by level, in steps."""
-    if len(reference) != len(trial) or not len(reference):
-        raise ValueError("held levels of %d and %d samples cannot be compared" % (len(reference), len(trial)))
-    return max(abs(b - a) for a, b in zip(reference, trial)) / STEP
 
 
 def largest(values):
@@ -137,7 +130,7 @@ def check(session, header, cells, vdd, temperature, bias):
         message = "%s: %.1f CPU-s, %d points, largest drift over a gap %.4f and %.4f mV" % (name, seconds, len(waves["time"]),
                                                                                           drifts[0] * 1e3, drifts[1] * 1e3)
         if against is not None:
-            changes = [worst_change(a, b) for a, b in zip(levels[against], levels[name])]
+            changes = [worst_change(a, b, STEP) for a, b in zip(levels[against], levels[name])]
             print("%s_stage1_steps = %.4g" % (name, changes[0]))
             print("%s_stage2_steps = %.4g" % (name, changes[1]))
             message += ", against %s %.4f and %.4f step" % (against, changes[0], changes[1])

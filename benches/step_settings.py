@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from countbench import channel  # noqa: E402
-from countbench.levels import sample  # noqa: E402
+from countbench.levels import sample, worst_change  # noqa: E402
 from countbench.spice import Session, SpiceError, progress  # noqa: E402
 
 PULSES = 40
@@ -26,13 +26,6 @@ TRIALS = [
     ("chgtol_1e-13", channel.OPTIONS + " chgtol=1e-13", channel.MAX_STEP),
     ("abstol_1e-9", channel.OPTIONS + " abstol=1e-9", channel.MAX_STEP),
 ]
-
-
-def worst_change(reference, trial):
-    """Return the largest magnitude of trial - reference, level by level, in steps."""
-    if len(reference) != len(trial) or not len(reference):
-        raise ValueError("held levels of %d and %d samples cannot be compared" % (len(reference), len(trial)))
-    return max(abs(b - a) for a, b in zip(reference, trial)) / STEP
 
 
 def held_levels(session, header, cells, options, max_step):
@@ -66,7 +59,7 @@ def main():
             print("reference_points = %d" % points)
             for name, options, max_step in TRIALS:
                 seconds, points, levels = held_levels(session, header, cells, options, max_step)
-                changes = [worst_change(a, b) for a, b in zip(reference, levels)]
+                changes = [worst_change(a, b, STEP) for a, b in zip(reference, levels)]
                 progress("%s: %.1f s, %d points, worst change %.4f and %.4f step" % (name, seconds, points, *changes))
                 print("%s_cpu_s = %.4g" % (name, seconds))
                 print("%s_points = %d" % (name, points))

@@ -50,15 +50,21 @@ RELTOL = 1e-4
 SAVED = ("v(we)", "v(hold1)", "v(hold2)", "v(done1)", "v(xc.comp2)", "v(sp)", "v(xc.xs2_vref)")
 
 
-def rise_delay(times, values, level, start, end):
-    """Return the time from start until values first rise through level before end, with a reason
-    when they do not or were already above it at start."""
+def windowed(times, values, start, end):
+    """Return the waveform as arrays, failing when it is garbled or the window leaves its span."""
     times = numpy.asarray(times, dtype=float)
     values = numpy.asarray(values, dtype=float)
     if times.size < 2 or times.size != values.size:
         raise ValueError("waveform needs matching time and value arrays of two or more points")
     if not times[0] <= start < end <= times[-1]:
         raise ValueError("window %.4g to %.4g s lies outside the simulated span" % (start, end))
+    return times, values
+
+
+def rise_delay(times, values, level, start, end):
+    """Return the time from start until values first rise through level before end, with a reason
+    when they do not or were already above it at start."""
+    times, values = windowed(times, values, start, end)
     if sample(times, values, [start])[0] >= level:
         return math.nan, "the signal was already above %.3g V at the step" % level
     crossing = rising_crossing(times, values, level, after=start)
@@ -69,12 +75,7 @@ def rise_delay(times, values, level, start, end):
 
 def highest(times, values, start, end):
     """Return the highest value from start to end, the ends sampled as well."""
-    times = numpy.asarray(times, dtype=float)
-    values = numpy.asarray(values, dtype=float)
-    if times.size < 2 or times.size != values.size:
-        raise ValueError("waveform needs matching time and value arrays of two or more points")
-    if not times[0] <= start < end <= times[-1]:
-        raise ValueError("window %.4g to %.4g s lies outside the simulated span" % (start, end))
+    times, values = windowed(times, values, start, end)
     inside = values[(times > start) & (times < end)]
     ends = sample(times, values, [start, end])
     return float(max(ends.max(), inside.max() if inside.size else -math.inf))

@@ -73,6 +73,13 @@ def largest_magnitude(values):
     return max(abs(value) for value in values)
 
 
+def worst_change(reference, trial, step):
+    """Return the largest magnitude of trial - reference, level by level, in steps of the given size."""
+    if len(reference) != len(trial) or not len(reference):
+        raise ValueError("held levels of %d and %d samples cannot be compared" % (len(reference), len(trial)))
+    return max(abs(b - a) for a, b in zip(reference, trial)) / step
+
+
 def step_difference(first, second):
     """Return how far the second stage's step lies from the first's, in percent of the first, as a magnitude."""
     if math.isnan(first) or math.isnan(second):

@@ -5,7 +5,7 @@ import math
 import numpy
 import pytest
 
-from countbench.levels import largest_magnitude, sample, step_difference, step_levels, trip_margins, trip_point
+from countbench.levels import largest_magnitude, sample, step_difference, step_levels, trip_margins, trip_point, worst_change
 
 
 def staircase(v0, step, steps):
@@ -97,3 +97,21 @@ def test_step_difference_refuses_a_missing_or_bad_step():
         step_difference(0.0, 0.025)
     with pytest.raises(ValueError):
         step_difference(0.025, -0.025)
+
+
+def test_worst_change_in_steps():
+    assert worst_change([0.0, 0.025, 0.05], [0.0, 0.0255, 0.05], 0.025) == pytest.approx(0.02)
+
+
+def test_worst_change_takes_either_sign_in_both_orders():
+    lower = [0.1, 0.2, 0.3]
+    higher = [0.1, 0.2, 0.3025]
+    assert worst_change(lower, higher, 0.025) == pytest.approx(0.1)
+    assert worst_change(higher, lower, 0.025) == pytest.approx(0.1)
+
+
+def test_worst_change_needs_equal_records():
+    with pytest.raises(ValueError):
+        worst_change([0.1, 0.2], [0.1], 0.025)
+    with pytest.raises(ValueError):
+        worst_change([], [], 0.025)

@@ -7,23 +7,10 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
-from long_frame import CHECK_RUNS, LONG_OPTIONS, largest, periodic_rises, with_options, worst_change  # noqa: E402
+from long_frame import CHECK_RUNS, LONG_OPTIONS, largest, periodic_rises, with_options  # noqa: E402
 
 from countbench import channel  # noqa: E402
 from countbench.spice import SpiceError  # noqa: E402
-
-
-def test_worst_change_in_steps_in_both_orders():
-    lower, higher = [0.1, 0.2, 0.3], [0.1, 0.2, 0.3025]
-    assert worst_change(lower, higher) == pytest.approx(0.1)
-    assert worst_change(higher, lower) == pytest.approx(0.1)
-
-
-def test_worst_change_needs_equal_records():
-    with pytest.raises(ValueError):
-        worst_change([0.1, 0.2], [0.1])
-    with pytest.raises(ValueError):
-        worst_change([], [])
 
 
 def test_largest_keeps_the_sign():
