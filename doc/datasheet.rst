@@ -205,17 +205,22 @@ thresholds set before CLEAR, WE is asserted at (n1 + 1) x n2 pulses. The default
    * - 4.5
      - 5.5
      - 36
-     - ``threshold_step``, every corner
+     - ``threshold_step``, every corner, first pulse about 190 ns after CLEAR falls
    * - 0.5
      - 1.5
      - 4
-     - ``threshold_step``, every corner
+     - ``threshold_step``, every corner, first pulse about 190 ns after CLEAR falls
 
 n1 can be 1 to 23 and n2 1 to 24, which gives counts from 4 to 576. The top is set by the held
 levels. Stage one reaches n1 + 1 steps and stage two n2 steps, 600 mV at most, which stays inside
 the comparators' input range of 0 to 0.65 V at ss_cold and the current switch's headroom rows at
 HOLD 0.65 V at every corner. The bottom (VREF1 at 12.5 mV, VREF2 at 37.5 mV) was simulated at
 every corner, with V0 between -8 and 0 mV. Other points between were not simulated.
+
+With VREF1 at half a step, when stage one holds a step as CLEAR comes, CLRI holds well past
+CLEAR's fall, and a frame whose first pulse came 2 ns after CLEAR's fall did not count that pulse
+and counted one more. When VREF1 is that low, give the first pulse about 190 ns after CLEAR falls,
+as the table's runs did.
 
 A global timer can lower the count threshold during a frame by lowering VREF2. Keep VREF1
 unchanged within a frame, because a change of VREF1 mid-frame makes the total depend on when it
@@ -313,7 +318,7 @@ Timing
      - Random frames with gaps from 2.5 ns (see Random arrivals). Periodic frames were run with
        15 ns low or more.
    * - First SPAD pulse after CLEAR falls
-     - 2 ns or later
+     - 2 ns or later at the default thresholds; stepped thresholds, see Stepped thresholds
      - Frame B of ``count_low``, every corner
    * - Highest periodic rate, exact count
      - 20 Mcps

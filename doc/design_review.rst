@@ -354,3 +354,9 @@ The cases below bear on dim frames, standby and stepped thresholds, and are buil
      - ``long_frame_check`` of ``make long-frames``: the 2 us step, abstol 1e-12 and gmin 1e-16
        each move the held levels of a 30-pulse frame by under 0.001 step against the count
        benches' settings at ff_hot and tt_37. The long frames in ``doc/model_records.rst``.
+   * - R38
+     - With VREF1 at half a step and stage one holding a step, CLRI held well past CLEAR's fall;
+       a pulse 2 ns after it was not counted.
+     - minor
+     - First pulse about 190 ns after CLEAR.
+     - Datasheet, Stepped thresholds.
