@@ -343,12 +343,16 @@ user, 0.8 system), and no job took more than 8 CPU-minutes.
 | `channel_frame`, `stage2_cycle`, `stage1_cycle` | 3 each | 4.5, 4.2, 2.1 | 1.6 |
 
 The command benches took 81.2 CPU-minutes, and the decks, the trip deck's 30 samples among them,
-the rest. The same jobs take far longer when the machine is shared: the run on commit 21b0058,
-with the model's records and two long transistor frames on one to three more cores for its
-first 25 minutes, took 30.5 minutes and 179.6 CPU-minutes, with `count_low` at tt at 9.2. The
-budget is 8 CPU-minutes a job and 120 for all of CI, so the item stays open in
-`signoff/pending` with both figures, because a slower or busier machine passes it. A pulse costs
-about 100 time points at the accuracy that the step needs, and no looser setting held every
+the rest. The same jobs take far longer when the machine is shared: the run on commit 21b0058, with
+the model's records and two long transistor frames on one to three more cores for its first 25
+minutes, took 30.5 minutes and 179.6 CPU-minutes, with `count_low` at tt at 9.2. The clean-clone
+run on commit f3a28c8 (2026-12-22), on an eight-core machine whose cores simulate about half as
+fast (`count_high` at tt took 7.3 CPU-minutes with two other jobs running), took 47.0 minutes and
+308.8 CPU-minutes; every `count_low` and `count_high` job took 10.1 to 14.3, and `count_low` at tt
+was stopped by its 20-minute time-out. `signoff/counter.toml` therefore sets `patience = 3`, which
+triples every time-out. The budget is 8 CPU-minutes a job and 120 for all of CI, so the item stays
+open in `signoff/pending` with these figures, because a slower or busier machine passes it. A pulse
+costs about 100 time points at the accuracy that the step needs, and no looser setting held every
 level within 0.01 step on both netlists (`doc/simulation_settings.rst`).
 
 ## Documents
