@@ -350,10 +350,12 @@ run on commit f3a28c8 (2026-12-22), on an eight-core machine whose cores simulat
 fast (`count_high` at tt took 7.3 CPU-minutes with two other jobs running), took 47.0 minutes and
 308.8 CPU-minutes; every `count_low` and `count_high` job took 10.1 to 14.3, and `count_low` at tt
 was stopped by its 20-minute time-out. `signoff/counter.toml` therefore sets `patience = 3`, which
-triples every time-out. The budget is 8 CPU-minutes a job and 120 for all of CI, so the item stays
-open in `signoff/pending` with these figures, because a slower or busier machine passes it. A pulse
-costs about 100 time points at the accuracy that the step needs, and no looser setting held every
-level within 0.01 step on both netlists (`doc/simulation_settings.rst`).
+triples every time-out. With it, the run on commit c71006e on the same machine, with nothing else
+running, took 36.2 minutes and 228.9 CPU-minutes (227.5 user, 1.4 system), with `count_low` at 9.0
+to 11.0 (tt) and `count_high` at 7.2 to 8.4. The budget is 8 CPU-minutes a job and 120 for all of
+CI, so the item stays open in `signoff/pending` with these figures, because a slower or busier
+machine passes it. A pulse costs about 100 time points at the accuracy that the step needs, and no
+looser setting held every level within 0.01 step on both netlists (`doc/simulation_settings.rst`).
 
 ## Documents
 
